@@ -1,0 +1,58 @@
+* offset search, run inside .control
+* Leaves each arbiter's bracket in const.low and const.high (seconds) and
+* const.found, after a coarse pass and nsteps halvings of the 12 ps bracket.
+setplot const
+let low = vector(8)*0
+let high = vector(8)*0
+let found = vector(8)*0
+let half = 0
+
+* coarse pass
+* Arbiter k's bracket is the first slot that reads 1 and the slot below it.
+alterparam fine=0
+reset
+let tstop = tev + nslot*per
+tran 10p $&tstop 0 10p
+meas tran supply avg v(vdda) from=1n to=2n
+let const.half = supply/2
+linearize v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
+let j = 0
+while j < nslot
+  let idx = floor((tev + (j + 1)*per - 0.2n)/10p)
+  let k = 0
+  while k < 8
+    if (v(code$&k)[idx] > half) & (found[k] = 0)
+      let found[k] = 1
+      let high[k] = clo + j*cstep
+      let low[k] = high[k] - cstep
+    end
+    let k = k + 1
+  end
+  let j = j + 1
+end
+
+* bisection
+repeat $nsteps
+  let k = 0
+  while k < 8
+    let middle = (low[k] + high[k])/2
+    alterparam e$&k = $&middle
+    let k = k + 1
+  end
+  alterparam fine=1
+  reset
+  let tstop = tev + 8*per
+  tran 10p $&tstop 0 10p
+  linearize v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
+  let k = 0
+  while k < 8
+    let idx = floor((tev + (k + 1)*per - 0.2n)/10p)
+    let middle = (low[k] + high[k])/2
+    if v(code$&k)[idx] > half
+      let high[k] = middle
+    else
+      let low[k] = middle
+    end
+    let k = k + 1
+  end
+end

@@ -1,0 +1,25 @@
+GIGSO power-down current
+.include ../spice/gigso.spice
+.include common/dut.spice
+
+.param code0=4 code1=4 code2=4 code3=4 code4=4 code5=4 code6=4 code7=4
+
+* one conversion, then PD high for 1 us
+* The conversion leaves the latches in a state that normal use can leave them in.
+.func edge(x) = max(0, min(1, x/50p))
+.func pulse(x, ton, tlen) = min(edge(x - ton), 1 - edge(x - ton - tlen))
+bstart start_src 0 v = {vdd} * pulse(time, 4n, 2.2n)
+bstop stop_src 0 v = {vdd} * pulse(time, 4.02n, 2.2n)
+vpd pd_src 0 pwl 0 {vdd} 2n {vdd} 2.05n 0 9n 0 9.05n {vdd}
+vsclk sclk_src 0 0
+vcal cal_src 0 0
+vrefsel refsel_src 0 0
+
+.control
+set num_threads=1
+tran 10p 1.01u 0 10p
+meas tran current avg i(vdda) from=0.81u to=1.01u
+let supply_na = -current/1n
+echo "supply_na = $&supply_na"
+.endc
+.end

@@ -1,0 +1,363 @@
+// Self-checking testbench for gigso_count with behavioural arbiters and oscillators.
+
+`timescale 1ns / 1ps
+
+// The message is formatted only on failure, to keep the run short.
+`define CHECK(condition, message) \
+    begin if (condition) passed++; else fail(message); end
+
+module tb_gigso_count;
+
+    localparam int Q = 249;
+    localparam int WIDTH = 12;
+    localparam int N = 10;
+    localparam real PERIOD_A = 1000.0;
+    localparam real PERIOD_B = 996.0;
+    localparam real STEP = PERIOD_A - PERIOD_B;
+
+    // behavioural offsets and release points (ps)
+    // A4 and A5 sit within 1 ps of REF, one above and one below it. Every value
+    // ends in 5 hundredths so that no sampled skew lands exactly on it.
+    real ref_offset = 0.35;
+    real ref_release = -200.25;
+    real offset [N] = '{-33.15, -22.85, -13.95, -4.25, 0.95, -0.45, 5.35, 13.65, 22.95, 31.05};
+    real release_point [N] = '{-197.45, -202.95, -200.15, -198.85, -201.65, -199.55, -203.05,
+                               -197.65, -201.15, -199.95};
+
+    logic valid = 1'b0;
+    logic rst_n;
+    logic restart = 1'b0;
+    logic [N-1:0] code;
+    logic ref_bit;
+
+    logic signed [WIDTH-1:0] count [N];
+    logic signed [WIDTH-1:0] spacing [N];
+    logic signed [WIDTH-1:0] running_count [N];
+    logic [N-1:0] done, reversed, overflow, seen, sweeping;
+
+    for (genvar k = 0; k < N; k++) begin : g_dut
+        gigso_count #(.Q(Q), .WIDTH(WIDTH)) dut (
+            .valid(valid), .rst_n(rst_n), .restart(restart),
+            .arbiter_in(code[k]), .ref_in(ref_bit),
+            .count(count[k]), .spacing(spacing[k]), .done(done[k]),
+            .reversed(reversed[k]), .overflow(overflow[k]),
+            .running_count(running_count[k]), .seen(seen[k]), .sweeping(sweeping[k])
+        );
+    end
+
+    // narrow counters for saturation
+    // A 4-bit counter holds -8 to +7, so arbiters 40 ps from REF must clip and 20 ps must not.
+    localparam int NARROW = 3;
+    real narrow_offset [NARROW] = '{40.35, -40.35, 20.35};
+    logic [NARROW-1:0] narrow_code;
+    logic signed [3:0] narrow_count [NARROW];
+    logic signed [3:0] narrow_spacing [NARROW];
+    logic signed [3:0] narrow_running [NARROW];
+    logic [NARROW-1:0] narrow_done, narrow_reversed, narrow_overflow, narrow_seen;
+    logic [NARROW-1:0] narrow_sweeping;
+
+    for (genvar k = 0; k < NARROW; k++) begin : g_narrow
+        gigso_count #(.Q(Q), .WIDTH(4)) dut (
+            .valid(valid), .rst_n(rst_n), .restart(restart),
+            .arbiter_in(narrow_code[k]), .ref_in(ref_bit),
+            .count(narrow_count[k]), .spacing(narrow_spacing[k]), .done(narrow_done[k]),
+            .reversed(narrow_reversed[k]), .overflow(narrow_overflow[k]),
+            .running_count(narrow_running[k]), .seen(narrow_seen[k]),
+            .sweeping(narrow_sweeping[k])
+        );
+    end
+
+    // bookkeeping
+    int passed = 0;
+    int failed = 0;
+    int unknowns = 0;
+    string context_name = "";
+
+    task automatic fail(input string what);
+        failed++;
+        if (failed <= 40) $display("FAIL %s: %s", context_name, what);
+    endtask
+
+    function int round_real(input real x);
+        return (x >= 0.0) ? $rtoi(x + 0.5) : -$rtoi(0.5 - x);
+    endfunction
+
+    function int magnitude(input int x);
+        return (x < 0) ? -x : x;
+    endfunction
+
+    // skew of one sample
+    // Samples follow oscA edge i at i * T_A, and d is the nearest oscB edge
+    // (j * T_B + phase) minus it. Swapping the oscillators at the pins only
+    // negates d, because SCLK stays coherent with oscA.
+    bit swapped = 1'b0;
+    int stride = 1;
+    real phase = 0.0;
+    longint edge_index = 0;
+
+    function real skew_of(input longint index);
+        real start_time, stop_time;
+        start_time = PERIOD_A * index;
+        stop_time = $floor((start_time - phase) / PERIOD_B + 0.5) * PERIOD_B + phase;
+        return swapped ? start_time - stop_time : stop_time - start_time;
+    endfunction
+
+    function logic arbiter_model(input real d, input real threshold, input real release_at);
+        return (d > threshold) || (d < release_at);
+    endfunction
+
+    // expected figures
+    function int expected_count(input int k);
+        return round_real((offset[k] - ref_offset) / STEP);
+    endfunction
+
+    function int expected_release(input int k);
+        return round_real((ref_release - release_point[k]) / STEP);
+    endfunction
+
+    // Reversed is judged only where the arbiter is at least two steps from REF,
+    // because closer arbiters carry counts as small as the release race.
+    function bit far_from_ref(input int k);
+        return (offset[k] - ref_offset >= 2.0 * STEP) || (ref_offset - offset[k] >= 2.0 * STEP);
+    endfunction
+
+    // per-sweep checks
+    longint sample_number = 0;
+    longint last_done [N];
+    longint reset_sample = 0;
+    int sweeps [N];
+
+    task automatic clear_history();
+        for (int k = 0; k < N; k++) begin
+            last_done[k] = -1;
+            sweeps[k] = 0;
+        end
+        reset_sample = sample_number;
+    endtask
+
+    task inspect();
+        for (int k = 0; k < N; k++) begin
+            if ((^{count[k], spacing[k], running_count[k], done[k], reversed[k], overflow[k],
+                   seen[k], sweeping[k]}) === 1'bx) begin
+                unknowns++;
+                fail($sformatf("unknown output on A%0d", k));
+            end
+        end
+        for (int k = 0; k < NARROW; k++) begin
+            if ((^{narrow_count[k], narrow_spacing[k], narrow_running[k], narrow_done[k],
+                   narrow_reversed[k], narrow_overflow[k], narrow_seen[k],
+                   narrow_sweeping[k]}) === 1'bx) begin
+                unknowns++;
+                fail($sformatf("unknown output on narrow counter %0d", k));
+            end
+        end
+
+        for (int k = 0; k < N; k++) begin
+            if (done[k] !== 1'b1) continue;
+            sweeps[k]++;
+
+            if (last_done[k] >= 0)
+                `CHECK(sample_number - last_done[k] == Q,
+                      $sformatf("A%0d sweeps %0d samples apart", k, sample_number - last_done[k]))
+            else
+                `CHECK(sample_number - reset_sample <= 2 * Q,
+                      $sformatf("A%0d first sweep ends %0d samples after reset", k,
+                                sample_number - reset_sample))
+            last_done[k] = sample_number;
+
+            `CHECK(overflow[k] == 1'b0, $sformatf("A%0d overflow", k))
+            if (!swapped) begin
+                `CHECK(magnitude(count[k] - expected_count(k)) <= 1,
+                      $sformatf("A%0d count %0d, expected %0d", k, count[k], expected_count(k)))
+                `CHECK(magnitude(spacing[k] - expected_release(k)) <= 1,
+                      $sformatf("A%0d spacing %0d, expected %0d", k, spacing[k],
+                                expected_release(k)))
+                if (far_from_ref(k)) `CHECK(reversed[k] == 1'b0, $sformatf("A%0d reversed", k))
+            end else begin
+                `CHECK(magnitude(spacing[k] - expected_count(k)) <= 1,
+                      $sformatf("A%0d swapped spacing %0d, expected %0d", k, spacing[k],
+                                expected_count(k)))
+                `CHECK(magnitude(count[k] - expected_release(k)) <= 1,
+                      $sformatf("A%0d swapped count %0d, expected %0d", k, count[k],
+                                expected_release(k)))
+                if (far_from_ref(k)) `CHECK(reversed[k] == 1'b1, $sformatf("A%0d not reversed", k))
+            end
+        end
+    endtask
+
+    // one sample
+    // Inputs settle well before the VALID edge, as they do after the sampler replica.
+    task apply(input real d);
+        for (int k = 0; k < N; k++) code[k] = arbiter_model(d, offset[k], release_point[k]);
+        for (int k = 0; k < NARROW; k++)
+            narrow_code[k] = arbiter_model(d, narrow_offset[k], ref_release);
+        ref_bit = arbiter_model(d, ref_offset, ref_release);
+        #2 valid = 1'b1;
+        #1 inspect();
+        #2 valid = 1'b0;
+        #5 sample_number++;
+    endtask
+
+    task run(input int samples);
+        repeat (samples) begin
+            apply(skew_of(edge_index));
+            edge_index += stride;
+        end
+    endtask
+
+    // asynchronous reset between two VALID edges
+    task automatic pulse_reset(input int cycles);
+        #0.7 rst_n = 1'b0;
+        #0.1;
+        for (int k = 0; k < N; k++)
+            `CHECK(count[k] === '0 && spacing[k] === '0 && running_count[k] === '0 &&
+                  done[k] === 1'b0 && reversed[k] === 1'b0 && overflow[k] === 1'b0 &&
+                  seen[k] === 1'b0 && sweeping[k] === 1'b0,
+                  $sformatf("A%0d outputs not cleared by reset", k))
+        run(cycles);
+        #3.3 rst_n = 1'b1;
+        clear_history();
+    endtask
+
+    task automatic start(input bit swap, input int m, input real p, input longint first_edge);
+        swapped = swap;
+        stride = m;
+        phase = p;
+        edge_index = first_edge;
+        pulse_reset(2);
+    endtask
+
+    // every start phase
+    task automatic phase_sweep(input bit swap, input int m, input real p, input int sweep_count);
+        context_name = $sformatf("%s M=%0d phase=%0.2f", swap ? "swapped" : "normal", m, p);
+        start(swap, m, p, 17);
+        for (int n = 0; n < (sweep_count + 1) * Q; n++) begin
+            int least;
+            least = sweeps[0];
+            for (int k = 1; k < N; k++) if (sweeps[k] < least) least = sweeps[k];
+            if (least >= sweep_count) break;
+            run(1);
+        end
+        for (int k = 0; k < N; k++)
+            `CHECK(sweeps[k] >= sweep_count, $sformatf("A%0d finished %0d sweeps", k, sweeps[k]))
+    endtask
+
+    // running count over a bench window
+    // The window opens at d = +60 ps after one restart sample and we read the
+    // running count after 30 samples at M = 1, as the transistor benches do.
+    task automatic bench_window(input real first_skew, input int length);
+        context_name = $sformatf("window d0=%0.1f length=%0d", first_skew, length);
+        start(1'b0, 1, first_skew, -4);
+        run(1);
+        restart = 1'b1;
+        run(1);
+        restart = 1'b0;
+        run(length);
+        for (int k = 0; k < N; k++) begin
+            `CHECK(seen[k] == 1'b1, $sformatf("A%0d both events not seen", k))
+            `CHECK(sweeping[k] == 1'b1, $sformatf("A%0d no sweep open", k))
+            `CHECK(magnitude(running_count[k] - expected_count(k)) <= 1,
+                  $sformatf("A%0d running count %0d, expected %0d", k, running_count[k],
+                            expected_count(k)))
+        end
+    endtask
+
+    initial begin
+        real p;
+        int r;
+        int seed;
+
+        // reset with unknown inputs
+        context_name = "reset";
+        code = 'x;
+        ref_bit = 1'bx;
+        narrow_code = 'x;
+        #0.5 rst_n = 1'b0;
+        #0.5 inspect();
+        repeat (3) begin
+            #2 valid = 1'b1;
+            #1 inspect();
+            #2 valid = 1'b0;
+            #5;
+        end
+        rst_n = 1'b1;
+        clear_history();
+
+        // every phase on the 4 ps grid, then off the grid
+        for (int m = 1; m <= 7; m += 6) begin
+            for (int i = 0; i < Q; i++) phase_sweep(1'b0, m, 4.0 * i, 1);
+        end
+        for (int m = 1; m <= 7; m += 6) begin
+            phase_sweep(1'b0, m, 1.3, 3);
+            phase_sweep(1'b0, m, 2.0, 3);
+            phase_sweep(1'b0, m, 3.7, 3);
+            phase_sweep(1'b0, m, 501.9, 3);
+            phase_sweep(1'b0, m, 995.1, 3);
+        end
+
+        // many consecutive sweeps
+        phase_sweep(1'b0, 7, 123.0, 24);
+        phase_sweep(1'b0, 1, 610.5, 12);
+
+        // reset and restart at a random sample mid-sweep
+        seed = 7;
+        for (int trial = 0; trial < 24; trial++) begin
+            int m;
+            m = (trial % 2) ? 7 : 1;
+            p = 4.0 * ($unsigned($random(seed)) % Q) + 0.25 * (trial % 4);
+            context_name = $sformatf("mid-sweep %s trial %0d M=%0d", (trial % 4 < 2) ? "reset" : "restart",
+                                     trial, m);
+            start(1'b0, m, p, 5);
+            r = Q / 2 + ($unsigned($random(seed)) % Q);
+            run(r);
+            if (trial % 4 < 2) begin
+                pulse_reset(1 + trial % 3);
+            end else begin
+                restart = 1'b1;
+                run(1);
+                restart = 1'b0;
+                #1;
+                for (int k = 0; k < N; k++)
+                    `CHECK(done[k] === 1'b0 && sweeping[k] === 1'b0 && running_count[k] === '0,
+                          $sformatf("A%0d not cleared by restart", k))
+                clear_history();
+            end
+            run(3 * Q);
+            for (int k = 0; k < N; k++)
+                `CHECK(sweeps[k] >= 2, $sformatf("A%0d finished %0d sweeps after reset", k, sweeps[k]))
+        end
+
+        // bench windows
+        bench_window(60.0, 30);
+        bench_window(62.0, 30);
+        bench_window(60.0, 36);
+        context_name = "short window";
+        start(1'b0, 1, 60.0, -4);
+        run(1);
+        restart = 1'b1;
+        run(1);
+        restart = 1'b0;
+        run(10);
+        for (int k = 0; k < N; k++)
+            `CHECK(seen[k] == 1'b0, $sformatf("A%0d seen before REF fell", k))
+
+        // swapped oscillators
+        for (int m = 1; m <= 7; m += 6)
+            for (int i = 0; i < Q; i += 8) phase_sweep(1'b1, m, 4.0 * i + 1.0, 1);
+
+        // saturation
+        context_name = "saturation";
+        start(1'b0, 7, 300.0, 9);
+        run(2 * Q);
+        `CHECK(narrow_count[0] == 4'sd7 && narrow_overflow[0] == 1'b1, "positive clip")
+        `CHECK(narrow_count[1] == -4'sd8 && narrow_overflow[1] == 1'b1, "negative clip")
+        `CHECK(magnitude(narrow_count[2] - 5) <= 1 && narrow_overflow[2] == 1'b0, "no clip")
+        `CHECK(overflow == '0, "wide counters clipped")
+
+        $display("reset_unknowns = %0d", unknowns);
+        $display("failures = %0d", failed);
+        $display("%0d passed, %0d failed", passed, failed);
+        $finish;
+    end
+
+endmodule
