@@ -23,7 +23,7 @@ tran 10p 48n 0 10p
 meas tran supply avg v(vdda) from=9n to=40n
 meas tran charge integ i(vdda) from=9n to=39n
 meas tran idle avg i(vdda) from=44n to=48n
-let energy_pj = -charge/3/1p
+let energy_pj = -charge/3*supply/1p
 let idle_na = -idle/1n
 let supply_uw = (-charge/3*1e6 - idle*(1 - 1e6*10n))*supply/1u
 echo "energy_pj = $&energy_pj"

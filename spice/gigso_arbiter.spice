@@ -1,5 +1,5 @@
 * gigso_arbiter: graded NAND mutex with START-side trim
-.subckt gigso_arbiter a b qa qb en t0 t1 t2 vdda vssa wa=2 wb=2 wt=0.84 wx=2 wf=4 wpa=1 wpb=1 wq=1
+.subckt gigso_arbiter a b ya yb en t0 t1 t2 vdda vssa wa=2 wb=2 wt=0.84 wx=2 wf=4 wpa=1 wpb=1 wq=1 wy=1
 
 * side A pull-up
 xpa1 qa a vdda vdda sky130_fd_pr__pfet_01v8_hvt w={wpa} l=0.15 as={wpa*0.29} ad={wpa*0.29} ps={2*(wpa+0.29)} pd={2*(wpa+0.29)}
@@ -39,4 +39,11 @@ xnd2 nb vdda d2 vssa sky130_fd_pr__nfet_01v8 w={4*wt} l=0.15 as={4*wt*0.29} ad={
 xne0 vssa d0 vssa vssa sky130_fd_pr__nfet_01v8 w={wt} l=0.5 as={wt*0.29} ad={wt*0.29} ps={2*(wt+0.29)} pd={2*(wt+0.29)}
 xne1 vssa d1 vssa vssa sky130_fd_pr__nfet_01v8 w={2*wt} l=0.5 as={2*wt*0.29} ad={2*wt*0.29} ps={2*(2*wt+0.29)} pd={2*(2*wt+0.29)}
 xne2 vssa d2 vssa vssa sky130_fd_pr__nfet_01v8 w={4*wt} l=0.5 as={4*wt*0.29} ad={4*wt*0.29} ps={2*(4*wt+0.29)} pd={2*(4*wt+0.29)}
+
+* output buffers
+* They keep the samplers' kickback off the mutex nodes. ya rises when A wins.
+xya ya qa vssa vssa sky130_fd_pr__nfet_01v8 w={wy} l=0.15 as={wy*0.29} ad={wy*0.29} ps={2*(wy+0.29)} pd={2*(wy+0.29)}
+xyap ya qa vdda vdda sky130_fd_pr__pfet_01v8_hvt w={2*wy} l=0.15 as={2*wy*0.29} ad={2*wy*0.29} ps={2*(2*wy+0.29)} pd={2*(2*wy+0.29)}
+xyb yb qb vssa vssa sky130_fd_pr__nfet_01v8 w={wy} l=0.15 as={wy*0.29} ad={wy*0.29} ps={2*(wy+0.29)} pd={2*(wy+0.29)}
+xybp yb qb vdda vdda sky130_fd_pr__pfet_01v8_hvt w={2*wy} l=0.15 as={2*wy*0.29} ad={2*wy*0.29} ps={2*(2*wy+0.29)} pd={2*(2*wy+0.29)}
 .ends

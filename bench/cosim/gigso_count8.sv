@@ -12,17 +12,19 @@ module gigso_count8 (
     output wire [7:0]  seen
 );
 
-    wire valid   = pins[12];
-    wire rst_n   = pins[11];
-    wire restart = pins[10];
-    wire ref_bit = pins[1];
-    wire report  = pins[0];
+    // The bridges pass a ramp through x, and 0 -> x -> 1 would be two rising
+    // edges, so every bit is read as 1 only when it is a clean 1.
+    wire valid   = pins[12] === 1'b1;
+    wire rst_n   = pins[11] === 1'b1;
+    wire restart = pins[10] === 1'b1;
+    wire ref_bit = pins[1] === 1'b1;
+    wire report  = pins[0] === 1'b1;
 
     wire [7:0] code;
     wire [7:0] seen_flag;
 
     for (genvar k = 0; k < 8; k++) begin : g_pins
-        assign code[k] = pins[9 - k];
+        assign code[k] = pins[9 - k] === 1'b1;
         assign seen[7 - k] = seen_flag[k];
     end
 

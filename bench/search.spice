@@ -1,0 +1,52 @@
+GIGSO offset search: bisection of all eight offsets and the reference-tap skew
+.include ../spice/gigso.spice
+.include common/dut.spice
+
+.param code0=4 code1=4 code2=4 code3=4 code4=4 code5=4 code6=4 code7=4
+
+.include common/slots.spice
+
+bstart start_src 0 v = {vdd} * slotstart(time)
+bstop stop_src 0 v = {vdd} * slotstop(time, slotskew(time))
+vsclk sclk_src 0 0
+vpd pd_src 0 pwl 0 {vdd} 2n {vdd} 2.05n 0
+vcal cal_src 0 0
+vrefsel refsel_src 0 0
+
+.control
+set num_threads=1
+
+* offset search, 12 ps down to 0.375 ps
+set nsteps = 5
+.include common/bisect.spice
+let k = 0
+while k < 8
+  let offset = (low[k] + high[k])/2/1p
+  if found[k] = 0
+    let offset = 1e6
+  end
+  echo "bisect$&k = $&offset"
+  let k = k + 1
+end
+
+* skew at the reference taps
+* One event at d = 0 with every trim code at 0, 4 and 7 in turn.
+foreach trimcode 0 4 7
+  alterparam code0=$trimcode
+  alterparam code1=$trimcode
+  alterparam code2=$trimcode
+  alterparam code3=$trimcode
+  alterparam code4=$trimcode
+  alterparam code5=$trimcode
+  alterparam code6=$trimcode
+  alterparam code7=$trimcode
+  alterparam e0=0
+  reset
+  tran 10p 6n 0 10p
+  meas tran tap_start when v(xdut.sr)=$&half rise=1
+  meas tran tap_stop when v(xdut.pr)=$&half rise=1
+  let tapskew = (tap_stop - tap_start)/1p
+  echo "tap_skew_code$trimcode = $&tapskew"
+end
+.endc
+.end

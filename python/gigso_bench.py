@@ -1,0 +1,134 @@
+#!/usr/bin/env python3
+"""Offset and trim benches: the calibration windows and the offset search as two ngspice runs."""
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+import gigso_meas  # noqa: E402
+
+COUNTERS = ROOT / "build" / "cosim" / "gigso_count8.vvp"
+NOMINAL_PS = [-31.5 + 9 * k for k in range(8)]
+TRIM_LSB_PS = -2.5
+
+
+class BenchError(Exception):
+    pass
+
+
+def trim_codes(offsets_ps, lsb_ps=TRIM_LSB_PS):
+    """Trim code per arbiter that pulls each offset towards its nominal value."""
+    return [min(7, max(0, 4 + round((nominal - offset) / lsb_ps))) for nominal, offset in zip(NOMINAL_PS, offsets_ps)]
+
+
+def inline(path, netlist_text, seen=()):
+    """The deck's lines with its includes read in, less files whose subcircuits the netlist already holds."""
+    lines = []
+    for line in path.read_text().split("\n"):
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if not match:
+            lines.append(line)
+            continue
+        name = (path.parent / match[1]).resolve()
+        if not name.exists():
+            raise BenchError(f"{path}: {match[1]} does not exist")
+        defined = re.findall(r"(?im)^\.subckt\s+(\S+)", name.read_text())
+        held = defined and all(re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s", netlist_text) for cell in defined)
+        if name not in seen and not held:
+            lines += inline(name, netlist_text, (*seen, name))
+    return lines
+
+
+class Runner:
+    """Writes and runs decks in the sign-off run's folder, on the header and cells it was given."""
+
+    def __init__(self):
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.netlist_text = self.netlist.read_text()
+
+        # ngspice lowers the case of the whole .model line, so the compiled
+        # counters are linked into the run folder under a lowercase name.
+        if not COUNTERS.exists():
+            raise BenchError(f"{COUNTERS} is missing: run make rtl first")
+        link = self.folder / "counters.vvp"
+        link.unlink(missing_ok=True)
+        link.symlink_to(COUNTERS)
+
+    def deck(self, bench, codes=None, windows=None):
+        lines = inline(ROOT / "bench" / bench, self.netlist_text)
+        body = []
+        for line in lines[1:]:
+            line = line.replace("$ROOT/build/cosim/gigso_count8.vvp", "./counters.vvp")
+            if codes is not None and line.startswith(".param code0="):
+                line = ".param " + " ".join(f"code{k}={code}" for k, code in enumerate(codes))
+            if windows is not None and line.startswith(".csparam nwin="):
+                line = f".csparam nwin={windows}"
+            body.append(line)
+        return [lines[0], f".include {self.header}", f".include {self.netlist}", *body]
+
+    def run(self, name, lines):
+        deck = self.folder / f"{name}.spice"
+        deck.write_text("\n".join(lines) + "\n")
+        log = self.folder / f"{name}.log"
+        with open(log, "w") as handle:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=handle, stderr=subprocess.STDOUT)
+        text = log.read_text()
+        failed = re.search(r"(?m)^\s*(Error|ERROR|Fatal)\b.*$|simulation\(s\) aborted|Timestep too small|Message: .*(failed to|cannot open|mismatched).*$", text)
+        if done.returncode != 0 or failed:
+            raise BenchError(f"ngspice failed on {deck}: {failed[0] if failed else f'exit code {done.returncode}'}")
+        return text
+
+    def offsets(self, codes=None, tag=""):
+        """Four windows and the offset search, run side by side. Returns the figures and the tap skews."""
+        with ThreadPoolExecutor(2) as pool:
+            windows = pool.submit(self.run, f"windows{tag}", self.deck("windows.spice", codes))
+            search = pool.submit(self.run, f"search{tag}", self.deck("search.spice", codes))
+            text = windows.result() + "\n" + search.result()
+        skews = re.findall(r"(?m)^(tap_skew_code\d) = (\S+)$", text)
+        return gigso_meas.offsets(text), skews
+
+
+def offsets_bench(runner):
+    figures, skews = runner.offsets()
+    for name, value in figures:
+        print(gigso_meas.format_figure(name, value))
+    for name, value in skews:
+        print(f"{name}_ps = {value}")
+
+
+def trim_bench(runner):
+    # two windows at mid code
+    text = runner.run("mid_code", runner.deck("windows.spice", windows=2))
+    before = gigso_meas.count_offsets(text, windows=2)
+    codes = trim_codes(before)
+    for k in range(8):
+        print(f"before{k}_ps = {before[k]:.3f}")
+        print(f"trim{k} = {codes[k]}")
+
+    # trimmed
+    figures, _ = runner.offsets(codes, "_trimmed")
+    for name, value in figures:
+        print(gigso_meas.format_figure(f"after_{name}", value))
+    print(gigso_meas.format_figure("error_max_ps", dict(figures)["cal_error_max_ps"]))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["offsets", "trim"])
+    args = parser.parse_args(argv)
+    try:
+        runner = Runner()
+        {"offsets": offsets_bench, "trim": trim_bench}[args.bench](runner)
+    except (BenchError, gigso_meas.MeasurementError) as error:
+        sys.exit(f"gigso_bench: {error}")
+
+
+if __name__ == "__main__":
+    main()

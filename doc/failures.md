@@ -9,3 +9,15 @@ The first arbiter placed each input device below the cross-coupled device, so th
 ## Trim loaded one side only
 
 With the trim on the START side alone, the mid code added about 16 ps to every offset at tt, so the antisymmetric grading no longer gave offsets symmetric about zero. The STOP-side node now carries a fixed copy of the trim at code 4, so the two sides are balanced at the mid code and the trim moves an offset by about -2.45 ps a code (code 0 gives +9.7 ps, code 7 gives -7.5 ps on a balanced arbiter at tt).
+
+## Calibration offsets far wider than the bisection offsets
+
+The first full-circuit calibration window at tt gave count offsets of -76 to +88 ps for arbiters that bisect to -32 to +32 ps. Two causes were found in the waveforms. The graded input pull-ups went down to 0.65 um, so a mutex node that had been pulled low was only back at about 1.0 V when the next edge came, 0.5 ns later, and the side that had just won started the next race ahead. The samplers' StrongARM inputs also sat on the mutex nodes, and at M = 1 the falling clock edge of one sample lands in the next race and kicked charge back into it. The input pull-ups are now 2.5 um on every arbiter and the grading is carried by the input nfets alone, with wider cross-coupled and footer devices (10 and 20 um) to keep the range. Each mutex node now drives a small inverter, and only the inverters reach the samplers. A one-arbiter bisection then agreed within 0.6 ps between 1 GHz events and 1.6 ns events.
+
+## Bench: counters counted some samples twice
+
+The analog-to-digital bridges in front of the counters pass a ramp through an unknown state, so a VALID edge arrived as 0 to x to 1 and clocked the counters twice about half the time. The bench wrapper now reads every bit as 1 only when it is a clean 1. The same window also showed that a synchronous restart needs a VALID edge, so the windows bench puts one SCLK pulse inside each restart.
+
+## Bench: the co-simulator does not survive a reset
+
+ngspice's `reset` between the windows and the bisection runs restarted the `d_cosim` instance with no ports, and the run failed. The windows and the offset search are now two decks, run side by side by `python/gigso_bench.py`.
