@@ -19,7 +19,7 @@ GIGSO calibration windows: cycle counts of all eight arbiters against REF1 and R
 .func osc(x, t0, period, n) = ((x >= t0) && (x < t0 + n*period))*pulse(x - t0 - floor((x - t0)/period)*period, 0, period/2 - 50p)
 .func osca(x) = osc(x, tw, 1n, ncyc) + osc(x, tw + wlen, 1n, ncyc) + osc(x, tw + 2*wlen, 1n, ncyc) + osc(x, tw + 3*wlen, 1n, ncyc)
 .func oscb(x) = osc(x, tw + 60p, 996p, ncyc) + osc(x, tw + wlen + 60p, 996p, ncyc) + osc(x, tw + 2*wlen + 62p, 996p, ncyc) + osc(x, tw + 3*wlen + 62p, 996p, ncyc)
-.func sclkwin(x, t0) = osc(x, t0 - 1.9n, 1n, 1) + osc(x, t0 + 350p, 1n, ncyc)
+.func sclkwin(x, t0) = osc(x, t0 - 3.5n, 1n, 1) + osc(x, t0 + 350p, 1n, ncyc)
 .func sclk(x) = sclkwin(x, tw) + sclkwin(x, tw + wlen) + sclkwin(x, tw + 2*wlen) + sclkwin(x, tw + 3*wlen)
 
 bstart start_src 0 v = {vdd} * osca(time)
@@ -36,10 +36,10 @@ vrefsel refsel_src 0 pwl 0 0 {tw + wlen - 3n} 0 {tw + wlen - 3n + 50p} {vdd}
 * prints the running counts. The restart is synchronous, so one SCLK pulse
 * falls inside it.
 vrstn rstn 0 pwl 0 0 3n 0 3.05n {vdd}
-vrestart restart 0 pwl 0 0 {tw - 2n} 0 {tw - 2n + 50p} {vdd} {tw - 1n} {vdd} {tw - 1n + 50p} 0
-+ {tw + wlen - 2n} 0 {tw + wlen - 2n + 50p} {vdd} {tw + wlen - 1n} {vdd} {tw + wlen - 1n + 50p} 0
-+ {tw + 2*wlen - 2n} 0 {tw + 2*wlen - 2n + 50p} {vdd} {tw + 2*wlen - 1n} {vdd} {tw + 2*wlen - 1n + 50p} 0
-+ {tw + 3*wlen - 2n} 0 {tw + 3*wlen - 2n + 50p} {vdd} {tw + 3*wlen - 1n} {vdd} {tw + 3*wlen - 1n + 50p} 0
+vrestart restart 0 pwl 0 0 {tw - 3.8n} 0 {tw - 3.8n + 50p} {vdd} {tw - 1n} {vdd} {tw - 1n + 50p} 0
++ {tw + wlen - 3.8n} 0 {tw + wlen - 3.8n + 50p} {vdd} {tw + wlen - 1n} {vdd} {tw + wlen - 1n + 50p} 0
++ {tw + 2*wlen - 3.8n} 0 {tw + 2*wlen - 3.8n + 50p} {vdd} {tw + 2*wlen - 1n} {vdd} {tw + 2*wlen - 1n + 50p} 0
++ {tw + 3*wlen - 3.8n} 0 {tw + 3*wlen - 3.8n + 50p} {vdd} {tw + 3*wlen - 1n} {vdd} {tw + 3*wlen - 1n + 50p} 0
 vreport report 0 pwl 0 0 {tw + ncyc*1n + 1n} 0 {tw + ncyc*1n + 1n + 50p} {vdd} {tw + ncyc*1n + 2n} {vdd} {tw + ncyc*1n + 2n + 50p} 0
 + {tw + wlen + ncyc*1n + 1n} 0 {tw + wlen + ncyc*1n + 1n + 50p} {vdd} {tw + wlen + ncyc*1n + 2n} {vdd} {tw + wlen + ncyc*1n + 2n + 50p} 0
 + {tw + 2*wlen + ncyc*1n + 1n} 0 {tw + 2*wlen + ncyc*1n + 1n + 50p} {vdd} {tw + 2*wlen + ncyc*1n + 2n} {vdd} {tw + 2*wlen + ncyc*1n + 2n + 50p} 0

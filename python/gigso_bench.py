@@ -91,16 +91,16 @@ class Runner:
             windows = pool.submit(self.run, f"windows{tag}", self.deck("windows.spice", codes))
             search = pool.submit(self.run, f"search{tag}", self.deck("search.spice", codes))
             text = windows.result() + "\n" + search.result()
-        skews = re.findall(r"(?m)^(tap_skew_code\d) = (\S+)$", text)
-        return gigso_meas.offsets(text), skews
+        extra = re.findall(r"(?m)^(bisect\d|tap_skew_code\d) = (\S+)$", text)
+        return gigso_meas.offsets(text), extra
 
 
 def offsets_bench(runner):
-    figures, skews = runner.offsets()
+    figures, extra = runner.offsets()
+    for name, value in extra:
+        print(f"{name}_ps = {value}")
     for name, value in figures:
         print(gigso_meas.format_figure(name, value))
-    for name, value in skews:
-        print(f"{name}_ps = {value}")
 
 
 def trim_bench(runner):

@@ -42,12 +42,24 @@ xen2 enable cal vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 as=0.1218 ad=0.1
 xep1 e1 cal vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xep2 enable armed_n e1 vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
+* strobe delay
+* Four slow inverters move the strobe to about 0.5 ns after the later spine at tt,
+* close to the instant at which SCLK samples in calibration. Sampled earlier, an
+* arbiter within a few ps of its offset is still resolving and the two modes see
+* different thresholds.
+xdn1 both_d1 both vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdp1 both_d1 both vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.2 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xdn2 both_d2 both_d1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdp2 both_d2 both_d1 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.2 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xdn3 both_d3 both_d2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdp3 both_d3 both_d2 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.2 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xdn4 both_late both_d3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdp4 both_late both_d3 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.2 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+
 * fire gate
-* No separate delay line: the six gate stages from the later spine to clk make the
-* 0.3 ns at tt, and clk falls through the same stages when either spine falls.
-xfn1 fire_n both f1 vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xfn1 fire_n both_late f1 vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xfn2 f1 enable vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.18 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xfp1 fire_n both vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98
+xfp1 fire_n both_late vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98
 xfp2 fire_n enable vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * SCLK gate, PD and CAL
