@@ -60,8 +60,10 @@ First review
        exceed 18 ps at the slow corner.
      - blocks step_min, step_max
      - Typical step 9 ps. The arbiter geometry was chosen from a one-arbiter
-       bisection at three corners: the A0 cell gives -31.9 ps at tt, -43.9 ps
-       at ss_cold (1.38 times) and -30.7 ps at ff_hot (0.96 times).
+       bisection at three corners: the A0 cell gives -31.5 ps at tt, -38.9 ps
+       at ss_cold (1.23 times) and -31.7 ps at ff_hot (1.01 times). Its sizes:
+       input nfets 6.8 and 1.33 um, input pull-ups 2.5 um, cross-coupled nfets
+       10 um, footers 20 um, trim unit 2 um, all at L = 0.15 um.
      - The offsets bench at every corner. Crossing runs are not recorded yet.
    * - R6
      - At M = 1 the logic samples CODE while it settles at the slow corner.
@@ -73,8 +75,9 @@ First review
    * - R7
      - Calibration observes the arbiters earlier than normal mode does.
      - eats the cal_error margin
-     - The normal-mode strobe fires about 0.28 ns after the later spine edge at
-       tt, close to the calibration instant.
+     - The normal-mode strobe fires 0.47 ns after the later spine edge at tt,
+       close to the calibration instant (a first cut at 0.28 ns read every
+       offset 6 ps high).
      - cal_error at every corner compares the two modes.
    * - R8
      - The power-down budget used leakage figures that were too low.

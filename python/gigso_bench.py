@@ -14,7 +14,7 @@ import gigso_meas  # noqa: E402
 
 COUNTERS = ROOT / "build" / "cosim" / "gigso_count8.vvp"
 NOMINAL_PS = [-31.5 + 9 * k for k in range(8)]
-TRIM_LSB_PS = -2.5
+TRIM_LSB_PS = -2.4
 
 
 class BenchError(Exception):

@@ -14,7 +14,7 @@ def test_nominal_offsets_keep_mid_code():
 
 
 def test_code_moves_against_the_error():
-    # A code step lowers the offset by 2.5 ps, so an offset 5 ps high needs two
+    # A code step lowers the offset by 2.4 ps, so an offset 5 ps high needs two
     # steps up and one 5 ps low two steps down.
     offsets = list(NOMINAL)
     offsets[2] += 5.0

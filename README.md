@@ -18,7 +18,25 @@ The circuit is hand-written SPICE on the kit's 1.8 V devices, one block a file i
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (transistors with estimated wire loads, no layout yet), simulated by the benches of `signoff/gigso.toml` through `signoff` on the tree of this commit. The core is not drawn yet, so no figure is extracted, and there is no model yet.
+
+| Parameter | Condition | tt | ss_cold | ff_hot | Limit | Unit |
+|---|---|---|---|---|---|---|
+| Smallest offset step (step_min) | trim code 4 | 7.88 | 7.13 | 7.50 | at least 6 | ps |
+| Largest offset step (step_max) | trim code 4 | 10.50 | 11.25 | 10.13 | at most 18 | ps |
+| Count offset against bisection (cal_error) | four M = 1 windows | 2.69 | 2.94 | 3.06 | at most 5 | ps |
+| Same after trim, 8 mismatch samples (trim_error) | worst sample | 4.94 | | | at most 5 | ps |
+| Code errors, 17 skews and a PD release (function) | | 0 | 0 | 0 | 0 | |
+| Code errors, 61 skews (function_tt) | | 0 | | | 0 | |
+| STOP to a settled code, 4 ps from an offset (valid_time) | | | 1.15 | | at most 2 | ns |
+| Supply power at 1 MS/s (power) | every output toggling | 5.62 | | | at most 8 | uW |
+| Power-down current (powerdown) | PD high, transient | | | 8.17 | at most 100 | nA |
+| Smallest step, stretch (step_fast) | | | | 7.50 | at least 8 | ps |
+| START-to-STOP skew at the reference taps | trim codes 0, 4, 7 | 0.02, 0.00, -0.01 | 0.01, 0.00, -0.01 | 0.04, 0.00, -0.02 | | ps |
+
+The stretch row is not met. The rows of the model, the calibration logic and its flow have no bench yet and stand in `signoff/pending` with every part still to build.
+
+At tt the offset search puts A0 to A7 at -29.8, -19.3, -10.3, -1.7, 6.2, 14.8, 23.1 and 33.6 ps, and the cycle counts at -32, -22, -12, -4, 6, 14, 24 and 34 ps. `make calibrate` prints both with their differences.
 
 ## Pins
 

@@ -8,7 +8,7 @@ The first arbiter placed each input device below the cross-coupled device, so th
 
 ## Trim loaded one side only
 
-With the trim on the START side alone, the mid code added about 16 ps to every offset at tt, so the antisymmetric grading no longer gave offsets symmetric about zero. The STOP-side node now carries a fixed copy of the trim at code 4, so the two sides are balanced at the mid code and the trim moves an offset by about -2.45 ps a code (code 0 gives +9.7 ps, code 7 gives -7.5 ps on a balanced arbiter at tt).
+With the trim on the START side alone, the mid code added about 16 ps to every offset at tt, so the antisymmetric grading no longer gave offsets symmetric about zero. The STOP-side node now carries a fixed copy of the trim at code 4, so the two sides are balanced at the mid code. In the final geometry the trim moves an offset by about -2.4 ps a code (code 0 gives +9.7 ps and code 7 gives -7.1 ps on a balanced arbiter at tt, one-arbiter bisection).
 
 ## Calibration offsets far wider than the bisection offsets
 
@@ -21,3 +21,11 @@ The analog-to-digital bridges in front of the counters pass a ramp through an un
 ## Bench: the co-simulator does not survive a reset
 
 ngspice's `reset` between the windows and the bisection runs restarted the `d_cosim` instance with no ports, and the run failed. The windows and the offset search are now two decks, run side by side by `python/gigso_bench.py`.
+
+## Normal mode read offsets 6 ps higher than calibration
+
+With the samplers strobed 0.28 ns after the later spine edge, the offset search in normal mode put every threshold about 6 ps above the count offsets at tt, and cal_error reached 6.8 ps. An arbiter a few ps from its offset had not resolved by then, and the sampler, which reads 0 when its inputs are nearly equal, pulled the threshold up. In calibration the samplers fire about 0.5 ns after the later edge. Four slow inverters in the strobe's self-timed path now put the normal-mode strobe 0.47 ns after the later spine at tt, and cal_error fell to 2.7 ps at tt, 2.9 ps at ss_cold and 3.1 ps at ff_hot (schematic, `signoff sim` of the offsets bench at each corner).
+
+## Bench: restart missed at ss_cold
+
+The SCLK pulse that clocks the restart was placed 1.9 ns before a window, and at ss_cold its VALID came after the restart had ended, so the four windows added up. The restart now spans 3.8 ns and its SCLK pulse comes 3.5 ns before the window.
