@@ -44,6 +44,25 @@ def inline(path, netlist_text, seen=()):
     return lines
 
 
+def specialise(lines, codes=None, windows=None):
+    """The deck's lines with its trim codes, window count and counter path set for this run."""
+    wanted = {".param code0=": codes is not None, ".csparam nwin=": windows is not None}
+    found = dict.fromkeys(wanted, False)
+    out = []
+    for line in lines:
+        line = line.replace("$ROOT/build/cosim/gigso_count8.vvp", "./counters.vvp")
+        if codes is not None and line.startswith(".param code0="):
+            line = ".param " + " ".join(f"code{k}={code}" for k, code in enumerate(codes))
+            found[".param code0="] = True
+        if windows is not None and line.startswith(".csparam nwin="):
+            line = f".csparam nwin={windows}"
+            found[".csparam nwin="] = True
+        out.append(line)
+    if missing := [start for start, asked in wanted.items() if asked and not found[start]]:
+        raise BenchError(f"the deck has no line starting {missing[0]}")
+    return out
+
+
 class Runner:
     """Writes and runs decks in the sign-off run's folder, on the header and cells it was given."""
 
@@ -62,16 +81,8 @@ class Runner:
         link.symlink_to(COUNTERS)
 
     def deck(self, bench, codes=None, windows=None):
-        lines = inline(ROOT / "bench" / bench, self.netlist_text)
-        body = []
-        for line in lines[1:]:
-            line = line.replace("$ROOT/build/cosim/gigso_count8.vvp", "./counters.vvp")
-            if codes is not None and line.startswith(".param code0="):
-                line = ".param " + " ".join(f"code{k}={code}" for k, code in enumerate(codes))
-            if windows is not None and line.startswith(".csparam nwin="):
-                line = f".csparam nwin={windows}"
-            body.append(line)
-        return [lines[0], f".include {self.header}", f".include {self.netlist}", *body]
+        lines = specialise(inline(ROOT / "bench" / bench, self.netlist_text), codes, windows)
+        return [lines[0], f".include {self.header}", f".include {self.netlist}", *lines[1:]]
 
     def run(self, name, lines):
         deck = self.folder / f"{name}.spice"
@@ -86,7 +97,7 @@ class Runner:
         return text
 
     def offsets(self, codes=None, tag=""):
-        """Four windows and the offset search, run side by side. Returns the figures and the tap skews."""
+        """Four windows and the offset search, run side by side. Returns the figures, and the bisection offsets and tap skews as printed."""
         with ThreadPoolExecutor(2) as pool:
             windows = pool.submit(self.run, f"windows{tag}", self.deck("windows.spice", codes))
             search = pool.submit(self.run, f"search{tag}", self.deck("search.spice", codes))

@@ -56,3 +56,23 @@ def test_inline_fails_on_a_missing_include(tmp_path):
     (tmp_path / "deck.spice").write_text("title\n.include gone.spice\n")
     with pytest.raises(gigso_bench.BenchError):
         gigso_bench.inline(tmp_path / "deck.spice", "")
+
+
+def test_specialise_sets_codes_windows_and_counters():
+    lines = ["title", ".param code0=4 code1=4", ".csparam nwin=4", 'sim_args=["$ROOT/build/cosim/gigso_count8.vvp"]']
+    out = gigso_bench.specialise(lines, codes=[1, 2, 3, 4, 5, 6, 7, 0], windows=2)
+    assert out[1] == ".param code0=1 code1=2 code2=3 code3=4 code4=5 code5=6 code6=7 code7=0"
+    assert out[2] == ".csparam nwin=2"
+    assert out[3] == 'sim_args=["./counters.vvp"]'
+
+
+def test_specialise_leaves_the_deck_alone_when_nothing_is_asked():
+    lines = ["title", ".param code0=4 code1=4", ".csparam nwin=4"]
+    assert gigso_bench.specialise(lines) == lines
+
+
+def test_specialise_fails_where_the_deck_lacks_the_line():
+    with pytest.raises(gigso_bench.BenchError):
+        gigso_bench.specialise(["title", ".csparam nwin=4"], codes=[4] * 8)
+    with pytest.raises(gigso_bench.BenchError):
+        gigso_bench.specialise(["title", ".param code0=4"], windows=2)
