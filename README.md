@@ -18,7 +18,7 @@ The circuit is hand-written SPICE on the kit's 1.8 V devices, one block a file i
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads, no layout yet), simulated by the benches of `signoff/gigso.toml` through `signoff` on the tree of this commit. The core is not drawn yet, so no figure is extracted, and there is no model yet.
+Every figure below is from the schematic (transistors with estimated wire loads, no layout yet), simulated by the benches of `signoff/gigso.toml` in the CI run `signoff run signoff/gigso.toml` of commit e616a89 on a clean clone. Its verdict was SIGNOFF OPEN. The core is not drawn yet, so no figure is extracted, and there is no model yet.
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Limit | Unit |
 |---|---|---|---|---|---|---|
@@ -61,4 +61,4 @@ make test        # unit tests, the counting-logic testbench, then signoff run si
 make calibrate   # offsets bench at tt: bisection offset, count offset and their difference per arbiter
 ```
 
-`.ci/run` installs what the checks use and runs `make test`. CI_TIME
+`.ci/run` installs what the checks use and runs `make test`. On 8 cores the whole CI took 2739 s (46 min) for commit e616a89, most of it in the trim bench's eight mismatch samples and the 1 us power-down transient.
