@@ -52,9 +52,10 @@ First review
        are switched off by a footer. Grading is antisymmetric and the trim
        loads an internal node.
      - The offsets bench prints the skew at the reference taps at trim codes 0,
-       4 and 7, and the trim bench runs eight mismatch samples. Still open: a
-       30-pair mismatch run of the tree alone gave 0.50 ps sigma against the
-       0.3 ps budget.
+       4 and 7 (within 0.04 ps at every corner, schematic), and the trim bench
+       runs eight mismatch samples (worst 4.94 ps). Still open: a 30-pair
+       mismatch run of the tree alone gave 0.50 ps sigma against the 0.3 ps
+       budget.
    * - R5
      - Offsets scale with corners far beyond 0.75 to 1.5, so a 10 ps step can
        exceed 18 ps at the slow corner.
@@ -83,8 +84,8 @@ First review
      - The power-down budget used leakage figures that were too low.
      - may block powerdown
      - Devices off in power-down and outside edge paths use L = 0.18 um.
-     - The powerdown bench at ff_hot. The device-by-device table is not built
-       yet.
+     - The powerdown bench at ff_hot (8.2 nA, schematic). The device-by-device
+       table is not built yet.
    * - R9
      - Swapped oscillators cannot be seen from the 1-to-0 events.
      - breaks a required rejection
@@ -96,7 +97,8 @@ First review
      - misses the 30 minute aim
      - 10 ps maximum step, bisection with 3.5 ns event slots, two windows before
        trim.
-     - CI wall time recorded in the README.
+     - CI wall time recorded in the README (2739 s on 8 cores, still over the
+       30 minute aim).
    * - R11
      - Releasing PD while START and STOP are high gives a false conversion.
      - minor
