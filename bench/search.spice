@@ -19,13 +19,14 @@ set num_threads=1
 * offset search, 12 ps down to 0.375 ps
 set nsteps = 5
 .include common/bisect.spice
+* An arbiter that never read 1 in the coarse pass prints no offset, so the
+* figures that need it fail.
 let k = 0
 while k < 8
   let offset = (low[k] + high[k])/2/1p
-  if found[k] = 0
-    let offset = 1e6
+  if found[k] = 1
+    echo "bisect$&k = $&offset"
   end
-  echo "bisect$&k = $&offset"
   let k = k + 1
 end
 
