@@ -8,6 +8,7 @@ SIGNOFF ?= signoff
 all: rtl
 
 include mk/rtl.mk
+include mk/layout.mk
 
 # unit tests of the measurement and bench code
 pytest:

@@ -1,0 +1,447 @@
+# Schematic reader, device generator wrapper and the arbiter cell for gigso_core.tcl
+
+# painting, in um on the 5 nm grid
+proc g {v} {return [expr {round($v * 200.0) / 200.0}]}
+proc um {v} {return "[format %.3f [g $v]]um"}
+proc rect {layer x0 y0 x1 y1} {
+    box [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
+        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
+    paint $layer
+}
+proc via1 {x y} {rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]}
+proc via2 {x y} {rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]}
+proc port_label {net x y layer} {
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $net c $layer
+    port make
+}
+
+# schematic
+proc read_subckt {path name} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    regsub -all {\n\+} $text " " text
+    set inside 0
+    set result [dict create ports {} params {} instances {}]
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "*"} continue
+        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $name} {
+            set inside 1
+            foreach word [lrange $words 2 end] {
+                if {[regexp {^([^=]+)=(.*)$} $word -> key value]} {
+                    dict set result params $key $value
+                } else {
+                    dict lappend result ports $word
+                }
+            }
+        } elseif {$inside && [lindex $words 0] eq ".ends"} {
+            break
+        } elseif {$inside && [string index [lindex $words 0] 0] eq "x"} {
+            set first [lsearch -glob $words *=*]
+            if {$first < 0} {set first [llength $words]}
+            set params {}
+            foreach word [lrange $words $first end] {
+                regexp {^([^=]+)=(.*)$} $word -> key value
+                dict set params $key $value
+            }
+            dict set result instances [lindex $words 0] [dict create \
+                nets [lrange $words 1 $first-2] model [lindex $words $first-1] params $params]
+        }
+    }
+    if {!$inside} {error "no subcircuit $name in $path"}
+    return $result
+}
+
+proc bind {ports nets} {
+    set map {}
+    foreach port $ports net $nets {dict set map $port $net}
+    return $map
+}
+
+proc spice_value {text params} {
+    set e [string trim $text "{}' "]
+    dict for {key value} $params {set P($key) $value}
+    regsub -all {(^|[^0-9.A-Za-z_])([A-Za-z_][A-Za-z0-9_]*)} $e {\1$P(\2)} e
+    return [g [expr $e]]
+}
+
+# Fingers: as few as keep each under fmax, with a finger width on the grid.
+# Split fingers stay 0.9 um or wider, which two bars over the diffusion need.
+proc fingers {w} {
+    set units [expr {round($w * 200)}]
+    set least [expr {max(1, int(ceil($w / $::fmax - 1e-9)))}]
+    if {$least == 1} {return 1}
+    for {set n $least} {$n <= 4 * $least} {incr n} {
+        if {$units % $n == 0 && $units / $n >= 180} {return $n}
+    }
+    error "no finger count for W = $w"
+}
+
+proc make_device {model w l} {
+    set nf [fingers $w]
+    set fw [expr {$w / $nf}]
+    set both [expr {$nf > 1 && $l < 0.26}]
+    box 0 0 0 0
+    set inst dev[incr ::device_count]
+    magic::gencell sky130::$model $inst w [format %.3f $fw] l $l nf $nf guard 0 topc 1 botc $both
+    return [dict create cell [instance list celldef $inst] model $model nf $nf]
+}
+
+# Geometry of a generated device, in its own coordinates: contact columns,
+# poly contact pads, and the gate buses and strap that the wiring adds.
+proc read_device {path} {
+    set f [open $path]
+    set layer ""
+    set shapes {}
+    set unit 0.01
+    foreach line [split [read $f] "\n"] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> num den]} {set unit [expr {0.01 * $num / $den}]}
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1] && $layer ne "checkpaint"} {
+            dict lappend shapes $layer [lmap v [list $x0 $y0 $x1 $y1] {expr {$v * $unit}}]
+        }
+    }
+    close $f
+    set all {}
+    set gates {}
+    dict for {layer list} $shapes {
+        lappend all {*}$list
+        if {[regexp {^[np]mos} $layer]} {lappend gates {*}$list}
+    }
+    set box [bounds $all]
+    set diff [bounds $gates]
+    set yc [expr {([lindex $diff 1] + [lindex $diff 3]) / 2.0}]
+    set metal [concat [dict get $shapes metal1] [dict_get $shapes viali]]
+
+    set cols {}
+    foreach c [concat [dict_get $shapes ndiffc] [dict_get $shapes pdiffc]] {
+        lassign $c x0 y0 x1 y1
+        set hits {}
+        foreach m $metal {
+            if {[lindex $m 0] <= $x1 && [lindex $m 2] >= $x0 && [lindex $m 1] > [lindex $diff 1] - 0.1 && [lindex $m 3] < [lindex $diff 3] + 0.1} {lappend hits $m}
+        }
+        lassign [bounds $hits] mx0 my0 mx1 my1
+        dict set cols [format %.3f [expr {($x0 + $x1) / 2.0}]] [list $my0 $my1 [expr {($mx1 - $mx0) / 2.0}]]
+    }
+    # A column too short for two bars is lengthened downwards; only single
+    # fingers are that short, and they have no poly contact below.
+    set columns {}
+    foreach cx [lsort -real [dict keys $cols]] {
+        lassign [dict get $cols $cx] y0 y1 hw
+        lappend columns [list $cx [expr {min($y0, $y1 - 0.9)}] $y1 $hw]
+    }
+    set low [expr {min([lindex $box 1], [lindex $columns 0 1])}]
+    set box [lreplace $box 1 1 $low]
+
+    set top {}
+    set bottom {}
+    foreach c [dict_get $shapes polycont] {
+        lassign $c x0 y0 x1 y1
+        set hits {}
+        foreach m $metal {
+            if {[lindex $m 0] <= $x1 && [lindex $m 2] >= $x0 && [lindex $m 1] <= $y1 && [lindex $m 3] >= $y0} {lappend hits $m}
+        }
+        if {$y0 > $yc} {lappend top [bounds $hits]} else {lappend bottom [bounds $hits]}
+    }
+    set buses {}
+    foreach pads [list $top $bottom] which {top bottom} {
+        if {[llength $pads] == 0} continue
+        lassign [bounds $pads] x0 y0 x1 y1
+        if {$x1 - $x0 < 0.6} {
+            set xm [expr {($x0 + $x1) / 2.0}]
+            set x0 [expr {$xm - 0.3}]
+            set x1 [expr {$xm + 0.3}]
+        }
+        if {$which eq "top"} {set y1 [expr {$y0 + 0.3}]} else {set y0 [expr {$y1 - 0.3}]}
+        dict set buses $which [list $x0 $y0 $x1 $y1]
+    }
+    set strap {}
+    if {[dict size $buses] == 2} {
+        set xs [expr {[lindex $columns end 0] + 0.27}]
+        set strap [list $xs [lindex [dict get $buses bottom] 1] [expr {$xs + 0.2}] [lindex [dict get $buses top] 3]]
+        foreach which {top bottom} {dict set buses $which [lreplace [dict get $buses $which] 2 2 [expr {$xs + 0.2}]]}
+    }
+    set ext [bounds [concat [list $box] [dict values $buses] [expr {$strap eq "" ? {} : [list $strap]}]]]
+    lassign $ext x0 y0 x1 y1
+    return [dict create columns $columns buses $buses strap $strap yc $yc \
+        x0 [expr {$x0 - 0.1}] x1 [expr {$x1 + 0.1}] below [expr {$yc - $y0}] above [expr {$y1 - $yc}]]
+}
+
+proc bounds {rects} {
+    set b {1e9 1e9 -1e9 -1e9}
+    foreach r $rects {
+        lassign $r x0 y0 x1 y1
+        set b [list [expr {min([lindex $b 0], $x0)}] [expr {min([lindex $b 1], $y0)}] \
+                    [expr {max([lindex $b 2], $x1)}] [expr {max([lindex $b 3], $y1)}]]
+    }
+    return $b
+}
+proc dict_get {d key} {expr {[dict exists $d $key] ? [dict get $d $key] : {}}}
+
+
+# free x for a metal3 vertical over y0..y1, nearest to want within lo..hi
+proc find_x {lo hi want y0 y1} {
+    set xs {}
+    for {set x [expr {ceil($lo * 20) / 20.0}]} {$x <= $hi + 1e-9} {set x [expr {$x + 0.05}]} {
+        lappend xs [list [expr {abs($x - $want)}] $x]
+    }
+    foreach pair [lsort -real -index 0 $xs] {
+        set x [lindex $pair 1]
+        set clear 1
+        foreach r $::occupied {
+            lassign $r rx0 ry0 rx1 ry1
+            if {$x - 0.17 < $rx1 + 0.3 && $x + 0.17 > $rx0 - 0.3 && $y0 < $ry1 + 0.3 && $y1 > $ry0 - 0.3} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} {return [g $x]}
+    }
+    return ""
+}
+
+proc net_of {local nets} {
+    if {![dict exists $nets $local]} {return $local}
+    return [expr {[dict get $nets $local] in {vdda vssa} ? [dict get $nets $local] : $local}]
+}
+
+# Buses, strap and source/drain bars of one placed device. Returns its
+# terminals: net and the places (y, x range) a vertical may land on.
+proc wire_device {d ox oy sign sx0 sx1 netlist} {
+    lassign $netlist dnet gnet snet
+    set gate {}
+    dict for {which b} [dict get $d buses] {
+        lassign $b x0 y0 x1 y1
+        set bx0 [expr {$ox + $sign * $x0}]
+        set bx1 [expr {$ox + $sign * $x1}]
+        rect metal1 $bx0 [expr {$oy + $y0}] $bx1 [expr {$oy + $y1}]
+        lappend gate [list [expr {$oy + ($y0 + $y1) / 2.0}] [expr {min($bx0, $bx1) + 0.16}] [expr {max($bx0, $bx1) - 0.16}]]
+    }
+    if {[dict get $d strap] ne ""} {
+        lassign [dict get $d strap] x0 y0 x1 y1
+        rect metal1 [expr {$ox + $sign * $x0}] [expr {$oy + $y0}] [expr {$ox + $sign * $x1}] [expr {$oy + $y1}]
+    }
+    set terms [list [list $gnet gate $gate]]
+
+    set columns [dict get $d columns]
+    # drains along the top of the diffusion, sources along the bottom
+    lassign [lindex $columns 0] cx cy0 cy1
+    set yd [expr {$oy + $cy1 - 0.2}]
+    set ys [expr {$oy + $cy0 + 0.2}]
+    set i 0
+    foreach col $columns {
+        lassign $col cx y0 y1 hw
+        set x [expr {$ox + $sign * $cx}]
+        set y [expr {$i % 2 ? $ys : $yd}]
+        rect metal1 [expr {$x - $hw}] [expr {$oy + $y0}] [expr {$x + $hw}] [expr {$oy + $y1}]
+        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+        via1 $x $y
+        incr i
+    }
+    foreach y [list $yd $ys] net [list $dnet $snet] {
+        rect metal2 [expr {$sx0 + 0.1}] [expr {$y - 0.14}] [expr {$sx1 - 0.1}] [expr {$y + 0.14}]
+        lappend terms [list $net bar [list [list $y [expr {$sx0 + 0.24}] [expr {$sx1 - 0.24}]]]]
+    }
+    return $terms
+}
+
+# One arbiter: devices in three rows, tracks in four channels, metal3 between.
+# The half on the left holds side $left; the other half is its mirror image.
+proc draw_arbiter {name} {
+    global cells rows devices channels track_y row_y tapped height nwell_y core_ports north_ports arbiter
+    set info [dict get $cells $name]
+    set left [dict get $info left]
+    set nets [dict get $info nets]
+    load gigso_arb_[string range $name 1 end]
+    set ::occupied {}
+
+    # slot widths, the same in both halves
+    set half 0.0
+    foreach {row pairs} $rows {
+        set sum 0.0
+        foreach pair $pairs {
+            set sw 2.4
+            foreach dev $pair {
+                set d [dict get $devices [dict get $info dev $dev]]
+                set sw [expr {max($sw, [dict get $d x1] - [dict get $d x0] + 0.6)}]
+            }
+            dict set slot_width $row $pair [g $sw]
+            set sum [expr {$sum + [g $sw]}]
+        }
+        set half [expr {max($half, $sum)}]
+    }
+    set lanes 3.0
+    set half [g [expr {$half + 0.15 + $lanes}]]
+    set width [expr {2 * $half}]
+    dict set cells $name width $width
+    set right [expr {$left eq "a" ? "b" : "a"}]
+    set span [dict create $left [list 0.45 [expr {$half - 0.45}]] $right [list [expr {$half + 0.45}] [expr {$width - 0.45}]]]
+
+    # devices
+    set terminals {}
+    foreach {row pairs} $rows {
+        set ry [dict get $row_y $row]
+        set used 0.15
+        foreach pair $pairs {
+            set sw [dict get $slot_width $row $pair]
+            foreach dev $pair side {a b} {
+                set d [dict get $devices [dict get $info dev $dev]]
+                set flip [expr {$side ne $left}]
+                set sx0 [expr {$flip ? $half + $used : $half - $used - $sw}]
+                set sx1 [expr {$sx0 + $sw}]
+                set mid [expr {([dict get $d x0] + [dict get $d x1]) / 2.0}]
+                set oy [g [expr {$ry - [dict get $d yc]}]]
+                if {$flip} {
+                    set ox [g [expr {($sx0 + $sx1) / 2.0 + $mid}]]
+                    getcell [dict get $d cell] h child 0 0 parent [um $ox] [um $oy]
+                } else {
+                    set ox [g [expr {($sx0 + $sx1) / 2.0 - $mid}]]
+                    getcell [dict get $d cell] child 0 0 parent [um $ox] [um $oy]
+                }
+                set local [lrange [dict get $arbiter instances $dev nets] 0 2]
+                foreach term [wire_device $d $ox $oy [expr {$flip ? -1 : 1}] $sx0 $sx1 [lmap n $local {net_of $n $nets}]] {
+                    lappend terminals [linsert $term end $side]
+                }
+            }
+            set used [expr {$used + $sw}]
+        }
+    }
+
+    # tracks each net may use: height and x range
+    set tracks {}
+    foreach {part slots} $channels {
+        foreach slot $slots ty [dict get $track_y $part] {
+            foreach net $slot side {a b} {
+                set range [expr {[llength $slot] == 2 ? [dict get $span $side] : [list 0.45 [expr {$width - 0.45}]]}]
+                dict lappend tracks $net [list $ty {*}$range]
+            }
+        }
+    }
+
+    # a vertical from every terminal to the nearest track of its net
+    set verticals {}
+    set points {}
+    set order {}
+    foreach term $terminals {
+        set room 0
+        foreach option [lindex $term 2] {set room [expr {max($room, [lindex $option 2] - [lindex $option 1])}]}
+        lappend order [list $room $term]
+    }
+    foreach item [lsort -real -index 0 $order] {
+        lassign [lindex $item 1] net kind options side
+        set tries {}
+        foreach option $options {
+            foreach track [dict get $tracks $net] {
+                lappend tries [list [expr {abs([lindex $track 0] - [lindex $option 0])}] $option $track]
+            }
+        }
+        set x ""
+        foreach try [lsort -real -index 0 $tries] {
+            lassign [lindex $try 1] ya lo hi
+            lassign [lindex $try 2] ty tlo thi
+            set lo [expr {max($lo, $tlo)}]
+            set hi [expr {min($hi, $thi)}]
+            set y0 [expr {min($ya, $ty) - 0.17}]
+            set y1 [expr {max($ya, $ty) + 0.17}]
+            if {$y1 - $y0 < 0.75} {
+                if {$ty > $ya} {set y1 [expr {$y0 + 0.75}]} else {set y0 [expr {$y1 - 0.75}]}
+            }
+            set x [find_x $lo $hi [expr {($lo + $hi) / 2.0}] $y0 $y1]
+            if {$x ne ""} break
+        }
+        if {$x eq ""} {error "$name: no room for a vertical of $net"}
+        lappend ::occupied [list [expr {$x - 0.17}] $y0 [expr {$x + 0.17}] $y1]
+        lappend verticals [list $x $y0 $y1 $ya $ty $kind]
+        dict lappend points "$ty $net" $x
+    }
+
+    # cell pins: spine inputs leave at the bottom, everything else at the top
+    set pins {}
+    foreach port {a b ya yb en t0 t1 t2} {
+        set net [dict get $nets $port]
+        if {$net in {vdda vssa} || !($net in $core_ports)} continue
+        lassign [lindex [dict get $tracks $port] 0] ty lo hi
+        if {$port in {a b}} {
+            set lo [expr {max($lo, 2.5)}]
+            set hi [expr {min($hi, $width - 2.5)}]
+            set x [find_x $lo $hi [expr {($lo + $hi) / 2.0}] 0 [expr {$ty + 0.17}]]
+            set y0 0
+            set y1 [expr {$ty + 0.17}]
+            set dir south
+        } else {
+            set want [expr {($lo + $hi) / 2.0}]
+            if {[dict exists $points "$ty $port"]} {
+                set xs [dict get $points "$ty $port"]
+                set want [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+            }
+            set y0 [expr {$ty - 0.17}]
+            set y1 $height
+            set x [find_x $lo $hi $want $y0 $y1]
+            set dir north
+        }
+        if {$x eq ""} {error "$name: no room for pin $port"}
+        lappend ::occupied [list [expr {$x - 0.17}] $y0 [expr {$x + 0.17}] $y1]
+        rect metal3 [expr {$x - 0.17}] $y0 [expr {$x + 0.17}] $y1
+        via2 $x $ty
+        dict lappend points "$ty $port" $x
+        lappend pins [list $port $x $dir]
+    }
+
+    # metal3 verticals with their vias
+    foreach v $verticals {
+        lassign $v x y0 y1 ya ty kind
+        rect metal3 [expr {$x - 0.17}] $y0 [expr {$x + 0.17}] $y1
+        via2 $x $ty
+        if {$kind eq "gate"} {
+            via1 $x $ya
+            rect metal2 [expr {$x - 0.23}] [expr {$ya - 0.15}] [expr {$x + 0.23}] [expr {$ya + 0.15}]
+        }
+        via2 $x $ya
+    }
+
+    # tracks, supply rails and tap strips
+    foreach {part slots} $channels {
+        foreach slot $slots ty [dict get $track_y $part] {
+            if {$slot in {vssa vdda}} {
+                set rail [expr {[dict exists $tapped $part] && $ty == [lindex [dict get $track_y $part] 0]}]
+                set hw [expr {$rail ? 0.2 : 0.14}]
+                rect metal2 0 [expr {$ty - $hw}] $width [expr {$ty + $hw}]
+                foreach x [dict_get $points "$ty $slot"] {via2 $x $ty}
+                if {$rail} {
+                    set diff [dict get $tapped $part]
+                    rect $diff 0 [expr {$ty - 0.25}] $width [expr {$ty + 0.25}]
+                    rect ${diff}cont 0.35 [expr {$ty - 0.085}] [expr {$width - 0.35}] [expr {$ty + 0.085}]
+                    rect locali 0 [expr {$ty - 0.085}] $width [expr {$ty + 0.085}]
+                    rect viali 0.35 [expr {$ty - 0.085}] [expr {$width - 0.35}] [expr {$ty + 0.085}]
+                    rect metal1 0 [expr {$ty - 0.2}] $width [expr {$ty + 0.2}]
+                    rect via1 0.35 [expr {$ty - 0.13}] [expr {$width - 0.35}] [expr {$ty + 0.13}]
+                }
+                continue
+            }
+            foreach net $slot {
+                set xs [dict_get $points "$ty $net"]
+                if {$net eq "en" && "en" in [lmap p $pins {lindex $p 0}]} {
+                    rect metal2 0 [expr {$ty - 0.14}] $width [expr {$ty + 0.14}]
+                } elseif {[llength $xs]} {
+                    rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.35}] [expr {$ty - 0.14}] \
+                                [expr {[tcl::mathfunc::max {*}$xs] + 0.35}] [expr {$ty + 0.14}]
+                } else {
+                    continue
+                }
+                foreach x $xs {via2 $x $ty}
+            }
+        }
+    }
+    rect nwell 0 $nwell_y $width $height
+    return $pins
+}
+
+proc cell_x {name x} {
+    set at [dict get $::cells $name at]
+    if {$name in $::flipped} {return [expr {$at + [dict get $::cells [dict get $::cells $name drawn] width] - $x}]}
+    return [expr {$at + $x}]
+}
+
+proc spine_track {y x0 x1} {rect metal2 $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]}
