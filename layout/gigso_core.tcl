@@ -17,7 +17,7 @@ set rows {
 # in the side a half. The first track of c0, c2 and c3 sits on a tap strip.
 set channels {
     c0 {vssa {c0 d0} {c1 d1} {c2 d2}}
-    c1 {vssa vdda {na nb} {fa fb} t0 t1 t2}
+    c1 {t0 t1 t2 vdda {na nb} vssa {fa fb}}
     c2 {vssa {a b} qa qb en {ya yb}}
     c3 {vdda}
 }

@@ -69,14 +69,17 @@ proc spice_value {text params} {
 
 # Fingers: as few as keep each under fmax, with a finger width on the grid.
 # Split fingers stay 0.9 um or wider, which two bars over the diffusion need.
+# A width with no such split gets fewer, wider fingers and a taller row.
 proc fingers {w} {
     set units [expr {round($w * 200)}]
     set least [expr {max(1, int(ceil($w / $::fmax - 1e-9)))}]
-    if {$least == 1} {return 1}
     for {set n $least} {$n <= 4 * $least} {incr n} {
-        if {$units % $n == 0 && $units / $n >= 180} {return $n}
+        if {$units % $n == 0 && ($n == 1 || $units / $n >= 180)} {return $n}
     }
-    error "no finger count for W = $w"
+    for {set n [expr {$least - 1}]} {$n > 1} {incr n -1} {
+        if {$units % $n == 0} {return $n}
+    }
+    return 1
 }
 
 proc make_device {model w l} {
@@ -86,7 +89,13 @@ proc make_device {model w l} {
     box 0 0 0 0
     set inst dev[incr ::device_count]
     magic::gencell sky130::$model $inst w [format %.3f $fw] l $l nf $nf guard 0 topc 1 botc $both
-    return [dict create cell [instance list celldef $inst] model $model nf $nf]
+
+    # The generator names a cell by a short hash of its parameters, and two
+    # sizes can share one, the second drawing over the first. Each cell is
+    # renamed at once, so that the next hash finds its name free.
+    set name [string map {. p sky130_fd_pr__ gigso_} [format "%s_w%.3f_l%.2f_nf%d" $model $fw $l $nf]]
+    cellname rename [instance list celldef $inst] $name
+    return [dict create cell $name model $model nf $nf]
 }
 
 # Geometry of a generated device, in its own coordinates: contact columns,
@@ -149,10 +158,10 @@ proc read_device {path} {
     foreach pads [list $top $bottom] which {top bottom} {
         if {[llength $pads] == 0} continue
         lassign [bounds $pads] x0 y0 x1 y1
-        if {$x1 - $x0 < 0.6} {
+        if {$x1 - $x0 < 1.0} {
             set xm [expr {($x0 + $x1) / 2.0}]
-            set x0 [expr {$xm - 0.3}]
-            set x1 [expr {$xm + 0.3}]
+            set x0 [expr {$xm - 0.5}]
+            set x1 [expr {$xm + 0.5}]
         }
         if {$which eq "top"} {set y1 [expr {$y0 + 0.3}]} else {set y0 [expr {$y1 - 0.3}]}
         dict set buses $which [list $x0 $y0 $x1 $y1]
@@ -242,7 +251,7 @@ proc wire_device {d ox oy sign sx0 sx1 netlist} {
     }
     foreach y [list $yd $ys] net [list $dnet $snet] {
         rect metal2 [expr {$sx0 + 0.1}] [expr {$y - 0.14}] [expr {$sx1 - 0.1}] [expr {$y + 0.14}]
-        lappend terms [list $net bar [list [list $y [expr {$sx0 + 0.24}] [expr {$sx1 - 0.24}]]]]
+        lappend terms [list $net bar [list [list $y [expr {$sx0 + 0.3}] [expr {$sx1 - 0.3}]]]]
     }
     return $terms
 }
@@ -255,7 +264,6 @@ proc draw_arbiter {name} {
     set left [dict get $info left]
     set nets [dict get $info nets]
     load gigso_arb_[string range $name 1 end]
-    set ::occupied {}
 
     # slot widths, the same in both halves
     set half 0.0
@@ -276,17 +284,18 @@ proc draw_arbiter {name} {
     set half [g [expr {$half + 0.15 + $lanes}]]
     set width [expr {2 * $half}]
     dict set cells $name width $width
-    set right [expr {$left eq "a" ? "b" : "a"}]
-    set span [dict create $left [list 0.45 [expr {$half - 0.45}]] $right [list [expr {$half + 0.45}] [expr {$width - 0.45}]]]
+    set span [list [list 0.45 [expr {$half - 0.45}]] [list [expr {$half + 0.45}] [expr {$width - 0.45}]]]
 
-    # devices
-    set terminals {}
+    # devices, left half first; jobs are the verticals still to be placed
+    set jobs {}
+    set stage {p 0 n1 0 n2 2}
     foreach {row pairs} $rows {
         set ry [dict get $row_y $row]
         set used 0.15
         foreach pair $pairs {
             set sw [dict get $slot_width $row $pair]
-            foreach dev $pair side {a b} {
+            foreach dev [expr {$left eq "a" ? $pair : [lreverse $pair]}] {
+                set side [expr {$dev eq [lindex $pair 0] ? "a" : "b"}]
                 set d [dict get $devices [dict get $info dev $dev]]
                 set flip [expr {$side ne $left}]
                 set sx0 [expr {$flip ? $half + $used : $half - $used - $sw}]
@@ -302,91 +311,120 @@ proc draw_arbiter {name} {
                 }
                 set local [lrange [dict get $arbiter instances $dev nets] 0 2]
                 foreach term [wire_device $d $ox $oy [expr {$flip ? -1 : 1}] $sx0 $sx1 [lmap n $local {net_of $n $nets}]] {
-                    lappend terminals [linsert $term end $side]
+                    lassign $term net kind options
+                    set room 0
+                    foreach option $options {set room [expr {max($room, [lindex $option 2] - [lindex $option 1])}]}
+                    lappend jobs [list [dict get $stage $row] $room $net $kind $options]
                 }
             }
             set used [expr {$used + $sw}]
         }
     }
 
-    # tracks each net may use: height and x range
+    # Tracks each net may use: height and x range. A pair's first net runs in
+    # the left half; the names are swapped in cells drawn with side b on the
+    # left, so that a graded arbiter and its flipped twin share every height.
     set tracks {}
     foreach {part slots} $channels {
         foreach slot $slots ty [dict get $track_y $part] {
-            foreach net $slot side {a b} {
-                set range [expr {[llength $slot] == 2 ? [dict get $span $side] : [list 0.45 [expr {$width - 0.45}]]}]
+            foreach net $slot range [list [lindex $span 0] [lindex $span 1]] {
+                if {[llength $slot] == 1} {set range [list 0.45 [expr {$width - 0.45}]]}
                 dict lappend tracks $net [list $ty {*}$range]
             }
         }
     }
-
-    # a vertical from every terminal to the nearest track of its net
-    set verticals {}
-    set points {}
-    set order {}
-    foreach term $terminals {
-        set room 0
-        foreach option [lindex $term 2] {set room [expr {max($room, [lindex $option 2] - [lindex $option 1])}]}
-        lappend order [list $room $term]
+    set swap {}
+    if {$left eq "b"} {
+        set swap {a b b a qa qb qb qa na nb nb na fa fb fb fa ya yb yb ya c0 d0 d0 c0 c1 d1 d1 c1 c2 d2 d2 c2}
     }
-    foreach item [lsort -real -index 0 $order] {
-        lassign [lindex $item 1] net kind options side
-        set tries {}
-        foreach option $options {
-            foreach track [dict get $tracks $net] {
-                lappend tries [list [expr {abs([lindex $track 0] - [lindex $option 0])}] $option $track]
-            }
-        }
-        set x ""
-        foreach try [lsort -real -index 0 $tries] {
-            lassign [lindex $try 1] ya lo hi
-            lassign [lindex $try 2] ty tlo thi
-            set lo [expr {max($lo, $tlo)}]
-            set hi [expr {min($hi, $thi)}]
-            set y0 [expr {min($ya, $ty) - 0.17}]
-            set y1 [expr {max($ya, $ty) + 0.17}]
-            if {$y1 - $y0 < 0.75} {
-                if {$ty > $ya} {set y1 [expr {$y0 + 0.75}]} else {set y0 [expr {$y1 - 0.75}]}
-            }
-            set x [find_x $lo $hi [expr {($lo + $hi) / 2.0}] $y0 $y1]
-            if {$x ne ""} break
-        }
-        if {$x eq ""} {error "$name: no room for a vertical of $net"}
-        lappend ::occupied [list [expr {$x - 0.17}] $y0 [expr {$x + 0.17}] $y1]
-        lappend verticals [list $x $y0 $y1 $ya $ty $kind]
-        dict lappend points "$ty $net" $x
-    }
+    set track_of [list apply {{tracks swap net} {
+        dict get $tracks [expr {[dict exists $swap $net] ? [dict get $swap $net] : $net}]
+    }} $tracks $swap]
 
-    # cell pins: spine inputs leave at the bottom, everything else at the top
-    set pins {}
+    # cell pins: spine inputs leave at the bottom before the bank is wired,
+    # the rest at the top once their tracks are known
     foreach port {a b ya yb en t0 t1 t2} {
         set net [dict get $nets $port]
         if {$net in {vdda vssa} || !($net in $core_ports)} continue
-        lassign [lindex [dict get $tracks $port] 0] ty lo hi
-        if {$port in {a b}} {
-            set lo [expr {max($lo, 2.5)}]
-            set hi [expr {min($hi, $width - 2.5)}]
-            set x [find_x $lo $hi [expr {($lo + $hi) / 2.0}] 0 [expr {$ty + 0.17}]]
-            set y0 0
-            set y1 [expr {$ty + 0.17}]
-            set dir south
-        } else {
-            set want [expr {($lo + $hi) / 2.0}]
-            if {[dict exists $points "$ty $port"]} {
-                set xs [dict get $points "$ty $port"]
-                set want [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+        lappend jobs [list [expr {$port in {a b} ? 1 : 3}] 1e9 $port pin {}]
+    }
+
+    # A metal3 vertical for every job, the least room first. Staged, the mutex
+    # rows and the spine taps come before the bank, so that a graded arbiter
+    # and its twin place them alike; a cell too tight for that is done unstaged.
+    foreach staged {1 0} {
+        set ::occupied {}
+        set verticals {}
+        set points {}
+        set pins {}
+        set x ""
+        set ordered [lsort -real -index 1 $jobs]
+        if {$staged} {set ordered [lsort -integer -index 0 $ordered]}
+        foreach job $ordered {
+            lassign $job order room net kind options
+            set tries {}
+            if {$kind eq "pin"} {
+                lassign [lindex [{*}$track_of $net] 0] ty lo hi
+                if {$net in {a b}} {
+                    set lo [expr {max($lo, 2.5)}]
+                    set hi [expr {min($hi, $width - 2.5)}]
+                    set want [expr {($lo + $hi) / 2.0}]
+                    set y0 0
+                    set y1 [expr {$ty + 0.17}]
+                } else {
+                    set want [expr {($lo + $hi) / 2.0}]
+                    if {[dict exists $points "$ty $net"]} {
+                        set xs [dict get $points "$ty $net"]
+                        set want [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+                    }
+                    set y0 [expr {$ty - 0.17}]
+                    set y1 $height
+                }
+                lappend tries [list $ty $ty $lo $hi $want $y0 $y1]
+            } else {
+                set near {}
+                foreach option $options {
+                    lassign $option ya olo ohi
+                    foreach track [{*}$track_of $net] {
+                        lassign $track ty tlo thi
+                        set lo [expr {max($olo, $tlo)}]
+                        set hi [expr {min($ohi, $thi)}]
+                        set y0 [expr {min($ya, $ty) - 0.17}]
+                        set y1 [expr {max($ya, $ty) + 0.17}]
+                        if {$y1 - $y0 < 0.75} {
+                            if {$ty > $ya} {set y1 [expr {$y0 + 0.75}]} else {set y0 [expr {$y1 - 0.75}]}
+                        }
+                        lappend near [list [expr {abs($ty - $ya)}] [list $ya $ty $lo $hi [expr {($lo + $hi) / 2.0}] $y0 $y1]]
+                    }
+                }
+                foreach item [lsort -real -index 0 $near] {lappend tries [lindex $item 1]}
             }
-            set y0 [expr {$ty - 0.17}]
-            set y1 $height
-            set x [find_x $lo $hi $want $y0 $y1]
-            set dir north
+            set x ""
+            foreach try $tries {
+                lassign $try ya ty lo hi want y0 y1
+                set x [find_x $lo $hi $want $y0 $y1]
+                if {$x ne ""} break
+            }
+            if {$x eq ""} {
+                if {$staged} break
+                error "$name: no room for a vertical of $net"
+            }
+            lappend ::occupied [list [expr {$x - 0.17}] $y0 [expr {$x + 0.17}] $y1]
+            dict lappend points "$ty $net" $x
+            if {$kind eq "pin"} {
+                lappend pins [list $net $x [expr {$net in {a b} ? "south" : "north"}] $ty $y0 $y1]
+            } else {
+                lappend verticals [list $x $y0 $y1 $ya $ty $kind]
+            }
         }
-        if {$x eq ""} {error "$name: no room for pin $port"}
-        lappend ::occupied [list [expr {$x - 0.17}] $y0 [expr {$x + 0.17}] $y1]
+        if {$x ne ""} break
+    }
+    puts "$name: [expr {$staged ? "staged" : "unstaged"}], [format %.2f $width] um wide"
+
+    foreach pin $pins {
+        lassign $pin net x dir ty y0 y1
         rect metal3 [expr {$x - 0.17}] $y0 [expr {$x + 0.17}] $y1
         via2 $x $ty
-        dict lappend points "$ty $port" $x
-        lappend pins [list $port $x $dir]
     }
 
     # metal3 verticals with their vias
@@ -418,24 +456,22 @@ proc draw_arbiter {name} {
                     rect metal1 0 [expr {$ty - 0.2}] $width [expr {$ty + 0.2}]
                     rect via1 0.35 [expr {$ty - 0.13}] [expr {$width - 0.35}] [expr {$ty + 0.13}]
                 }
-                continue
-            }
-            foreach net $slot {
-                set xs [dict_get $points "$ty $net"]
-                if {$net eq "en" && "en" in [lmap p $pins {lindex $p 0}]} {
-                    rect metal2 0 [expr {$ty - 0.14}] $width [expr {$ty + 0.14}]
-                } elseif {[llength $xs]} {
-                    rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.35}] [expr {$ty - 0.14}] \
-                                [expr {[tcl::mathfunc::max {*}$xs] + 0.35}] [expr {$ty + 0.14}]
-                } else {
-                    continue
-                }
-                foreach x $xs {via2 $x $ty}
             }
         }
     }
+    dict for {key xs} $points {
+        lassign $key ty net
+        if {$net in {vssa vdda}} continue
+        if {$net eq "en"} {
+            rect metal2 0 [expr {$ty - 0.14}] $width [expr {$ty + 0.14}]
+        } else {
+            rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.35}] [expr {$ty - 0.14}] \
+                        [expr {[tcl::mathfunc::max {*}$xs] + 0.35}] [expr {$ty + 0.14}]
+        }
+        foreach x $xs {via2 $x $ty}
+    }
     rect nwell 0 $nwell_y $width $height
-    return $pins
+    return [lmap pin $pins {lrange $pin 0 2}]
 }
 
 proc cell_x {name x} {
