@@ -23,7 +23,6 @@ set channels {
 }
 set tapped {c0 psubdiff c2 psubdiff c3 nsubdiff}
 set stack {c0 n2 c1 n1 c2 p c3}
-set north_ports {ya yb en t0 t1 t2}
 
 # schematic
 set arbiter [read_subckt $root/spice/gigso_arbiter.spice gigso_arbiter]
@@ -71,7 +70,8 @@ foreach part $stack {
             lappend ys [g $y]
             set y [expr {$y + ($tap ? 0.9 : 0.5)}]
         }
-        set y [expr {$y - ([dict exists $tapped $part] && [llength $ys] == 1 ? 0.6 : 0.05)}]
+        # a lone tap strip is the top of the cell, closed by the n-well margin
+        set y [expr {$y - ($tap ? 0.6 : 0.05)}]
         dict set track_y $part $ys
     } else {
         set below 0.0
@@ -200,26 +200,28 @@ rect metal1 [lindex $hole 2] $plane_y0 $x_right $plane_y1
 rect metal1 [lindex $hole 0] $plane_y0 [lindex $hole 2] [lindex $hole 1]
 rect metal1 [lindex $hole 0] [lindex $hole 3] [lindex $hole 2] $plane_y1
 
-# supply straps at both ends, joining every rail and shield
-foreach {net xs} [list vssa [expr {$x_left + 1.6}] vdda [expr {$x_left + 0.6}] \
-                      vssa [expr {$x_right - 1.6}] vdda [expr {$x_right - 0.6}]] {
+# supply rails run out to straps at both ends, which also take the shields
+set straps [list vssa [expr {$x_left + 1.6}] vdda [expr {$x_left + 0.6}] \
+                 vssa [expr {$x_right - 1.6}] vdda [expr {$x_right - 0.6}]]
+foreach {net xs} $straps {
     rect metal3 [expr {$xs - 0.2}] $bottom [expr {$xs + 0.2}] $height
-    foreach part {c0 c1 c2 c3} {
-        foreach slot [dict get $channels $part] ty [dict get $track_y $part] {
-            if {$slot in {vssa vdda}} {
-                set hw [expr {[dict exists $tapped $part] && $ty == [lindex [dict get $track_y $part] 0] ? 0.2 : 0.14}]
-                rect metal2 $x_left [expr {$ty - $hw}] 0 [expr {$ty + $hw}]
-                rect metal2 $row_width [expr {$ty - $hw}] $x_right [expr {$ty + $hw}]
-                if {$slot eq $net} {via2 $xs $ty}
-            }
-        }
-    }
     if {$net eq "vssa"} {foreach ys [list $y_shield1 $y_shield2 $y_shield3] {via2 $xs $ys}}
+}
+foreach part {c0 c1 c2 c3} {
+    foreach slot [dict get $channels $part] ty [dict get $track_y $part] {
+        if {$slot ni {vssa vdda}} continue
+        set hw [expr {[dict exists $tapped $part] && $ty == [lindex [dict get $track_y $part] 0] ? 0.2 : 0.14}]
+        rect metal2 $x_left [expr {$ty - $hw}] 0 [expr {$ty + $hw}]
+        rect metal2 $row_width [expr {$ty - $hw}] $x_right [expr {$ty + $hw}]
+        foreach {net xs} $straps {if {$net eq $slot} {via2 $xs $ty}}
+    }
 }
 port_label vssa [expr {$x_left + 1.6}] [expr {$bottom + 0.3}] metal3
 port_label vdda [expr {$x_left + 0.6}] [expr {$bottom + 0.3}] metal3
 
 # outputs
+cellname delete gigso_scratch
+file delete [file join $out gigso_scratch.mag]
 save gigso_core
 writeall force
 gds write [file join $out gigso_core.gds]

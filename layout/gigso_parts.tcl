@@ -259,7 +259,7 @@ proc wire_device {d ox oy sign sx0 sx1 netlist} {
 # One arbiter: devices in three rows, tracks in four channels, metal3 between.
 # The half on the left holds side $left; the other half is its mirror image.
 proc draw_arbiter {name} {
-    global cells rows devices channels track_y row_y tapped height nwell_y core_ports north_ports arbiter
+    global cells rows devices channels track_y row_y tapped height nwell_y core_ports arbiter
     set info [dict get $cells $name]
     set left [dict get $info left]
     set nets [dict get $info nets]
