@@ -21,3 +21,13 @@ layout-png: doc/layout.png
 
 doc/layout.png: build/layout/gigso_core.gds layout/gigso_png.py
 	$(PYTHON_EXE) layout/gigso_png.py $< $@
+
+# extracted netlist for simulation
+.PHONY: extract
+extract: build/extract/gigso_core.spice
+
+build/extract/gigso_core.spice: build/layout/gigso_core.gds layout/gigso_extract.tcl layout/gigso_ports.py spice/gigso_core.spice
+	@rm -rf build/extract && mkdir -p build/extract
+	cd build/extract && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/gigso_extract.tcl < /dev/null > magic.log 2>&1
+	@grep -q 'exttospice finished' build/extract/magic.log || { tail -20 build/extract/magic.log; exit 1; }
+	python3 layout/gigso_ports.py spice/gigso_core.spice build/extract/gigso_core_flat.spice $@

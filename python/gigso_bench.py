@@ -11,19 +11,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 import gigso_meas  # noqa: E402
+import gigso_trim  # noqa: E402
 
 COUNTERS = ROOT / "build" / "cosim" / "gigso_count8.vvp"
-NOMINAL_PS = [-31.5 + 9 * k for k in range(8)]
-TRIM_LSB_PS = -2.4
 
 
 class BenchError(Exception):
     pass
-
-
-def trim_codes(offsets_ps, lsb_ps=TRIM_LSB_PS):
-    """Trim code per arbiter that pulls each offset towards its nominal value."""
-    return [min(7, max(0, 4 + round((nominal - offset) / lsb_ps))) for nominal, offset in zip(NOMINAL_PS, offsets_ps)]
 
 
 def inline(path, netlist_text, seen=()):
@@ -46,7 +40,7 @@ def inline(path, netlist_text, seen=()):
 
 def specialise(lines, codes=None, windows=None):
     """The deck's lines with its trim codes, window count and counter path set for this run."""
-    wanted = {".param code0=": codes is not None, ".csparam nwin=": windows is not None}
+    wanted = {".param code0=": codes is not None, ".param nwin=": windows is not None, ".csparam nwin=": windows is not None}
     found = dict.fromkeys(wanted, False)
     out = []
     for line in lines:
@@ -54,9 +48,10 @@ def specialise(lines, codes=None, windows=None):
         if codes is not None and line.startswith(".param code0="):
             line = ".param " + " ".join(f"code{k}={code}" for k, code in enumerate(codes))
             found[".param code0="] = True
-        if windows is not None and line.startswith(".csparam nwin="):
-            line = f".csparam nwin={windows}"
-            found[".csparam nwin="] = True
+        for start in (".param nwin=", ".csparam nwin="):
+            if windows is not None and line.startswith(start):
+                line = f"{start}{windows}"
+                found[start] = True
         out.append(line)
     if missing := [start for start, asked in wanted.items() if asked and not found[start]]:
         raise BenchError(f"the deck has no line starting {missing[0]}")
@@ -115,18 +110,26 @@ def offsets_bench(runner):
 
 
 def trim_bench(runner):
-    # two windows at mid code
+    # two windows at mid code, start phases 0 and 2 ps
     text = runner.run("mid_code", runner.deck("windows.spice", windows=2))
     before = gigso_meas.count_offsets(text, windows=2)
-    codes = trim_codes(before)
+    codes = gigso_trim.trim_codes(before)
+    grid = gigso_trim.target_grid(before)
     for k in range(8):
-        print(f"before{k}_ps = {before[k]:.3f}")
+        print(gigso_meas.format_figure(f"before{k}_ps", before[k]))
         print(f"trim{k} = {codes[k]}")
+        print(gigso_meas.format_figure(f"grid{k}_ps", grid[k]))
 
     # trimmed
-    figures, _ = runner.offsets(codes, "_trimmed")
+    figures, extra = runner.offsets(codes, "_trimmed")
+    bisect = [float(value) for name, value in extra if name.startswith("bisect")]
+    if len(bisect) != 8:
+        raise BenchError(f"the trimmed search found {len(bisect)} of 8 offsets")
     for name, value in figures:
         print(gigso_meas.format_figure(f"after_{name}", value))
+    for k in range(8):
+        print(gigso_meas.format_figure(f"after_bisect{k}_ps", bisect[k]))
+        print(gigso_meas.format_figure(f"after_from_grid{k}_ps", bisect[k] - grid[k]))
     print(gigso_meas.format_figure("error_max_ps", dict(figures)["cal_error_max_ps"]))
 
 
@@ -137,7 +140,7 @@ def main(argv=None):
     try:
         runner = Runner()
         {"offsets": offsets_bench, "trim": trim_bench}[args.bench](runner)
-    except (BenchError, gigso_meas.MeasurementError) as error:
+    except (BenchError, gigso_meas.MeasurementError, gigso_trim.TrimError) as error:
         sys.exit(f"gigso_bench: {error}")
 
 

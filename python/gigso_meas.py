@@ -8,6 +8,8 @@ import sys
 
 import numpy as np
 
+import gigso_trim
+
 STEP_PS = 4.0
 ARBITERS = 8
 WINDOWS = 4
@@ -96,7 +98,12 @@ def count_offsets(text, windows):
     """Offsets from the cycle counts alone (ps), for a log with no bisection."""
     found = read_lines(text, OFFSET_NAMES)
     check_names(found, windows)
-    return STEP_PS * window_counts(found, windows).mean(axis=0)
+    return reference_average(window_counts(found, windows))
+
+
+def reference_average(counts):
+    """Even windows count against REF1 and odd ones against REF2; the trim procedure averages them."""
+    return gigso_trim.offsets_from_counts(counts[0::2], counts[1::2], STEP_PS)
 
 
 def offsets(text):
@@ -105,7 +112,7 @@ def offsets(text):
     bisect = np.array([as_real(found, f"bisect{k}") for k in range(ARBITERS)])
     counts = window_counts(found)
 
-    count_ps = STEP_PS * counts.mean(axis=0)
+    count_ps = reference_average(counts)
     difference = count_ps - bisect
     steps = np.diff(bisect)
 

@@ -114,6 +114,17 @@ def trim_steps(step_ps):
     return steps
 
 
+def target_grid(offsets_ps, step_ps=TRIM_STEP_PS, target="fitted"):
+    """Offsets the trim aims at (ps)."""
+    offsets = offset_array(offsets_ps)
+    trim_steps(step_ps)
+    if target == "fitted":
+        return fitted_grid(offsets)
+    if target == "nominal":
+        return NOMINAL_PS
+    raise ValueError(f"target must be one of {', '.join(TARGETS)}, not {target!r}")
+
+
 def trim_codes(offsets_ps, step_ps=TRIM_STEP_PS, target="fitted"):
     """Trim code per arbiter that moves its offset onto the target grid.
 
@@ -122,12 +133,7 @@ def trim_codes(offsets_ps, step_ps=TRIM_STEP_PS, target="fitted"):
     """
     offsets = offset_array(offsets_ps)
     steps = trim_steps(step_ps)
-    if target == "fitted":
-        goal = fitted_grid(offsets)
-    elif target == "nominal":
-        goal = NOMINAL_PS
-    else:
-        raise ValueError(f"target must be one of {', '.join(TARGETS)}, not {target!r}")
+    goal = target_grid(offsets, steps, target)
 
     # Python's round sends a correction of exactly half a step to the even
     # side, the same as the trim benches do.

@@ -5,6 +5,7 @@
 .include gigso_refmux.spice
 .include gigso_sampler.spice
 .include gigso_strobe.spice
+.include gigso_ready.spice
 .include gigso_wires.spice
 
 .subckt gigso start stop sclk pd cal refsel trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 code0 code1 code2 code3 code4 code5 code6 code7 ref valid vdda vssa
@@ -12,12 +13,12 @@
 * buffer trees
 xtree_s start pd spine_s idle_s vdda vssa gigso_tree
 xtree_p stop pd spine_p idle_p vdda vssa gigso_tree
-xwire_s spine_s s0 s1 s2 s3 s4 s5 s6 s7 sr ss vssa gigso_spine
-xwire_p spine_p p0 p1 p2 p3 p4 p5 p6 p7 pr sp vssa gigso_spine
+xwire_s spine_s vssa gigso_spine
+xwire_p spine_p vssa gigso_spine
 
 * arbiter core
-xcore s0 s1 s2 s3 s4 s5 s6 s7 sr p0 p1 p2 p3 p4 p5 p6 p7 pr cal trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 ya0 ya1 ya2 ya3 ya4 ya5 ya6 ya7 yb0 yb1 yb2 yb3 yb4 yb5 yb6 yb7 ya_r1 yb_r1 ya_r2 yb_r2 vdda vssa gigso_core
-xmux ya_r1 yb_r1 ya_r2 yb_r2 refsel ra rb vdda vssa gigso_refmux
+xcore spine_s spine_p cal trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 ya0 ya1 ya2 ya3 ya4 ya5 ya6 ya7 yb0 yb1 yb2 yb3 yb4 yb5 yb6 yb7 ya_r1 yb_r1 ya_r2 yb_r2 vdda vssa gigso_core
+xmux ya_r1 yb_r1 ya_r2 yb_r2 refsel cal ra rb vdda vssa gigso_refmux
 
 * samplers
 xsamp0 ya0 yb0 clk code0 ready0 vdda vssa gigso_sampler
@@ -30,9 +31,9 @@ xsamp6 ya6 yb6 clk code6 ready6 vdda vssa gigso_sampler
 xsamp7 ya7 yb7 clk code7 ready7 vdda vssa gigso_sampler
 xsamp_ref ra rb clk ref ready_ref vdda vssa gigso_sampler
 
-* strobe and VALID replica
-xreplica vdda vssa clk replica_q rdy vdda vssa gigso_sampler
-xstrobe ss sp idle_s idle_p sclk pd cal rdy clk valid vdda vssa gigso_strobe
+* strobe and VALID
+xready ready0 ready1 ready2 ready3 ready4 ready5 ready6 ready7 ready_ref rdy vdda vssa gigso_ready
+xstrobe spine_s spine_p idle_s idle_p sclk pd cal rdy clk valid vdda vssa gigso_strobe
 
 * rail wiring
 xwire_ya0 ya0 vssa gigso_rail

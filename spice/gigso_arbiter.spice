@@ -1,9 +1,12 @@
-* gigso_arbiter: graded NAND mutex with START-side trim
-.subckt gigso_arbiter a b ya yb en t0 t1 t2 vdda vssa wa=2 wb=2 wt=0.84 wx=2 wf=4 wpa=1 wpb=1 wq=1 wy=1
+* gigso_arbiter: graded NAND mutex with START-side trim and metastability filter
+.subckt gigso_arbiter a b ya yb en t0 t1 t2 vdda vssa wa=2 wb=2 wt=2 wd=6.95 wx=5 wf=20 wpa=2.5 wpb=2.5 wq=8 wfp=3 wfn=0.5
 
 * side A pull-up
-xpa1 qa a vdda vdda sky130_fd_pr__pfet_01v8_hvt w={wpa} l=0.15 as={wpa*0.29} ad={wpa*0.29} ps={2*(wpa+0.29)} pd={2*(wpa+0.29)}
-xpa2 qa qb vdda vdda sky130_fd_pr__pfet_01v8_hvt w={wq} l=0.15 as={wq*0.29} ad={wq*0.29} ps={2*(wq+0.29)} pd={2*(wq+0.29)}
+* The cross-coupled pfets are low Vt. Below 1.8 V and at -40 C a standard pfet
+* is too weak at mid-rail, the metastable point sinks to 0.6 V and regeneration
+* slows to 230 ps. All their terminals sit at vdda in power-down, so they leak nothing.
+xpa1 qa a vdda vdda sky130_fd_pr__pfet_01v8 w={wpa} l=0.15 as={wpa*0.29} ad={wpa*0.29} ps={2*(wpa+0.29)} pd={2*(wpa+0.29)}
+xpa2 qa qb vdda vdda sky130_fd_pr__pfet_01v8_lvt w={wq} l=0.35 as={wq*0.29} ad={wq*0.29} ps={2*(wq+0.29)} pd={2*(wq+0.29)}
 
 * side A pull-down
 * The input device sits above the cross-coupled one, so the node na between
@@ -13,8 +16,8 @@ xna2 na qb fa vssa sky130_fd_pr__nfet_01v8 w={wx} l=0.15 as={wx*0.29} ad={wx*0.2
 xna3 fa en vssa vssa sky130_fd_pr__nfet_01v8 w={wf} l=0.15 as={wf*0.29} ad={wf*0.29} ps={2*(wf+0.29)} pd={2*(wf+0.29)}
 
 * side B pull-up
-xpb1 qb b vdda vdda sky130_fd_pr__pfet_01v8_hvt w={wpb} l=0.15 as={wpb*0.29} ad={wpb*0.29} ps={2*(wpb+0.29)} pd={2*(wpb+0.29)}
-xpb2 qb qa vdda vdda sky130_fd_pr__pfet_01v8_hvt w={wq} l=0.15 as={wq*0.29} ad={wq*0.29} ps={2*(wq+0.29)} pd={2*(wq+0.29)}
+xpb1 qb b vdda vdda sky130_fd_pr__pfet_01v8 w={wpb} l=0.15 as={wpb*0.29} ad={wpb*0.29} ps={2*(wpb+0.29)} pd={2*(wpb+0.29)}
+xpb2 qb qa vdda vdda sky130_fd_pr__pfet_01v8_lvt w={wq} l=0.35 as={wq*0.29} ad={wq*0.29} ps={2*(wq+0.29)} pd={2*(wq+0.29)}
 
 * side B pull-down
 xnb1 qb b nb vssa sky130_fd_pr__nfet_01v8 w={wb} l=0.15 as={wb*0.29} ad={wb*0.29} ps={2*(wb+0.29)} pd={2*(wb+0.29)}
@@ -31,19 +34,21 @@ xnc0 vssa c0 vssa vssa sky130_fd_pr__nfet_01v8 w={wt} l=0.5 as={wt*0.29} ad={wt*
 xnc1 vssa c1 vssa vssa sky130_fd_pr__nfet_01v8 w={2*wt} l=0.5 as={2*wt*0.29} ad={2*wt*0.29} ps={2*(2*wt+0.29)} pd={2*(2*wt+0.29)}
 xnc2 vssa c2 vssa vssa sky130_fd_pr__nfet_01v8 w={4*wt} l=0.5 as={4*wt*0.29} ad={4*wt*0.29} ps={2*(4*wt+0.29)} pd={2*(4*wt+0.29)}
 
-* side B mid-code load
-* A fixed copy of the trim at code 4 balances the two sides at nominal trim.
+* side B fixed load
+* wd sets it. At 3.5 trim units the graded arbiters sit half a code below
+* their grid at code 4, so the trim reaches as far up as down.
 xnd0 nb vssa d0 vssa sky130_fd_pr__nfet_01v8 w={wt} l=0.15 as={wt*0.29} ad={wt*0.29} ps={2*(wt+0.29)} pd={2*(wt+0.29)}
 xnd1 nb vssa d1 vssa sky130_fd_pr__nfet_01v8 w={2*wt} l=0.15 as={2*wt*0.29} ad={2*wt*0.29} ps={2*(2*wt+0.29)} pd={2*(2*wt+0.29)}
-xnd2 nb vdda d2 vssa sky130_fd_pr__nfet_01v8 w={4*wt} l=0.15 as={4*wt*0.29} ad={4*wt*0.29} ps={2*(4*wt+0.29)} pd={2*(4*wt+0.29)}
+xnd2 nb vdda d2 vssa sky130_fd_pr__nfet_01v8 w={wd} l=0.15 as={wd*0.29} ad={wd*0.29} ps={2*(wd+0.29)} pd={2*(wd+0.29)}
 xne0 vssa d0 vssa vssa sky130_fd_pr__nfet_01v8 w={wt} l=0.5 as={wt*0.29} ad={wt*0.29} ps={2*(wt+0.29)} pd={2*(wt+0.29)}
 xne1 vssa d1 vssa vssa sky130_fd_pr__nfet_01v8 w={2*wt} l=0.5 as={2*wt*0.29} ad={2*wt*0.29} ps={2*(2*wt+0.29)} pd={2*(2*wt+0.29)}
-xne2 vssa d2 vssa vssa sky130_fd_pr__nfet_01v8 w={4*wt} l=0.5 as={4*wt*0.29} ad={4*wt*0.29} ps={2*(4*wt+0.29)} pd={2*(4*wt+0.29)}
+xne2 vssa d2 vssa vssa sky130_fd_pr__nfet_01v8 w={wd} l=0.5 as={wd*0.29} ad={wd*0.29} ps={2*(wd+0.29)} pd={2*(wd+0.29)}
 
-* output buffers
-* They keep the samplers' kickback off the mutex nodes. ya rises when A wins.
-xya ya qa vssa vssa sky130_fd_pr__nfet_01v8 w={wy} l=0.15 as={wy*0.29} ad={wy*0.29} ps={2*(wy+0.29)} pd={2*(wy+0.29)}
-xyap ya qa vdda vdda sky130_fd_pr__pfet_01v8_hvt w={2*wy} l=0.15 as={2*wy*0.29} ad={2*wy*0.29} ps={2*(2*wy+0.29)} pd={2*(2*wy+0.29)}
-xyb yb qb vssa vssa sky130_fd_pr__nfet_01v8 w={wy} l=0.15 as={wy*0.29} ad={wy*0.29} ps={2*(wy+0.29)} pd={2*(wy+0.29)}
-xybp yb qb vdda vdda sky130_fd_pr__pfet_01v8_hvt w={2*wy} l=0.15 as={2*wy*0.29} ad={2*wy*0.29} ps={2*(2*wy+0.29)} pd={2*(2*wy+0.29)}
+* metastability filter
+* Each output pfet takes its source from the other mutex node, so ya rises only
+* once qb stands a threshold above qa. An undecided mutex reads neither side.
+xfap ya qa qb vdda sky130_fd_pr__pfet_01v8 w={wfp} l=0.25 as={wfp*0.29} ad={wfp*0.29} ps={2*(wfp+0.29)} pd={2*(wfp+0.29)}
+xfan ya qa vssa vssa sky130_fd_pr__nfet_01v8 w={wfn} l=0.15 as={wfn*0.29} ad={wfn*0.29} ps={2*(wfn+0.29)} pd={2*(wfn+0.29)}
+xfbp yb qb qa vdda sky130_fd_pr__pfet_01v8 w={wfp} l=0.25 as={wfp*0.29} ad={wfp*0.29} ps={2*(wfp+0.29)} pd={2*(wfp+0.29)}
+xfbn yb qb vssa vssa sky130_fd_pr__nfet_01v8 w={wfn} l=0.15 as={wfn*0.29} ad={wfn*0.29} ps={2*(wfn+0.29)} pd={2*(wfn+0.29)}
 .ends

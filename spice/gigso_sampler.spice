@@ -6,11 +6,12 @@ xtail tail clk vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 
 xin_set mid_set inp tail vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 to 2 fF on each arbiter rail
 xin_reset mid_reset inn tail vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ same as xin_set
 
-* Bleeders discharge both mid nodes even when the rails sit part-way (arbiter still deciding),
-* so the latch always decides within about 0.35 ns. The wider reset bleeder makes equal
-* inputs read 0, which also covers the REF sampler with both inputs at vdda in normal mode.
+* Bleeders discharge both mid nodes when both inputs sit low, as they do while the arbiter
+* is undecided, so the latch still decides within the strobe. The slightly wider reset
+* bleeder breaks that tie toward 0. A decided arbiter puts one input at the rail, far
+* beyond this imbalance, so it moves no threshold of a resolved arbiter.
 xbleed_set mid_set vdda tail vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xbleed_reset mid_reset vdda tail vssa sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 as=0.203 ad=0.203 ps=1.98 pd=1.98 $ offset toward q=0, about 0.2 V
+xbleed_reset mid_reset vdda tail vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * regenerative pair
 xcross_n_set setb resetb mid_set vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -49,9 +50,8 @@ xdrive_n_hold q qlatchb drive_stack vssa sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as
 xdrive_n_set drive_stack setb vssa vssa sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98
 
 * ready detect
-* The long pfets delay rdy, so the replica rises after q of the other nine samplers has settled.
-xdone_p_set done setb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xdone_p_reset done resetb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdone_p_set done setb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdone_p_reset done resetb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xdone_n_set done setb done_stack vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xdone_n_reset done_stack resetb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xdoneb_p doneb done vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26

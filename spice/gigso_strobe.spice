@@ -77,14 +77,14 @@ xcp1 clk_pre fire_n vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 as=0.58 ad=
 xcp2 clk_pre sclk_n vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * clock buffer
-* 18 um of hvt pfet gives a 65 ps rise into the 100 fF of ten sampler clocks at tt
+* 18 um of hvt pfet gives a 65 ps rise into the 90 fF of nine sampler clocks at tt
 xxn clk_n clk_pre vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xxp clk_n clk_pre vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xkn clk clk_n vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xkp clk clk_n vdda vdda sky130_fd_pr__pfet_01v8_hvt w=18 l=0.15 as=5.22 ad=5.22 ps=36.58 pd=36.58
 
 * VALID buffer
-* two stages give the 100 ps margin after the replica sampler at tt
+* two stages, about 100 ps after the last sampler at tt
 xvn1 rdy_n rdy vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xvp1 rdy_n rdy vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xvn2 valid rdy_n vssa vssa sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98

@@ -6,40 +6,6 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 import gigso_bench  # noqa: E402
 
-NOMINAL = [-31.5 + 9 * k for k in range(8)]
-
-
-def test_nominal_offsets_keep_mid_code():
-    assert gigso_bench.trim_codes(NOMINAL) == [4] * 8
-
-
-def test_code_moves_against_the_error():
-    # A code step lowers the offset by 2.4 ps, so an offset 5 ps high needs two
-    # steps up and one 5 ps low two steps down.
-    offsets = list(NOMINAL)
-    offsets[2] += 5.0
-    offsets[5] -= 5.0
-    codes = gigso_bench.trim_codes(offsets)
-    assert codes[2] == 6
-    assert codes[5] == 2
-    assert [code for k, code in enumerate(codes) if k not in (2, 5)] == [4] * 6
-
-
-def test_codes_clamp_at_both_ends():
-    offsets = list(NOMINAL)
-    offsets[0] += 40.0
-    offsets[7] -= 40.0
-    codes = gigso_bench.trim_codes(offsets)
-    assert codes[0] == 7
-    assert codes[7] == 0
-
-
-def test_other_lsb_scales_the_step():
-    offsets = list(NOMINAL)
-    offsets[3] += 6.0
-    assert gigso_bench.trim_codes(offsets, lsb_ps=-3.0)[3] == 6
-    assert gigso_bench.trim_codes(offsets, lsb_ps=3.0)[3] == 2
-
 
 def test_inline_drops_held_cells_and_keeps_the_rest(tmp_path):
     (tmp_path / "block.spice").write_text(".subckt held a b\n.ends\n")
@@ -59,15 +25,16 @@ def test_inline_fails_on_a_missing_include(tmp_path):
 
 
 def test_specialise_sets_codes_windows_and_counters():
-    lines = ["title", ".param code0=4 code1=4", ".csparam nwin=4", 'sim_args=["$ROOT/build/cosim/gigso_count8.vvp"]']
+    lines = ["title", ".param code0=4 code1=4", ".param nwin=4", ".csparam nwin=4", 'sim_args=["$ROOT/build/cosim/gigso_count8.vvp"]']
     out = gigso_bench.specialise(lines, codes=[1, 2, 3, 4, 5, 6, 7, 0], windows=2)
     assert out[1] == ".param code0=1 code1=2 code2=3 code3=4 code4=5 code5=6 code6=7 code7=0"
-    assert out[2] == ".csparam nwin=2"
-    assert out[3] == 'sim_args=["./counters.vvp"]'
+    assert out[2] == ".param nwin=2"
+    assert out[3] == ".csparam nwin=2"
+    assert out[4] == 'sim_args=["./counters.vvp"]'
 
 
 def test_specialise_leaves_the_deck_alone_when_nothing_is_asked():
-    lines = ["title", ".param code0=4 code1=4", ".csparam nwin=4"]
+    lines = ["title", ".param code0=4 code1=4", ".param nwin=4", ".csparam nwin=4"]
     assert gigso_bench.specialise(lines) == lines
 
 
@@ -76,3 +43,5 @@ def test_specialise_fails_where_the_deck_lacks_the_line():
         gigso_bench.specialise(["title", ".csparam nwin=4"], codes=[4] * 8)
     with pytest.raises(gigso_bench.BenchError):
         gigso_bench.specialise(["title", ".param code0=4"], windows=2)
+    with pytest.raises(gigso_bench.BenchError):
+        gigso_bench.specialise(["title", ".csparam nwin=4"], windows=2)

@@ -13,7 +13,6 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "tests"))
 
-import gigso_bench  # noqa: E402
 import gigso_trim  # noqa: E402
 import make_cases  # noqa: E402
 
@@ -176,10 +175,12 @@ def test_code_moves_against_the_error():
         assert gigso_trim.trim_codes(offsets, -2.4, target) == [4, 4, 4, 6, 2, 4, 4, 4]
 
 
-def test_drop_in_for_the_bench_codes():
-    offsets = [-30.2, -23.9, -12.0, -5.1, 3.0, 14.9, 23.3, 30.1]
-    for step in (-2.4, -3.0, 3.0):
-        assert gigso_trim.trim_codes(offsets, step, "nominal") == gigso_bench.trim_codes(offsets, step)
+def test_target_grid():
+    offsets = 1.1 * np.array(NOMINAL) - 1.2
+    assert gigso_trim.target_grid(offsets) == pytest.approx(offsets)
+    assert gigso_trim.target_grid(offsets, target="nominal") == pytest.approx(NOMINAL)
+    with pytest.raises(ValueError):
+        gigso_trim.target_grid(offsets, target="nokit")
 
 
 def test_step_per_arbiter():
