@@ -6,23 +6,42 @@ set out [pwd]
 source [file join $root layout gigso_parts.tcl]
 
 # widest finger, and the device slots of each row from the cell centre out
-set fmax 2.0
+set fmax 4.0
 set rows {
-    p  {{xpa2 xpb2} {xpa1 xpb1} {xfap xfbp}}
-    n1 {{xna2 xnb2} {xna1 xnb1} {xna3 xnb3} {xfan xfbn}}
-    n2 {{xnt0 xnd0} {xnc0 xne0} {xnt1 xnd1} {xnc1 xne1} {xnt2 xnd2} {xnc2 xne2}}
+    p  {{xfap xfbp} {xpa2 xpb2} {xpa1 xpb1}}
+    n1 {{xna2 xnb2} {xna1 xnb1} {xfan xfbn}}
+    n2 {{xna3 xnb3}}
+    n3 {{xnt0 xnd0} {xnt1 xnd1} {xnt2 xnd2}}
+    n4 {{xnc0 xne0} {xnc1 xne1} {xnc2 xne2}}
 }
 
 # Channel tracks from the bottom up. A pair shares one height, its side a net
-# in the side a half. The first track of c0, c2 and c3 sits on a tap strip.
+# in the side a half. The pfets sit at the bottom, so that the spine inputs
+# reach their track over the shortest metal4.
 set channels {
-    c0 {vssa {c0 d0} {c1 d1} {c2 d2}}
-    c1 {t0 t1 t2 vdda {na nb} vssa {fa fb}}
-    c2 {vssa {a b} qa qb en {ya yb}}
-    c3 {vdda}
+    c0 {vdda}
+    c1 {{a b} vssa qa qb {ya yb}}
+    c2 {{fa fb} en vdda vssa}
+    c3 {{na nb} vdda vssa t0 t1 t2}
+    c4 {{c0 d0} {c1 d1} {c2 d2} vssa}
+    c5 {vssa}
 }
-set tapped {c0 psubdiff c2 psubdiff c3 nsubdiff}
-set stack {c0 n2 c1 n1 c2 p c3}
+set stack {c0 p c1 n1 c2 n2 c3 n3 c4 n4 c5}
+
+# tap strips: channel, supply track and diffusion
+set tapped {c0 vdda nsubdiff c1 vssa psubdiff c3 vssa psubdiff c5 vssa psubdiff}
+
+# Devices with the source along the top of the diffusion, to face the
+# channel that holds its net. Every gate has a bus above and below.
+set turned {xna1 xnb1 xfan xfbn xna3 xnb3 xnt0 xnt1 xnt2 xnd0 xnd1 xnd2}
+
+# gate bus that takes the vertical, facing the channel with the gate nets
+set gate_side {p top n1 bottom n2 bottom n3 bottom n4 bottom}
+
+# routing order: mutex rows first, then the spine pins, the bank, the rest
+set stage {p 0 n1 0 n2 0 n3 2 n4 2}
+set lanes 0.3
+set slot_min 3.0
 
 # schematic
 set arbiter [read_subckt $root/spice/gigso_arbiter.spice gigso_arbiter]
@@ -60,18 +79,25 @@ dict for {key def} $devices {
 
 # heights shared by every cell, so that rails and tap strips abut
 set y 0.0
+set tap_y {}
 foreach part $stack {
     if {[dict exists $channels $part]} {
         set y [expr {$y + 0.45}]
         set ys {}
         foreach slot [dict get $channels $part] {
-            set tap [expr {[llength $ys] == 0 && [dict exists $tapped $part]}]
-            if {$tap} {set y [expr {$y + 0.3}]}
+            set tap 0
+            foreach {tp net diff} $tapped {
+                if {$tp eq $part && $net eq $slot && ![dict exists $tap_y $part]} {set tap $diff}
+            }
+            if {$tap ne "0"} {set y [expr {$y + 0.3}]}
             lappend ys [g $y]
-            set y [expr {$y + ($tap ? 0.9 : 0.5)}]
+            if {$tap ne "0"} {
+                dict set tap_y $part,[g $y] $tap
+                dict set tap_y $part 1
+            }
+            set y [expr {$y + ($tap ne "0" ? 0.9 : 0.5)}]
         }
-        # a lone tap strip is the top of the cell, closed by the n-well margin
-        set y [expr {$y - ($tap ? 0.6 : 0.05)}]
+        set y [expr {$y - ($tap ne "0" ? 0.15 : 0.05)}]
         dict set track_y $part $ys
     } else {
         set below 0.0
@@ -91,8 +117,8 @@ foreach part $stack {
         set y [expr {$y + $below + $above}]
     }
 }
-set height [g [expr {$y + 0.45}]]
-set nwell_y [g [expr {[dict get $row_y p] - [lindex [dict get $row_span p] 0] - 0.3}]]
+set height [g $y]
+set nwell_top [g [expr {[dict get $row_y p] + [lindex [dict get $row_span p] 1] + 0.3}]]
 
 # arbiter cells
 foreach name [dict keys $cells] {
@@ -117,20 +143,23 @@ foreach name $order {
 }
 set row_width $x
 set centre [expr {$row_width / 2.0}]
-rect nwell -0.6 $nwell_y [expr {$row_width + 0.6}] $height
+rect nwell -0.6 0 [expr {$row_width + 0.6}] $nwell_top
 
-# spine pair: shield, inner track, shield, outer track, shield
-set pitch 0.7
-set y_shield1 -0.9
+# Spine pair on metal3: shield, inner track, shield, outer track, shield.
+# The gap to the shields is wide and nothing is drawn beneath, because the
+# wire capacitance of the spines sets the input edge rate of every arbiter.
+set gap 1.0
+set pitch [expr {0.4 + $gap}]
+set y_shield1 -0.5
 set y_inner [expr {$y_shield1 - $pitch}]
 set y_shield2 [expr {$y_inner - $pitch}]
 set y_outer [expr {$y_shield2 - $pitch}]
 set y_shield3 [expr {$y_outer - $pitch}]
-set bottom [expr {$y_shield3 - 1.6}]
+set bottom [expr {$y_shield3 - 1.2}]
 set x_left -2.8
 set x_right [expr {$row_width + 2.8}]
 
-# taps from each arbiter input to its track
+# taps from each arbiter input down to its track, and the output pins
 set reach {}
 foreach name $order {
     set drawn [dict get $cells $name drawn]
@@ -140,8 +169,7 @@ foreach name $order {
         set net [dict get $nets $port]
         set cx [cell_x $name $px]
         if {$dir eq "north"} {
-            rect metal3 [expr {$cx - 0.17}] [expr {$height - 0.6}] [expr {$cx + 0.17}] $height
-            port_label $net $cx [expr {$height - 0.3}] metal3
+            port_label $net $cx [expr {$height - 0.3}] metal4
             continue
         }
         set inner [expr {$port eq [dict get $cells $drawn left]}]
@@ -150,74 +178,61 @@ foreach name $order {
         set want [dict get {left,inner s left,outer p right,inner p right,outer s} $half,$track]
         if {$net ne $want} {error "$name $port is $net but lands on $want"}
         set ty [set y_$track]
-        rect metal3 [expr {$cx - 0.17}] [expr {$ty - 0.17}] [expr {$cx + 0.17}] 0
-        via2 $cx $ty
+        rect metal4 [expr {$cx - 0.2}] [expr {$ty - 0.2}] [expr {$cx + 0.2}] 0
+        via3 $cx $ty
         dict lappend reach $half,$track $cx
     }
 }
 
 # Crossover at the centre feed: START drops from the inner to the outer track
-# on metal3, STOP climbs from the outer to the inner track on metal1, which is
-# why the metal1 plane has a hole there.
-set jog 0.5
-set step 0.8
-set xs0 [expr {$centre - $jog}]
-set xs1 [expr {$centre + $jog}]
-set xp0 [expr {$centre - $jog - $step}]
-set xp1 [expr {$centre + $jog + $step}]
-spine_track $y_inner [expr {min([tcl::mathfunc::min {*}[dict get $reach left,inner]], $xs0) - 0.35}] [expr {$xs0 + 0.2}]
-spine_track $y_outer [expr {$xs1 - 0.2}] [expr {max([tcl::mathfunc::max {*}[dict get $reach right,outer]], $xs1) + 0.35}]
-spine_track $y_outer [expr {min([tcl::mathfunc::min {*}[dict get $reach left,outer]], $xp0) - 0.35}] [expr {$xp0 + 0.2}]
-spine_track $y_inner [expr {$xp1 - 0.2}] [expr {max([tcl::mathfunc::max {*}[dict get $reach right,inner]], $xp1) + 0.35}]
-via2 $xs0 $y_inner
-rect metal3 [expr {$xs0 - 0.17}] [expr {$y_outer - 0.17}] [expr {$xs0 + 0.17}] [expr {$y_inner + 0.17}]
-rect metal3 [expr {$xs0 - 0.17}] [expr {$y_outer - 0.17}] [expr {$xs1 + 0.17}] [expr {$y_outer + 0.17}]
-via2 $xs1 $y_outer
-via1 $xp0 $y_outer
-rect metal1 [expr {$xp0 - 0.2}] [expr {$y_outer - 0.2}] [expr {$xp0 + 0.2}] [expr {$y_inner + 0.2}]
-rect metal1 [expr {$xp0 - 0.2}] [expr {$y_inner - 0.2}] [expr {$xp1 + 0.2}] [expr {$y_inner + 0.2}]
-via1 $xp1 $y_inner
+# on metal3, STOP bridges over it on metal4 at the height of the middle
+# shield, which is cut there.
+set cross 0.8
+set xp0 [expr {$centre - $cross}]
+set xp1 [expr {$centre + $cross}]
+spine_track $y_inner [expr {[tcl::mathfunc::min {*}[dict get $reach left,inner]] - 0.35}] [expr {$centre + 0.2}]
+spine_track $y_outer [expr {$centre - 0.2}] [expr {[tcl::mathfunc::max {*}[dict get $reach right,outer]] + 0.35}]
+spine_track $y_outer [expr {[tcl::mathfunc::min {*}[dict get $reach left,outer]] - 0.35}] [expr {$xp0 + 0.25}]
+spine_track $y_inner [expr {$xp1 - 0.25}] [expr {[tcl::mathfunc::max {*}[dict get $reach right,inner]] + 0.35}]
+rect metal3 [expr {$centre - 0.2}] [expr {$y_outer - 0.2}] [expr {$centre + 0.2}] [expr {$y_inner + 0.2}]
+via3 $xp0 $y_outer
+rect metal4 [expr {$xp0 - 0.2}] [expr {$y_outer - 0.2}] [expr {$xp0 + 0.2}] [expr {$y_shield2 + 0.2}]
+rect metal4 [expr {$xp0 - 0.2}] [expr {$y_shield2 - 0.2}] [expr {$xp1 + 0.2}] [expr {$y_shield2 + 0.2}]
+via3 $xp1 $y_inner
 
 # feeds from the bottom edge
-rect metal3 [expr {$centre - 0.17}] $bottom [expr {$centre + 0.17}] [expr {$y_outer + 0.17}]
-port_label s $centre [expr {$bottom + 0.3}] metal3
-set xfeed [expr {$xp1 + 0.7}]
-rect metal3 [expr {$xfeed - 0.17}] $bottom [expr {$xfeed + 0.17}] [expr {$y_inner + 0.17}]
-via2 $xfeed $y_inner
-port_label p $xfeed [expr {$bottom + 0.3}] metal3
+rect metal4 [expr {$centre - 0.2}] $bottom [expr {$centre + 0.2}] [expr {$y_outer + 0.2}]
+via3 $centre $y_outer
+port_label s $centre [expr {$bottom + 0.3}] metal4
+rect metal4 [expr {$xp1 - 0.2}] $bottom [expr {$xp1 + 0.2}] [expr {$y_inner + 0.2}]
+port_label p $xp1 [expr {$bottom + 0.3}] metal4
 
-# shields and the vssa plane under the pair
-set hole [list [expr {$xp0 - 0.6}] [expr {$y_outer - 0.5}] [expr {$xp1 + 0.6}] [expr {$y_inner + 0.5}]]
-foreach ys [list $y_shield1 $y_shield2 $y_shield3] {
-    rect metal2 $x_left [expr {$ys - 0.2}] $x_right [expr {$ys + 0.2}]
-    rect via1 [expr {$x_left + 0.3}] [expr {$ys - 0.13}] [expr {[lindex $hole 0] - 0.3}] [expr {$ys + 0.13}]
-    rect via1 [expr {[lindex $hole 2] + 0.3}] [expr {$ys - 0.13}] [expr {$x_right - 0.3}] [expr {$ys + 0.13}]
+# shields
+foreach ys [list $y_shield1 $y_shield3] {
+    rect metal3 $x_left [expr {$ys - 0.2}] $x_right [expr {$ys + 0.2}]
 }
-set plane_y0 [expr {$y_shield3 - 0.2}]
-set plane_y1 [expr {$y_shield1 + 0.2}]
-rect metal1 $x_left $plane_y0 [lindex $hole 0] $plane_y1
-rect metal1 [lindex $hole 2] $plane_y0 $x_right $plane_y1
-rect metal1 [lindex $hole 0] $plane_y0 [lindex $hole 2] [lindex $hole 1]
-rect metal1 [lindex $hole 0] [lindex $hole 3] [lindex $hole 2] $plane_y1
+rect metal3 $x_left [expr {$y_shield2 - 0.2}] [expr {$centre - 0.7}] [expr {$y_shield2 + 0.2}]
+rect metal3 [expr {$centre + 0.7}] [expr {$y_shield2 - 0.2}] $x_right [expr {$y_shield2 + 0.2}]
 
 # supply rails run out to straps at both ends, which also take the shields
 set straps [list vssa [expr {$x_left + 1.6}] vdda [expr {$x_left + 0.6}] \
                  vssa [expr {$x_right - 1.6}] vdda [expr {$x_right - 0.6}]]
 foreach {net xs} $straps {
-    rect metal3 [expr {$xs - 0.2}] $bottom [expr {$xs + 0.2}] $height
-    if {$net eq "vssa"} {foreach ys [list $y_shield1 $y_shield2 $y_shield3] {via2 $xs $ys}}
+    rect metal4 [expr {$xs - 0.2}] $bottom [expr {$xs + 0.2}] $height
+    if {$net eq "vssa"} {foreach ys [list $y_shield1 $y_shield2 $y_shield3] {via3 $xs $ys}}
 }
-foreach part {c0 c1 c2 c3} {
+foreach part $stack {
+    if {![dict exists $channels $part]} continue
     foreach slot [dict get $channels $part] ty [dict get $track_y $part] {
         if {$slot ni {vssa vdda}} continue
-        set hw [expr {[dict exists $tapped $part] && $ty == [lindex [dict get $track_y $part] 0] ? 0.2 : 0.14}]
+        set hw [expr {[dict exists $tap_y $part,$ty] ? 0.2 : 0.14}]
         rect metal2 $x_left [expr {$ty - $hw}] 0 [expr {$ty + $hw}]
         rect metal2 $row_width [expr {$ty - $hw}] $x_right [expr {$ty + $hw}]
-        foreach {net xs} $straps {if {$net eq $slot} {via2 $xs $ty}}
+        foreach {net xs} $straps {if {$net eq $slot} {via23 $xs $ty}}
     }
 }
-port_label vssa [expr {$x_left + 1.6}] [expr {$bottom + 0.3}] metal3
-port_label vdda [expr {$x_left + 0.6}] [expr {$bottom + 0.3}] metal3
+port_label vssa [expr {$x_left + 1.6}] [expr {$bottom + 0.3}] metal4
+port_label vdda [expr {$x_left + 0.6}] [expr {$bottom + 0.3}] metal4
 
 # outputs
 cellname delete gigso_scratch

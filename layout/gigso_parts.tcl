@@ -10,6 +10,14 @@ proc rect {layer x0 y0 x1 y1} {
 }
 proc via1 {x y} {rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]}
 proc via2 {x y} {rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]}
+proc via3 {x y} {rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]}
+
+# metal2 to metal4 on a metal3 pad
+proc via23 {x y} {
+    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.36}] [expr {$x + 0.19}] [expr {$y + 0.36}]
+    via2 $x $y
+    via3 $x $y
+}
 proc port_label {net x y layer} {
     box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
     label $net c $layer
@@ -85,7 +93,9 @@ proc fingers {w} {
 proc make_device {model w l} {
     set nf [fingers $w]
     set fw [expr {$w / $nf}]
-    set both [expr {$nf > 1 && $l < 0.26}]
+    # A finger too narrow for two bars gets its column lengthened downwards
+    # (read_device), so it has no poly contact below.
+    set both [expr {$fw >= 0.9}]
     box 0 0 0 0
     set inst dev[incr ::device_count]
     magic::gencell sky130::$model $inst w [format %.3f $fw] l $l nf $nf guard 0 topc 1 botc $both
@@ -190,8 +200,9 @@ proc bounds {rects} {
 proc dict_get {d key} {expr {[dict exists $d $key] ? [dict get $d $key] : {}}}
 
 
-# free x for a metal3 vertical over y0..y1, nearest to want within lo..hi
-proc find_x {lo hi want y0 y1} {
+# Free x for a metal3 vertical over y0..y1, nearest to want within lo..hi.
+# It may overlap a shape of its own net, never come near one without touching.
+proc find_x {net lo hi want y0 y1} {
     set xs {}
     for {set x [expr {ceil($lo * 20) / 20.0}]} {$x <= $hi + 1e-9} {set x [expr {$x + 0.05}]} {
         lappend xs [list [expr {abs($x - $want)}] $x]
@@ -200,11 +211,39 @@ proc find_x {lo hi want y0 y1} {
         set x [lindex $pair 1]
         set clear 1
         foreach r $::occupied {
-            lassign $r rx0 ry0 rx1 ry1
+            lassign $r rx0 ry0 rx1 ry1 rnet
+            if {$rnet eq $net && $x - 0.17 < $rx1 && $x + 0.17 > $rx0 && $y0 < $ry1 && $y1 > $ry0} continue
             if {$x - 0.17 < $rx1 + 0.3 && $x + 0.17 > $rx0 - 0.3 && $y0 < $ry1 + 0.3 && $y1 > $ry0 - 0.3} {
                 set clear 0
                 break
             }
+        }
+        if {$clear} {return [g $x]}
+    }
+    return ""
+}
+
+# free x for a metal4 pin over y0..y1 with its via pad at ty, nearest to want
+proc find_pin_x {net lo hi want ty y0 y1} {
+    set xs {}
+    for {set x [expr {ceil($lo * 20) / 20.0}]} {$x <= $hi + 1e-9} {set x [expr {$x + 0.05}]} {
+        lappend xs [list [expr {abs($x - $want)}] $x]
+    }
+    foreach pair [lsort -real -index 0 $xs] {
+        set x [lindex $pair 1]
+        set clear 1
+        foreach r $::occupied {
+            lassign $r rx0 ry0 rx1 ry1 rnet
+            if {$rnet eq $net && $x - 0.19 < $rx1 && $x + 0.19 > $rx0 && $ty - 0.36 < $ry1 && $ty + 0.36 > $ry0} continue
+            if {$x - 0.19 < $rx1 + 0.3 && $x + 0.19 > $rx0 - 0.3 && $ty - 0.36 < $ry1 + 0.3 && $ty + 0.36 > $ry0 - 0.3} {
+                set clear 0
+                break
+            }
+        }
+        foreach r $::occupied4 {
+            lassign $r rx0 ry0 rx1 ry1
+            if {!$clear} break
+            if {$x - 0.2 < $rx1 + 0.3 && $x + 0.2 > $rx0 - 0.3 && $y0 < $ry1 + 0.3 && $y1 > $ry0 - 0.3} {set clear 0}
         }
         if {$clear} {return [g $x]}
     }
@@ -218,14 +257,16 @@ proc net_of {local nets} {
 
 # Buses, strap and source/drain bars of one placed device. Returns its
 # terminals: net and the places (y, x range) a vertical may land on.
-proc wire_device {d ox oy sign sx0 sx1 netlist} {
+proc wire_device {d ox oy sign sx0 sx1 netlist side} {
     lassign $netlist dnet gnet snet
+    if {![dict exists $d buses $side]} {set side top}
     set gate {}
     dict for {which b} [dict get $d buses] {
         lassign $b x0 y0 x1 y1
         set bx0 [expr {$ox + $sign * $x0}]
         set bx1 [expr {$ox + $sign * $x1}]
         rect metal1 $bx0 [expr {$oy + $y0}] $bx1 [expr {$oy + $y1}]
+        if {$which ne $side} continue
         lappend gate [list [expr {$oy + ($y0 + $y1) / 2.0}] [expr {min($bx0, $bx1) + 0.16}] [expr {max($bx0, $bx1) - 0.16}]]
     }
     if {[dict get $d strap] ne ""} {
@@ -256,10 +297,11 @@ proc wire_device {d ox oy sign sx0 sx1 netlist} {
     return $terms
 }
 
-# One arbiter: devices in three rows, tracks in four channels, metal3 between.
+# One arbiter: rows of devices with track channels between them, metal3
+# verticals from the devices to the tracks, and its pins on metal4.
 # The half on the left holds side $left; the other half is its mirror image.
 proc draw_arbiter {name} {
-    global cells rows devices channels track_y row_y tapped height nwell_y core_ports arbiter
+    global cells rows devices channels track_y row_y tap_y height nwell_top core_ports arbiter stage lanes
     set info [dict get $cells $name]
     set left [dict get $info left]
     set nets [dict get $info nets]
@@ -270,7 +312,7 @@ proc draw_arbiter {name} {
     foreach {row pairs} $rows {
         set sum 0.0
         foreach pair $pairs {
-            set sw 2.4
+            set sw $::slot_min
             foreach dev $pair {
                 set d [dict get $devices [dict get $info dev $dev]]
                 set sw [expr {max($sw, [dict get $d x1] - [dict get $d x0] + 0.6)}]
@@ -280,7 +322,6 @@ proc draw_arbiter {name} {
         }
         set half [expr {max($half, $sum)}]
     }
-    set lanes 3.0
     set half [g [expr {$half + 0.15 + $lanes}]]
     set width [expr {2 * $half}]
     dict set cells $name width $width
@@ -288,7 +329,6 @@ proc draw_arbiter {name} {
 
     # devices, left half first; jobs are the verticals still to be placed
     set jobs {}
-    set stage {p 0 n1 0 n2 2}
     foreach {row pairs} $rows {
         set ry [dict get $row_y $row]
         set used 0.15
@@ -310,7 +350,8 @@ proc draw_arbiter {name} {
                     getcell [dict get $d cell] child 0 0 parent [um $ox] [um $oy]
                 }
                 set local [lrange [dict get $arbiter instances $dev nets] 0 2]
-                foreach term [wire_device $d $ox $oy [expr {$flip ? -1 : 1}] $sx0 $sx1 [lmap n $local {net_of $n $nets}]] {
+                if {$dev in $::turned} {set local [lreverse $local]}
+                foreach term [wire_device $d $ox $oy [expr {$flip ? -1 : 1}] $sx0 $sx1 [lmap n $local {net_of $n $nets}] [dict get $::gate_side $row]] {
                     lassign $term net kind options
                     set room 0
                     foreach option $options {set room [expr {max($room, [lindex $option 2] - [lindex $option 1])}]}
@@ -341,8 +382,8 @@ proc draw_arbiter {name} {
         dict get $tracks [expr {[dict exists $swap $net] ? [dict get $swap $net] : $net}]
     }} $tracks $swap]
 
-    # cell pins: spine inputs leave at the bottom before the bank is wired,
-    # the rest at the top once their tracks are known
+    # Cell pins on metal4: spine inputs leave at the bottom before the bank is
+    # wired, the rest at the top once their tracks are known.
     foreach port {a b ya yb en t0 t1 t2} {
         set net [dict get $nets $port]
         if {$net in {vdda vssa} || !($net in $core_ports)} continue
@@ -354,6 +395,7 @@ proc draw_arbiter {name} {
     # and its twin place them alike; a cell too tight for that is done unstaged.
     foreach staged {1 0} {
         set ::occupied {}
+        set ::occupied4 {}
         set verticals {}
         set points {}
         set pins {}
@@ -366,18 +408,16 @@ proc draw_arbiter {name} {
             if {$kind eq "pin"} {
                 lassign [lindex [{*}$track_of $net] 0] ty lo hi
                 if {$net in {a b}} {
-                    set lo [expr {max($lo, 2.5)}]
-                    set hi [expr {min($hi, $width - 2.5)}]
                     set want [expr {($lo + $hi) / 2.0}]
                     set y0 0
-                    set y1 [expr {$ty + 0.17}]
+                    set y1 [expr {$ty + 0.2}]
                 } else {
                     set want [expr {($lo + $hi) / 2.0}]
                     if {[dict exists $points "$ty $net"]} {
                         set xs [dict get $points "$ty $net"]
                         set want [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
                     }
-                    set y0 [expr {$ty - 0.17}]
+                    set y0 [expr {$ty - 0.2}]
                     set y1 $height
                 }
                 lappend tries [list $ty $ty $lo $hi $want $y0 $y1]
@@ -402,14 +442,23 @@ proc draw_arbiter {name} {
             set x ""
             foreach try $tries {
                 lassign $try ya ty lo hi want y0 y1
-                set x [find_x $lo $hi $want $y0 $y1]
+                if {$kind eq "pin"} {
+                    set x [find_pin_x $net $lo $hi $want $ty $y0 $y1]
+                } else {
+                    set x [find_x $net $lo $hi $want $y0 $y1]
+                }
                 if {$x ne ""} break
             }
             if {$x eq ""} {
                 if {$staged} break
                 error "$name: no room for a vertical of $net"
             }
-            lappend ::occupied [list [expr {$x - 0.17}] $y0 [expr {$x + 0.17}] $y1]
+            if {$kind eq "pin"} {
+                lappend ::occupied [list [expr {$x - 0.19}] [expr {$ty - 0.36}] [expr {$x + 0.19}] [expr {$ty + 0.36}] $net]
+                lappend ::occupied4 [list [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1]
+            } else {
+                lappend ::occupied [list [expr {$x - 0.17}] $y0 [expr {$x + 0.17}] $y1 $net]
+            }
             dict lappend points "$ty $net" $x
             if {$kind eq "pin"} {
                 lappend pins [list $net $x [expr {$net in {a b} ? "south" : "north"}] $ty $y0 $y1]
@@ -423,8 +472,8 @@ proc draw_arbiter {name} {
 
     foreach pin $pins {
         lassign $pin net x dir ty y0 y1
-        rect metal3 [expr {$x - 0.17}] $y0 [expr {$x + 0.17}] $y1
-        via2 $x $ty
+        rect metal4 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
+        via23 $x $ty
     }
 
     # metal3 verticals with their vias
@@ -443,12 +492,12 @@ proc draw_arbiter {name} {
     foreach {part slots} $channels {
         foreach slot $slots ty [dict get $track_y $part] {
             if {$slot in {vssa vdda}} {
-                set rail [expr {[dict exists $tapped $part] && $ty == [lindex [dict get $track_y $part] 0]}]
+                set rail [dict exists $tap_y $part,$ty]
                 set hw [expr {$rail ? 0.2 : 0.14}]
                 rect metal2 0 [expr {$ty - $hw}] $width [expr {$ty + $hw}]
                 foreach x [dict_get $points "$ty $slot"] {via2 $x $ty}
                 if {$rail} {
-                    set diff [dict get $tapped $part]
+                    set diff [dict get $tap_y $part,$ty]
                     rect $diff 0 [expr {$ty - 0.25}] $width [expr {$ty + 0.25}]
                     rect ${diff}cont 0.35 [expr {$ty - 0.085}] [expr {$width - 0.35}] [expr {$ty + 0.085}]
                     rect locali 0 [expr {$ty - 0.085}] $width [expr {$ty + 0.085}]
@@ -470,7 +519,7 @@ proc draw_arbiter {name} {
         }
         foreach x $xs {via2 $x $ty}
     }
-    rect nwell 0 $nwell_y $width $height
+    rect nwell 0 0 $width $nwell_top
     return [lmap pin $pins {lrange $pin 0 2}]
 }
 
@@ -480,4 +529,4 @@ proc cell_x {name x} {
     return [expr {$at + $x}]
 }
 
-proc spine_track {y x0 x1} {rect metal2 $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]}
+proc spine_track {y x0 x1} {rect metal3 $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]}
