@@ -9,20 +9,23 @@ all: rtl
 
 include mk/rtl.mk
 include mk/layout.mk
+include mk/crossings.mk
 
 # unit tests of the measurement and bench code
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the whole sign-off run
-signoff: rtl
+# the whole sign-off run, drawn core first
+signoff: rtl extract
+	$(SIGNOFF) run signoff/gigso_core.toml
 	$(SIGNOFF) run signoff/gigso.toml
 
 test: pytest rtl-test signoff
 
-# offsets at the typical corner, from bisection and from the cycle counts
-calibrate: rtl
+# offsets at the typical corner from bisection and from the cycle counts, then the trim table
+calibrate: rtl extract
 	$(SIGNOFF) sim signoff/gigso.toml offsets --corner tt | tr ',' '\n' | grep -E '(bisect|count|diff)[0-9]_ps|cal_error|step_'
+	@cat build/signoff/gigso.sim.offsets/spec/offsets/tt/trim_table.txt
 
 clean:
 	rm -rf build

@@ -3,6 +3,7 @@ GIGSO arbiter core alone: offsets of A0..A7 and both references by bisection
 * supply and CAL
 vdda vdda 0 {vdd}
 vcal cal 0 {vdd}
+.csparam tstep=40p
 
 * spine drivers
 * A 50 ps edge through 150 Ohm, about the output resistance of the tree's spine driver.
@@ -67,7 +68,7 @@ let found = vector(10)*0
 alterparam fine=0
 reset
 let tstop = tev + nslot*per
-tran 10p $&tstop 0 10p
+tran $&tstep $&tstop 0 $&tstep
 linearize v(ya0) v(ya1) v(ya2) v(ya3) v(ya4) v(ya5) v(ya6) v(ya7) v(yb0) v(yb1) v(yb2) v(yb3) v(yb4) v(yb5) v(yb6) v(yb7) v(ya_r1) v(yb_r1) v(ya_r2) v(yb_r2)
 let diff0 = v(ya0) - v(yb0)
 let diff1 = v(ya1) - v(yb1)
@@ -82,7 +83,7 @@ let diff8 = v(ya_r1) - v(yb_r1)
 let diff9 = v(yb_r2) - v(ya_r2)
 let j = 0
 while j < nslot
-  let idx = floor((tev + j*per + 1.3n)/10p)
+  let idx = floor((tev + j*per + 1.3n)/tstep)
   let k = 0
   while k < 10
     let decided = diff$&k
@@ -107,7 +108,7 @@ repeat 6
   alterparam fine=1
   reset
   let tstop = tev + 10*per
-  tran 10p $&tstop 0 10p
+  tran $&tstep $&tstop 0 $&tstep
   linearize v(ya0) v(ya1) v(ya2) v(ya3) v(ya4) v(ya5) v(ya6) v(ya7) v(yb0) v(yb1) v(yb2) v(yb3) v(yb4) v(yb5) v(yb6) v(yb7) v(ya_r1) v(yb_r1) v(ya_r2) v(yb_r2)
   let diff0 = v(ya0) - v(yb0)
   let diff1 = v(ya1) - v(yb1)
@@ -121,7 +122,7 @@ repeat 6
   let diff9 = v(yb_r2) - v(ya_r2)
   let k = 0
   while k < 10
-    let idx = floor((tev + k*per + 1.3n)/10p)
+    let idx = floor((tev + k*per + 1.3n)/tstep)
     let middle = (low[k] + high[k])/2
     let decided = diff$&k
     if decided[idx] > 0

@@ -19,7 +19,7 @@ vrefsel refsel_src 0 0
 
 .control
 set num_threads=1
-tran 10p 48n 0 10p
+tran $&tstep 48n 0 $&tstep
 meas tran supply avg v(vdda) from=9n to=40n
 meas tran charge integ i(vdda) from=9n to=39n
 meas tran idle avg i(vdda) from=44n to=48n

@@ -17,7 +17,9 @@ vrefsel refsel_src 0 0
 
 .control
 set num_threads=1
-tran 10p 1.01u 0 10p
+* Nothing switches after the conversion, so the step may grow a hundredfold.
+let longstep = 100*tstep
+tran $&tstep 1.01u 0 $&longstep
 meas tran current avg i(vdda) from=0.81u to=1.01u
 let supply_na = -current/1n
 echo "supply_na = $&supply_na"

@@ -16,11 +16,10 @@ vrefsel refsel_src 0 0
 .control
 set num_threads=1
 
-* offset search, 12 ps down to 0.375 ps
+* offset search, 12 ps down to 0.375 ps, or from a seeded 8 ps down to 0.25 ps
 set nsteps = 5
 .include common/bisect.spice
-* An arbiter that never read 1 in the coarse pass prints no offset, so the
-* figures that need it fail.
+* An arbiter that was not found prints no offset, so the figures that need it fail.
 let k = 0
 while k < 8
   let offset = (low[k] + high[k])/2/1p
@@ -43,9 +42,9 @@ foreach trimcode 0 4 7
   alterparam code7=$trimcode
   alterparam e0=0
   reset
-  tran 10p 6n 0 10p
-  meas tran tap_start when v(xdut.sr)=$&half rise=1
-  meas tran tap_stop when v(xdut.pr)=$&half rise=1
+  tran $&tstep 6n 0 $&tstep
+  meas tran tap_start when v(xdut.spine_s)=$&half rise=1
+  meas tran tap_stop when v(xdut.spine_p)=$&half rise=1
   let tapskew = (tap_stop - tap_start)/1p
   echo "tap_skew_code$trimcode = $&tapskew"
 end

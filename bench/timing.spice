@@ -44,7 +44,7 @@ alterparam timed=1
 alterparam nslot=24
 reset
 let tstop = tev + 24*per
-tran 10p $&tstop 0 10p
+tran $&tstep $&tstop 0 $&tstep
 
 * STOP pin to CODE[k], rising in slot 3k+1 and falling in slot 3k+2
 let worst = 0

@@ -11,10 +11,10 @@ GIGSO calibration windows: cycle counts of all eight arbiters against REF1 and R
 * REF1 and odd ones against REF2, so four windows take start phases 0, 1, 2
 * and 3 ps and two windows (before trim) take 0 and 2 ps. SCLK (M = 1) rises
 * tsclk after oscA, and both oscillators stay high for thigh.
-.param tw=6n wlen=30n ncyc=24 dstart=46p tsclk=290p thigh=450p
+.param tw=6n wlen=29n ncyc=24 dstart=46p tsclk=290p thigh=450p
 .param nwin=4
 .csparam nwin=4
-.csparam wlen=30n tw=6n
+.csparam wlen=29n tw=6n
 
 .func edge(x) = max(0, min(1, x/50p))
 .func pulse(x, ton, tlen) = min(edge(x - ton), 1 - edge(x - ton - tlen))
@@ -23,7 +23,7 @@ GIGSO calibration windows: cycle counts of all eight arbiters against REF1 and R
 .func start(w) = tw + w*wlen
 .func osca(x) = train(x, start(0), 1n, ncyc) + train(x, start(1), 1n, ncyc) + train(x, start(2), 1n, ncyc) + train(x, start(3), 1n, ncyc)
 .func oscb(x) = train(x, start(0) + dstart, 996p, ncyc) + train(x, start(1) + dstart + 4p/nwin, 996p, ncyc) + train(x, start(2) + dstart + 8p/nwin, 996p, ncyc) + train(x, start(3) + dstart + 12p/nwin, 996p, ncyc)
-.func sclkwin(x, t0) = train(x, t0 - 3.5n, 1n, 1) + train(x, t0 + tsclk, 1n, ncyc)
+.func sclkwin(x, t0) = train(x, t0 - 2.2n, 1n, 1) + train(x, t0 + tsclk, 1n, ncyc)
 .func sclk(x) = sclkwin(x, start(0)) + sclkwin(x, start(1)) + sclkwin(x, start(2)) + sclkwin(x, start(3))
 
 bstart start_src 0 v = {vdd} * osca(time) * (time < start(nwin))
@@ -39,7 +39,7 @@ brefsel refsel_src 0 v = {vdd} * (pulse(time, start(1) - 3n, wlen) + pulse(time,
 * prints the running counts. The restart is synchronous, so one SCLK pulse
 * falls inside it.
 vrstn rstn 0 pwl 0 0 3n 0 3.05n {vdd}
-brestart restart 0 v = {vdd} * each(time, -3.8n, 2.8n)
+brestart restart 0 v = {vdd} * each(time, -2.6n, 2n)
 breport report 0 v = {vdd} * each(time, ncyc*1n + 1n, 1n)
 aadc [valid rstn restart code0 code1 code2 code3 code4 code5 code6 code7 ref report] [dvalid drstn drestart dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 dref dreport] adc
 .model adc adc_bridge(in_low={vdd/2 - 0.05} in_high={vdd/2 + 0.05} rise_delay=1p fall_delay=1p)
@@ -49,6 +49,6 @@ acount [dvalid drstn drestart dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 d
 .control
 set num_threads=1
 let tstop = tw + nwin*wlen
-tran 10p $&tstop 0 10p
+tran $&tstep $&tstop 0 $&tstep
 .endc
 .end

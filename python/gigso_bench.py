@@ -5,7 +5,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -38,9 +37,10 @@ def inline(path, netlist_text, seen=()):
     return lines
 
 
-def specialise(lines, codes=None, windows=None):
-    """The deck's lines with its trim codes, window count and counter path set for this run."""
-    wanted = {".param code0=": codes is not None, ".param nwin=": windows is not None, ".csparam nwin=": windows is not None}
+def specialise(lines, codes=None, windows=None, step_ps=None, seeds_ps=None):
+    """The deck's lines with its trim codes, window count, largest step, search seeds and counter path set for this run."""
+    wanted = {".param code0=": codes is not None, ".param nwin=": windows is not None, ".csparam nwin=": windows is not None,
+              ".csparam tstep=": step_ps is not None, ".csparam seeded=": seeds_ps is not None}
     found = dict.fromkeys(wanted, False)
     out = []
     for line in lines:
@@ -52,6 +52,12 @@ def specialise(lines, codes=None, windows=None):
             if windows is not None and line.startswith(start):
                 line = f"{start}{windows}"
                 found[start] = True
+        if seeds_ps is not None and line.startswith(".csparam seeded="):
+            line = ".csparam seeded=1 " + " ".join(f"seed{k}={seed:.3f}p" for k, seed in enumerate(seeds_ps))
+            found[".csparam seeded="] = True
+        if step_ps is not None and line.startswith(".csparam tstep="):
+            line = f".csparam tstep={step_ps}p"
+            found[".csparam tstep="] = True
         out.append(line)
     if missing := [start for start, asked in wanted.items() if asked and not found[start]]:
         raise BenchError(f"the deck has no line starting {missing[0]}")
@@ -75,8 +81,10 @@ class Runner:
         link.unlink(missing_ok=True)
         link.symlink_to(COUNTERS)
 
-    def deck(self, bench, codes=None, windows=None):
-        lines = specialise(inline(ROOT / "bench" / bench, self.netlist_text), codes, windows)
+    def deck(self, bench, codes=None, windows=None, seeds=None):
+        # GIGSO_STEP_PS overrides the largest transient step (make step-check).
+        step = os.environ.get("GIGSO_STEP_PS")
+        lines = specialise(inline(ROOT / "bench" / bench, self.netlist_text), codes, windows, step and float(step), seeds)
         return [lines[0], f".include {self.header}", f".include {self.netlist}", *lines[1:]]
 
     def run(self, name, lines):
@@ -91,14 +99,13 @@ class Runner:
             raise BenchError(f"ngspice failed on {deck}: {failed[0] if failed else f'exit code {done.returncode}'}")
         return text
 
-    def offsets(self, codes=None, tag=""):
-        """Four windows and the offset search, run side by side. Returns the figures, and the bisection offsets and tap skews as printed."""
-        with ThreadPoolExecutor(2) as pool:
-            windows = pool.submit(self.run, f"windows{tag}", self.deck("windows.spice", codes))
-            search = pool.submit(self.run, f"search{tag}", self.deck("search.spice", codes))
-            text = windows.result() + "\n" + search.result()
+    def offsets(self, codes=None, tag="", windows=None):
+        """Windows, then the offset search seeded from their counts. Returns the figures, and the bisection offsets and tap skews as printed."""
+        counted = self.run(f"windows{tag}", self.deck("windows.spice", codes, windows))
+        seeds = gigso_meas.count_offsets(counted, windows or gigso_meas.WINDOWS)
+        text = counted + "\n" + self.run(f"search{tag}", self.deck("search.spice", codes, seeds=seeds))
         extra = re.findall(r"(?m)^(bisect\d|tap_skew_code\d) = (\S+)$", text)
-        return gigso_meas.offsets(text), extra
+        return gigso_meas.offsets(text, windows or gigso_meas.WINDOWS), extra
 
 
 def offsets_bench(runner):
@@ -107,6 +114,16 @@ def offsets_bench(runner):
         print(f"{name}_ps = {value}")
     for name, value in figures:
         print(gigso_meas.format_figure(name, value))
+
+    # trim table from the counts
+    # A die the trim cannot reach leaves its reason in place of the table, and the
+    # offset figures above still stand.
+    counts = [value for name, value in figures if re.fullmatch(r"count\d_ps", name)]
+    try:
+        table = gigso_trim.trim_table_text(gigso_trim.trim_codes(counts), 0, "fitted", "offsets bench, four windows")
+    except gigso_trim.TrimRangeError as error:
+        table = f"no trim table: {error}\n"
+    (runner.folder / "trim_table.txt").write_text(table)
 
 
 def trim_bench(runner):
@@ -121,7 +138,7 @@ def trim_bench(runner):
         print(gigso_meas.format_figure(f"grid{k}_ps", grid[k]))
 
     # trimmed
-    figures, extra = runner.offsets(codes, "_trimmed")
+    figures, extra = runner.offsets(codes, "_trimmed", windows=2)
     bisect = [float(value) for name, value in extra if name.startswith("bisect")]
     if len(bisect) != 8:
         raise BenchError(f"the trimmed search found {len(bisect)} of 8 offsets")

@@ -106,11 +106,11 @@ def reference_average(counts):
     return gigso_trim.offsets_from_counts(counts[0::2], counts[1::2], STEP_PS)
 
 
-def offsets(text):
+def offsets(text, windows=WINDOWS):
     found = read_lines(text, OFFSET_NAMES)
-    check_names(found, WINDOWS)
+    check_names(found, windows)
     bisect = np.array([as_real(found, f"bisect{k}") for k in range(ARBITERS)])
-    counts = window_counts(found)
+    counts = window_counts(found, windows)
 
     count_ps = reference_average(counts)
     difference = count_ps - bisect

@@ -33,6 +33,22 @@ def test_specialise_sets_codes_windows_and_counters():
     assert out[4] == 'sim_args=["./counters.vvp"]'
 
 
+def test_specialise_sets_the_step():
+    lines = ["title", ".csparam tstep=10p", "tran $&tstep 1n 0 $&tstep"]
+    assert gigso_bench.specialise(lines, step_ps=5.0)[1] == ".csparam tstep=5.0p"
+    with pytest.raises(gigso_bench.BenchError):
+        gigso_bench.specialise(["title"], step_ps=5.0)
+
+
+def test_specialise_seeds_the_search():
+    lines = ["title", ".csparam seeded=0 seed0=0"]
+    out = gigso_bench.specialise(lines, seeds_ps=[-31.5 + 9 * k for k in range(8)])
+    assert out[1] == (".csparam seeded=1 seed0=-31.500p seed1=-22.500p seed2=-13.500p seed3=-4.500p"
+                      " seed4=4.500p seed5=13.500p seed6=22.500p seed7=31.500p")
+    with pytest.raises(gigso_bench.BenchError):
+        gigso_bench.specialise(["title"], seeds_ps=[0.0] * 8)
+
+
 def test_specialise_leaves_the_deck_alone_when_nothing_is_asked():
     lines = ["title", ".param code0=4 code1=4", ".param nwin=4", ".csparam nwin=4"]
     assert gigso_bench.specialise(lines) == lines

@@ -1,34 +1,47 @@
 * offset search, run inside .control
 * Leaves each arbiter's bracket in const.low and const.high (seconds) and
 * const.found, after a coarse pass and nsteps halvings of the 12 ps bracket.
+* With seeded = 1 the coarse pass is left out and arbiter k starts from
+* seed<k> +/- 4 ps, its offset from the same run's counts. An offset that ends
+* on the edge of its seeded bracket is not found.
 setplot const
 let low = vector(8)*0
 let high = vector(8)*0
 let found = vector(8)*0
-let half = 0
+let half = vdd_value/2
 
-* coarse pass
-* Arbiter k's bracket is the first slot that reads 1 and the slot below it.
-alterparam fine=0
-reset
-let tstop = tev + nslot*per
-tran 10p $&tstop 0 10p
-meas tran supply avg v(vdda) from=1n to=2n
-let const.half = supply/2
-linearize v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
-let j = 0
-while j < nslot
-  let idx = floor((tev + (j + 1)*per - 0.2n)/10p)
+if seeded = 1
   let k = 0
   while k < 8
-    if (v(code$&k)[idx] > half) & (found[k] = 0)
-      let found[k] = 1
-      let high[k] = clo + j*cstep
-      let low[k] = high[k] - cstep
-    end
+    let low[k] = seed$&k - 4p
+    let high[k] = seed$&k + 4p
+    let found[k] = 1
     let k = k + 1
   end
-  let j = j + 1
+else
+  * coarse pass
+  * Arbiter k's bracket is the first slot that reads 1 and the slot below it.
+  alterparam fine=0
+  reset
+  let tstop = tev + nslot*per
+  tran $&tstep $&tstop 0 $&tstep
+  meas tran supply avg v(vdda) from=1n to=2n
+  let const.half = supply/2
+  linearize v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
+  let j = 0
+  while j < nslot
+    let idx = floor((tev + (j + 1)*per - 0.2n)/tstep)
+    let k = 0
+    while k < 8
+      if (v(code$&k)[idx] > half) & (found[k] = 0)
+        let found[k] = 1
+        let high[k] = clo + j*cstep
+        let low[k] = high[k] - cstep
+      end
+      let k = k + 1
+    end
+    let j = j + 1
+  end
 end
 
 * bisection
@@ -42,16 +55,27 @@ repeat $nsteps
   alterparam fine=1
   reset
   let tstop = tev + 8*per
-  tran 10p $&tstop 0 10p
+  tran $&tstep $&tstop 0 $&tstep
   linearize v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
   let k = 0
   while k < 8
-    let idx = floor((tev + (k + 1)*per - 0.2n)/10p)
+    let idx = floor((tev + (k + 1)*per - 0.2n)/tstep)
     let middle = (low[k] + high[k])/2
     if v(code$&k)[idx] > half
       let high[k] = middle
     else
       let low[k] = middle
+    end
+    let k = k + 1
+  end
+end
+
+* seeded brackets that never turned
+if seeded = 1
+  let k = 0
+  while k < 8
+    if (low[k] = seed$&k - 4p) | (high[k] = seed$&k + 4p)
+      let found[k] = 0
     end
     let k = k + 1
   end

@@ -3,6 +3,13 @@
 * supply
 vdda vdda 0 {vdd}
 
+* largest transient step
+* With the configuration's truncation tolerance of 1 the error control takes fine
+* steps through every edge. A run at half this step (make step-check) must move
+* no offset by more than 0.2 ps.
+.csparam tstep=40p
+.csparam vdd_value={vdd}
+
 * pin drivers
 * Each driven pin sees 1 kOhm and 20 fF from its source node (name_src).
 rstart start_src start 1k

@@ -4,7 +4,7 @@
 .param code0=4 code1=4 code2=4 code3=4 code4=4 code5=4 code6=4 code7=4
 
 * event train
-* START rises 100 ps into slot j and STOP d_j later. Both stay high for 2.2 ns.
+* START rises 100 ps into slot j and STOP d_j later. Both stay high for 2.05 ns.
 .func edge(x) = max(0, min(1, x/50p))
 .func pulse(x, ton, tlen) = min(edge(x - ton), 1 - edge(x - ton - tlen))
 .func slot(x) = floor((x - tev)/per)
@@ -14,8 +14,8 @@
 * PD release with both pins high
 * PD falls at 3 ns while START and STOP are high from 1 ns to 5 ns. No strobe
 * may follow until both pins have been low.
-bstart start_src 0 v = {vdd} * (pulse(time, 1n, 4n) + inside(time)*pulse(time - tev - slot(time)*per, 100p, 2.2n))
-bstop stop_src 0 v = {vdd} * (pulse(time, 1n, 4n) + inside(time)*pulse(time - tev - slot(time)*per, 100p + skew(time), 2.2n))
+bstart start_src 0 v = {vdd} * (pulse(time, 1n, 4n) + inside(time)*pulse(time - tev - slot(time)*per, 100p, 2.05n))
+bstop stop_src 0 v = {vdd} * (pulse(time, 1n, 4n) + inside(time)*pulse(time - tev - slot(time)*per, 100p + skew(time), 2.05n))
 vpd pd_src 0 pwl 0 {vdd} 3n {vdd} 3.05n 0
 vsclk sclk_src 0 0
 vcal cal_src 0 0
@@ -26,7 +26,7 @@ set num_threads=1
 setplot const
 let half = 0
 let tstop = tev + nev*per + 1n
-tran 10p $&tstop 0 10p
+tran $&tstep $&tstop 0 $&tstep
 meas tran supply avg v(vdda) from=0 to=1n
 let const.half = supply/2
 
@@ -42,7 +42,7 @@ echo "false_valid = $&false_valid"
 linearize v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 let j = 0
 while j < nev
-  let idx = floor((tev + (j + 1)*per - 0.2n)/10p)
+  let idx = floor((tev + (j + 1)*per - 0.2n)/tstep)
   let code = 0
   let k = 0
   while k < 8

@@ -29,3 +29,23 @@ With the samplers strobed 0.28 ns after the later spine edge, the offset search 
 ## Bench: restart missed at ss_cold
 
 The SCLK pulse that clocks the restart was placed 1.9 ns before a window, and at ss_cold its VALID came after the restart had ended, so the four windows added up. The restart now spans 3.8 ns and its SCLK pulse comes 3.5 ns before the window.
+
+## Arbiter regenerated slowly at the slow corner
+
+The first cut's mutex had 2 um hvt cross-coupled pfets against 10 um cross-coupled nfets and 20 um footers. Its metastable point sat near 0.5 V and it regenerated with a time constant near 200 ps, so the strobe instant and the sampler's bias chose the code near each offset. Standard-Vt cross-coupled pfets were tried first: in the arbiter block bench at ss, -40 C, 1.62 V the metastable point still sat at 0.6 V and the time constant stayed at 225 to 285 ps whatever the widths, because at that corner the nfet and pfet thresholds add up to more than the supply and a standard pfet carries 20 times less current than an nfet at mid-rail. With pfet_01v8_lvt cross-coupled devices (L = 0.35 um, 8 um) the metastable point is at 0.80 V and the time constant 52 ps at that corner, 36 ps at tt. Their terminals all sit at VDDA in power-down, so they leak nothing.
+
+## The hvt filter delayed every decision at the slow corner
+
+With hvt output pfets, the metastability filter needed the mutex almost fully resolved before its output rose (an hvt threshold is 1.05 V at ss, -40 C), and its output then took another 150 ps to reach 0.9 V into the sampler. Standard-Vt filter pfets at L = 0.25 um, 3 um wide, took 50 ps off the resolution time of a 1 ps imbalance at that corner and leak 2 pA per um in power-down.
+
+## An unbiased sampler sat undecided on a neither-side input
+
+With equal bleeders, a sampler whose arbiter was still undecided saw both inputs low and no imbalance at all, and at ss_cold in CAL it had not decided when the strobe ended: VALID came 2.1 ns after the sampler clock, one whole calibration cycle late, for a sample at d = 0 on the reference pair. The reset bleeder is now 0.5 um against 0.42 um, which reads a neither-side input as 0 within the strobe (VALID 0.84 ns after the clock at ss_cold). A decided arbiter drives one input to the rail, so this imbalance moves no resolved threshold.
+
+## Unmerged extraction simulated four times slower
+
+Magic's netlist of the drawn core listed every finger as its own transistor, 1202 devices for the schematic's 312, and the core bench ran four times slower on it. The extraction for simulation now merges the fingers (`ext2spice merge aggressive`), which gives 312 devices and the same capacitance.
+
+## A longer transient step moved the offsets
+
+Raising the largest transient step from 10 to 20 ps with the default truncation tolerance moved the core's offsets by up to 0.9 ps, because the 50 ps input ramps are smooth functions that give the simulator no breakpoints. With KLU and a truncation tolerance of 1, steps of 40 ps and 20 ps gave offsets within 0.125 ps of each other, and within 0.25 ps of a 5 ps run, in 60 % of the time of the 10 ps default.
