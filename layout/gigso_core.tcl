@@ -31,15 +31,17 @@ set stack {c0 p c1 n1 c2 n2 c3 n3 c4 n4 c5}
 # tap strips: channel, supply track and diffusion
 set tapped {c0 vdda nsubdiff c1 vssa psubdiff c3 vssa psubdiff c5 vssa psubdiff}
 
-# Devices with the source along the top of the diffusion, to face the
-# channel that holds its net. Every gate has a bus above and below.
+# devices with the source along the top, each bar facing its net's channel
 set turned {xna1 xnb1 xfan xfbn xna3 xnb3 xnt0 xnt1 xnt2 xnd0 xnd1 xnd2}
 
-# gate bus that takes the vertical, facing the channel with the gate nets
+# side of the poly contacts, facing the channel with the gate nets
 set gate_side {p top n1 bottom n2 bottom n3 bottom n4 bottom}
 
 # routing order: mutex rows first, then the spine pins, the bank, the rest
 set stage {p 0 n1 0 n2 0 n3 2 n4 2}
+
+# Free margin at the outer edge of each half, and the narrowest slot. A slot
+# takes three verticals, with room for one from the row below to pass.
 set lanes 0.3
 set slot_min 3.0
 
@@ -58,6 +60,9 @@ set flipped {xr2 xa4 xa5 xa6 xa7 xdummy_r}
 # devices, generated once each
 load gigso_scratch
 set devices {}
+foreach {row pairs} $rows {
+    foreach dev [concat {*}$pairs] {dict set row_of $dev $row}
+}
 foreach name $order {
     set inst [dict get $core instances $name]
     dict set cells $name nets [bind [dict get $arbiter ports] [dict get $inst nets]]
@@ -67,7 +72,7 @@ foreach name $order {
     foreach {dev info} [dict get $arbiter instances] {
         set w [spice_value [dict get $info params w] $params]
         set l [spice_value [dict get $info params l] $params]
-        set key [list [dict get $info model] $w $l]
+        set key [list [dict get $info model] $w $l [dict get $gate_side [dict get $row_of $dev]]]
         if {![dict exists $devices $key]} {dict set devices $key [make_device {*}$key]}
         dict set cells $name dev $dev $key
     }
@@ -148,7 +153,7 @@ rect nwell -0.6 0 [expr {$row_width + 0.6}] $nwell_top
 # Spine pair on metal3: shield, inner track, shield, outer track, shield.
 # The gap to the shields is wide and nothing is drawn beneath, because the
 # wire capacitance of the spines sets the input edge rate of every arbiter.
-set gap 1.0
+set gap 2.0
 set pitch [expr {0.4 + $gap}]
 set y_shield1 -0.5
 set y_inner [expr {$y_shield1 - $pitch}]

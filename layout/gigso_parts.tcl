@@ -14,7 +14,7 @@ proc via3 {x y} {rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.1
 
 # metal2 to metal4 on a metal3 pad
 proc via23 {x y} {
-    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.36}] [expr {$x + 0.19}] [expr {$y + 0.36}]
+    rect metal3 [expr {$x - 0.17}] [expr {$y - 0.36}] [expr {$x + 0.17}] [expr {$y + 0.36}]
     via2 $x $y
     via3 $x $y
 }
@@ -90,20 +90,22 @@ proc fingers {w} {
     return 1
 }
 
-proc make_device {model w l} {
+# Poly contacts on one side only, the side facing the gate's channel. A
+# finger too narrow for two bars has its column lengthened downwards
+# (read_device), so its contact stays on top.
+proc make_device {model w l side} {
     set nf [fingers $w]
     set fw [expr {$w / $nf}]
-    # A finger too narrow for two bars gets its column lengthened downwards
-    # (read_device), so it has no poly contact below.
-    set both [expr {$fw >= 0.9}]
+    if {$fw < 0.9} {set side top}
+    set top [expr {$side eq "top"}]
     box 0 0 0 0
     set inst dev[incr ::device_count]
-    magic::gencell sky130::$model $inst w [format %.3f $fw] l $l nf $nf guard 0 topc 1 botc $both
+    magic::gencell sky130::$model $inst w [format %.3f $fw] l $l nf $nf guard 0 topc $top botc [expr {!$top}]
 
     # The generator names a cell by a short hash of its parameters, and two
     # sizes can share one, the second drawing over the first. Each cell is
     # renamed at once, so that the next hash finds its name free.
-    set name [string map {. p sky130_fd_pr__ gigso_} [format "%s_w%.3f_l%.2f_nf%d" $model $fw $l $nf]]
+    set name [string map {. p sky130_fd_pr__ gigso_} [format "%s_w%.3f_l%.2f_nf%d_%s" $model $fw $l $nf [string index $side 0]]]
     cellname rename [instance list celldef $inst] $name
     return [dict create cell $name model $model nf $nf]
 }
@@ -234,8 +236,8 @@ proc find_pin_x {net lo hi want ty y0 y1} {
         set clear 1
         foreach r $::occupied {
             lassign $r rx0 ry0 rx1 ry1 rnet
-            if {$rnet eq $net && $x - 0.19 < $rx1 && $x + 0.19 > $rx0 && $ty - 0.36 < $ry1 && $ty + 0.36 > $ry0} continue
-            if {$x - 0.19 < $rx1 + 0.3 && $x + 0.19 > $rx0 - 0.3 && $ty - 0.36 < $ry1 + 0.3 && $ty + 0.36 > $ry0 - 0.3} {
+            if {$rnet eq $net && $x - 0.17 < $rx1 && $x + 0.17 > $rx0 && $ty - 0.36 < $ry1 && $ty + 0.36 > $ry0} continue
+            if {$x - 0.17 < $rx1 + 0.3 && $x + 0.17 > $rx0 - 0.3 && $ty - 0.36 < $ry1 + 0.3 && $ty + 0.36 > $ry0 - 0.3} {
                 set clear 0
                 break
             }
@@ -257,17 +259,21 @@ proc net_of {local nets} {
 
 # Buses, strap and source/drain bars of one placed device. Returns its
 # terminals: net and the places (y, x range) a vertical may land on.
-proc wire_device {d ox oy sign sx0 sx1 netlist side} {
+proc wire_device {d ox oy sign sx0 sx1 netlist} {
     lassign $netlist dnet gnet snet
-    if {![dict exists $d buses $side]} {set side top}
     set gate {}
     dict for {which b} [dict get $d buses] {
         lassign $b x0 y0 x1 y1
-        set bx0 [expr {$ox + $sign * $x0}]
-        set bx1 [expr {$ox + $sign * $x1}]
+        # A bus below the device spans the slot, so that its vertical can
+        # dodge those that rise from the row below.
+        set bx0 [expr {min($ox + $sign * $x0, $ox + $sign * $x1)}]
+        set bx1 [expr {max($ox + $sign * $x0, $ox + $sign * $x1)}]
+        if {$which eq "bottom"} {
+            set bx0 [expr {min($bx0, $sx0 + 0.15)}]
+            set bx1 [expr {max($bx1, $sx1 - 0.15)}]
+        }
         rect metal1 $bx0 [expr {$oy + $y0}] $bx1 [expr {$oy + $y1}]
-        if {$which ne $side} continue
-        lappend gate [list [expr {$oy + ($y0 + $y1) / 2.0}] [expr {min($bx0, $bx1) + 0.16}] [expr {max($bx0, $bx1) - 0.16}]]
+        lappend gate [list [expr {$oy + ($y0 + $y1) / 2.0}] [expr {$bx0 + 0.16}] [expr {$bx1 - 0.16}]]
     }
     if {[dict get $d strap] ne ""} {
         lassign [dict get $d strap] x0 y0 x1 y1
@@ -351,7 +357,7 @@ proc draw_arbiter {name} {
                 }
                 set local [lrange [dict get $arbiter instances $dev nets] 0 2]
                 if {$dev in $::turned} {set local [lreverse $local]}
-                foreach term [wire_device $d $ox $oy [expr {$flip ? -1 : 1}] $sx0 $sx1 [lmap n $local {net_of $n $nets}] [dict get $::gate_side $row]] {
+                foreach term [wire_device $d $ox $oy [expr {$flip ? -1 : 1}] $sx0 $sx1 [lmap n $local {net_of $n $nets}]] {
                     lassign $term net kind options
                     set room 0
                     foreach option $options {set room [expr {max($room, [lindex $option 2] - [lindex $option 1])}]}
@@ -454,7 +460,7 @@ proc draw_arbiter {name} {
                 error "$name: no room for a vertical of $net"
             }
             if {$kind eq "pin"} {
-                lappend ::occupied [list [expr {$x - 0.19}] [expr {$ty - 0.36}] [expr {$x + 0.19}] [expr {$ty + 0.36}] $net]
+                lappend ::occupied [list [expr {$x - 0.17}] [expr {$ty - 0.36}] [expr {$x + 0.17}] [expr {$ty + 0.36}] $net]
                 lappend ::occupied4 [list [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1]
             } else {
                 lappend ::occupied [list [expr {$x - 0.17}] $y0 [expr {$x + 0.17}] $y1 $net]

@@ -15,6 +15,7 @@ LAYERS = [
     ((68, 20), 0x4060ff),  # metal1
     ((69, 20), 0xe0a020),  # metal2
     ((70, 20), 0x20c0c0),  # metal3
+    ((71, 20), 0xc040c0),  # metal4
 ]
 WIDTH = 2000
 
