@@ -1,7 +1,6 @@
 GIGSO gigso_arbiter block bench: offset, regeneration time constant and metastable level
-* Run from the repository root, for example
-*   ngspice -b bench/blocks/arbiter_tb.spice
-* with corner, temp and vsup edited below (ss -40 1.62 for ss_cold, ff 85 1.98 for ff_hot).
+* Run from the repository root: ngspice -b bench/blocks/arbiter_tb.spice
+* make crossings runs copies with the corner, temp and vsup lines below replaced.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vsup=1.8
@@ -64,6 +63,7 @@ alterparam d = $&dd
 reset
 tran 1p 3.5n 0 1p
 let diff = abs(v(ya) - v(yb))
+let tres1 = 0
 meas tran tres1 when diff=0.9 rise=1
 let const.t1 = tres1
 meas tran qmeta find v(xarb.qa) at=1.15n
@@ -72,14 +72,38 @@ alterparam d = $&dd
 reset
 tran 1p 3.5n 0 1p
 let diff = abs(v(ya) - v(yb))
+let tres2 = 0
 meas tran tres2 when diff=0.9 rise=1
 meas tran qmeta2 find v(xarb.qa) at=1.25n
 meas tran qmetb2 find v(xarb.qb) at=1.25n
+meas tran filter_ya find v(ya) at=1.25n
+meas tran filter_yb find v(yb) at=1.25n
 let tau_ps = (tres2 - const.t1)/log(100)/1p
 echo "tau_ps = $&tau_ps"
 echo "metastable_qa = $&qmeta2"
 echo "metastable_qb = $&qmetb2"
 let r1 = (const.t1 - 1.1n)/1p
 echo "resolve_1ps_ps = $&r1"
+let filter_max = filter_ya
+if filter_yb > filter_max
+  let filter_max = filter_yb
+end
+let vs = v(vdda)[0]
+echo "filter_max_v = $&filter_max"
+
+* checks
+* The offset must lie inside the search range, both resolution runs must reach a 0.9 V
+* split, and while the mutex is still balanced the filter must hold both outputs low.
+let failed = 0
+if abs(const.offset) > 55p
+  let failed = failed + 1
+end
+if (const.t1 <= 1.1n) | (tres2 <= const.t1) | (tau_ps > 100)
+  let failed = failed + 1
+end
+if (abs(qmeta2 - qmetb2) < 0.2) & (filter_max > 0.2*vs)
+  let failed = failed + 1
+end
+echo "failed_checks = $&failed"
 .endc
 .end

@@ -1,6 +1,6 @@
-GIGSO gigso_sampler block bench, run by hand at tt, ss_cold and ff_hot
-* Block bench, not part of signoff. For ss_cold use "ss", -40 and 1.62, for ff_hot "ff", 85 and 1.98.
-* Run from the repository root: ngspice -b bench/blocks/sampler_tb.spice
+GIGSO gigso_sampler block bench: decisions, clk to q, part-way rails and power-down hold
+* Block bench, not part of signoff. Run from the repository root: ngspice -b bench/blocks/sampler_tb.spice
+* make crossings runs copies with the corner, temp and vsup lines below replaced.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vsup=1.8
@@ -24,6 +24,7 @@ vinn_main inn_main 0 pwl(0 {vsup} 0.7n {vsup} 0.8n 0 1.6n 0 1.65n {vsup} 2.7n {v
 + 3.7n {vsup} 3.8n 0 4.6n 0 4.65n {vsup} 6.7n {vsup} 6.8n 0 7.6n 0 7.65n {vsup})
 xmain inp_main inn_main clk_main q_main rdy_main vmain 0 gigso_sampler
 cq_main q_main 0 20f
+crdy_main rdy_main 0 2f
 
 * mirror sampler, complementary decisions, so it holds q = 1 in power-down
 vmirror vmirror 0 {vsup}
@@ -34,9 +35,9 @@ vinn_mirror inn_mirror 0 pwl(0 {vsup} 1.7n {vsup} 1.8n 0 2.6n 0 2.65n {vsup} 4.7
 xmirror inp_mirror inn_mirror clk q_mirror rdy_mirror vmirror 0 gigso_sampler
 cq_mirror q_mirror 0 20f
 
-* REF sampler in normal mode, both inputs at vdda for good
+* REF sampler outside CAL, inputs parked by the reference mux (ra low, rb high)
 vref vref 0 {vsup}
-xref vref vref clk q_ref rdy_ref vref 0 gigso_sampler
+xref 0 vref clk q_ref rdy_ref vref 0 gigso_sampler
 cq_ref q_ref 0 20f
 
 * Part-way rails between full set decisions, so q has to fall each time. Strobes 2, 4 and 6
@@ -50,12 +51,7 @@ vinn_part inn_part 0 pwl(0 {vsup} 0.7n {vsup} 0.8n 0 1.6n 0 1.65n {vsup} 1.7n {v
 + 7.85n {vsup} 8.15n 0 8.6n 0 8.65n {vsup})
 xpart inp_part inn_part clk q_part rdy_part vpart 0 gigso_sampler
 cq_part q_part 0 20f
-
-* VALID replica, rdy into 5 fF of strobe logic
-vvalid vvalid 0 {vsup}
-xvalid vvalid 0 clk q_valid rdy vvalid 0 gigso_sampler
-cq_valid q_valid 0 20f
-crdy rdy 0 5f
+crdy_part rdy_part 0 2f
 
 .control
 set num_threads=1
@@ -69,11 +65,16 @@ set vl = "$&vlow"
 set vx = "$&vhigh"
 
 * clk to q, strobe 3 sets and strobe 5 clears the main sampler
+let clk_q_rise = -1
+let clk_q90_rise = -1
+let clk_q_fall = -1
+let clk_q10_fall = -1
+let clk_rdy = -1
 meas tran clk_q_rise trig v(clk) val=$vh rise=3 targ v(q_main) val=$vh rise=1 td=2.9n
 meas tran clk_q90_rise trig v(clk) val=$vh rise=3 targ v(q_main) val=$vx rise=1 td=2.9n
 meas tran clk_q_fall trig v(clk) val=$vh rise=5 targ v(q_main) val=$vh fall=1 td=4.9n
 meas tran clk_q10_fall trig v(clk) val=$vh rise=5 targ v(q_main) val=$vl fall=1 td=4.9n
-meas tran clk_rdy trig v(clk) val=$vh rise=3 targ v(rdy) val=$vh rise=1 td=2.9n
+meas tran clk_rdy trig v(clk) val=$vh rise=3 targ v(rdy_main) val=$vh rise=1 td=2.9n
 
 * energy per strobe from vdda, q rising, q held at 1, q falling, q held at 0
 meas tran q_set integ i(vmain) from=2.8n to=3.8n
@@ -91,18 +92,18 @@ meas tran q_inn integ i(vinn_main) from=2.65n to=2.95n
 let cclk_fF = 1e15 * q_clk / vsup
 let cinn_fF = abs(1e15 * q_inn / vsup)
 
-* REF sampler must read 0 every time and draw nothing in the long strobe
+* REF sampler, largest q while it decides and its current in the long strobe
 meas tran ref_q_max max v(q_ref) from=1n to=15.4n
 meas tran ref_current avg i(vref) from=14n to=15.4n
 
-* part-way rails, q when rdy rises and at the end of each strobe
-meas tran part_rdy2 find v(q_part) when v(rdy)=$vh rise=2
+* part-way rails, q when its own rdy rises and at the end of each strobe
+meas tran part_rdy2 find v(q_part) when v(rdy_part)=$vh rise=2
 meas tran part_end2 find v(q_part) at=2.47n
-meas tran part_rdy4 find v(q_part) when v(rdy)=$vh rise=4
+meas tran part_rdy4 find v(q_part) when v(rdy_part)=$vh rise=4
 meas tran part_end4 find v(q_part) at=4.47n
-meas tran part_rdy6 find v(q_part) when v(rdy)=$vh rise=6
+meas tran part_rdy6 find v(q_part) when v(rdy_part)=$vh rise=6
 meas tran part_end6 find v(q_part) at=6.47n
-meas tran part_rdy8 find v(q_part) when v(rdy)=$vh rise=8
+meas tran part_rdy8 find v(q_part) when v(rdy_part)=$vh rise=8
 meas tran part_end8 find v(q_part) at=8.47n
 
 * power-down, clk low since 15.5 ns, q held at 0 (main) and 1 (mirror)
@@ -117,5 +118,81 @@ let ref_current_nA = -1e9 * ref_current
 print energy_set_fJ energy_hold1_fJ energy_clear_fJ energy_hold0_fJ
 print cclk_fF cinn_fF
 print ref_current_nA pd_main_nA pd_mirror_nA
+
+* decisions, main and mirror at the end of each strobe, 1 0 1 1 0 0 1 0 then 0
+let expect = vector(9)*0
+let expect[0] = 1
+let expect[2] = 1
+let expect[3] = 1
+let expect[6] = 1
+let decision_errors = 0
+let ref_errors = 0
+let k = 0
+while k < 9
+  let t_read = (k + 1.45)*1n
+  if k = 8
+    let t_read = 15.4n
+  end
+  meas tran q_now find v(q_main) at=$&t_read
+  meas tran q_other find v(q_mirror) at=$&t_read
+  meas tran q_parked find v(q_ref) at=$&t_read
+  if q_parked > 0.1*vsup
+    let ref_errors = ref_errors + 1
+  end
+  if abs(q_now - expect[k]*vsup) > 0.1*vsup
+    let decision_errors = decision_errors + 1
+  end
+  if abs(q_other - (1 - expect[k])*vsup) > 0.1*vsup
+    let decision_errors = decision_errors + 1
+  end
+  let k = k + 1
+end
+let clk_q_rise_ps = clk_q_rise * 1e12
+let clk_q90_rise_ps = clk_q90_rise * 1e12
+let clk_q_fall_ps = clk_q_fall * 1e12
+let clk_rdy_ps = clk_rdy * 1e12
+echo "decision_errors = $&decision_errors"
+echo "clk_q_rise_ps = $&clk_q_rise_ps"
+echo "clk_q90_rise_ps = $&clk_q90_rise_ps"
+echo "clk_q_fall_ps = $&clk_q_fall_ps"
+echo "clk_rdy_ps = $&clk_rdy_ps"
+echo "ref_errors = $&ref_errors"
+echo "ref_q_max_v = $&ref_q_max"
+echo "part_end2_v = $&part_end2"
+echo "part_end4_v = $&part_end4"
+echo "part_end6_v = $&part_end6"
+echo "part_end8_v = $&part_end8"
+echo "pd_q_main_v = $&pd_q_main"
+echo "pd_q_mirror_v = $&pd_q_mirror"
+echo "pd_main_na = $&pd_main_nA"
+
+* checks
+* Every full decision must be right, q must reach 90 % within 0.4 ns, rdy must follow q,
+* part-way rails must end at 0 (strobe 8 at either rail), parked REF must read 0 at the
+* end of every strobe (ref_q_max_v is the glitch while it decides) and
+* both latches must hold through power-down.
+let failed = 0
+if decision_errors > 0
+  let failed = failed + 1
+end
+if (clk_q90_rise <= 0) | (clk_q10_fall <= 0) | (clk_q90_rise > 400p)
+  let failed = failed + 1
+end
+if clk_rdy < clk_q_rise
+  let failed = failed + 1
+end
+if (part_end2 > 0.1*vsup) | (part_end4 > 0.1*vsup) | (part_end6 > 0.1*vsup)
+  let failed = failed + 1
+end
+if (part_end8 > 0.1*vsup) & (part_end8 < 0.9*vsup)
+  let failed = failed + 1
+end
+if ref_errors > 0
+  let failed = failed + 1
+end
+if (pd_q_main > 0.1*vsup) | (pd_q_mirror < 0.9*vsup)
+  let failed = failed + 1
+end
+echo "failed_checks = $&failed"
 .endc
 .end

@@ -1,11 +1,12 @@
-GIGSO gigso_strobe block bench, run by hand at tt, ss_cold and ff_hot
-* Block bench, not part of signoff. For ss_cold use "ss", -40 and 1.62, for ff_hot "ff", 85 and 1.98.
-* Run from the repository root: ngspice -b bench/blocks/strobe_tb.spice
+GIGSO gigso_strobe block bench: self-timed strobe, SCLK path, power-down and VALID through gigso_ready
+* Block bench, not part of signoff. Run from the repository root: ngspice -b bench/blocks/strobe_tb.spice
+* make crossings runs copies with the corner, temp and vsup lines below replaced.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vsup=1.8
 .include spice/gigso_tree.spice
 .include spice/gigso_strobe.spice
+.include spice/gigso_ready.spice
 
 * supplies, trees and strobe apart
 vtree vtree 0 {vsup}
@@ -56,22 +57,27 @@ rpb sp sp2 40
 cpa sp1 0 72f
 cpb sp2 0 72f
 
-* strobe, ten sampler clocks and the VALID pin
+* strobe, nine sampler clocks and the VALID pin
 xstrobe ss sp idle_start idle_stop sclk pd cal rdy clk valid vstrobe 0 gigso_strobe
-cclk clk 0 100f
+cclk clk 0 90f
 cvalid valid 0 10f
 
-* replica sampler stand-in, rdy follows clk by 150 ps both ways
+* sampler ready stand-ins
+* Each ready follows clk both ways, the eight code samplers after 150 ps and the REF
+* sampler last, after 200 ps, so VALID is timed from ready8.
 aclk [clk] [clk_d] to_digital
 .model to_digital adc_bridge(in_low={vsup/2-0.01} in_high={vsup/2+0.01} rise_delay=1e-12 fall_delay=1e-12)
-areplica clk_d rdy_d replica
-.model replica d_buffer(rise_delay=150p fall_delay=150p)
-ardy [rdy_d] [rdy] to_analog
+acode clk_d ready_code_d code_ready
+.model code_ready d_buffer(rise_delay=150p fall_delay=150p)
+aref clk_d ready_ref_d ref_ready
+.model ref_ready d_buffer(rise_delay=200p fall_delay=200p)
+aready [ready_code_d ready_ref_d] [ready_code ready8] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vsup} t_rise=50p t_fall=50p)
+xready ready_code ready_code ready_code ready_code ready_code ready_code ready_code ready_code ready8 rdy vstrobe 0 gigso_ready
 
 .control
 set num_threads=1
-save v(vstrobe) v(ss) v(sp) v(sclk) v(clk) v(rdy) v(valid) i(vstrobe)
+save v(vstrobe) v(ss) v(sp) v(sclk) v(clk) v(ready8) v(rdy) v(valid) i(vstrobe)
 tran 2p 234n 0 10p
 meas tran vs find v(vstrobe) at=1n
 let half = vs / 2
@@ -105,13 +111,24 @@ let valid_edges = mean(valid_now gt valid_before) * (n - 1)
 meas tran clk_pd_max max v(clk) from=0 to=206.9n
 
 * normal mode, later spine to clk
+let delay_pair1 = -1
+let delay_pair2 = -1
+let delay_fall = -1
+let edge_rise = -1
+let edge_fall = -1
+let valid_rise = -1
+let valid_fall = -1
+let delay_sclk = -1
+let delay_sclk_fall = -1
+let t_ss = 0
+let t_sp = 1
 meas tran delay_pair1 trig v(sp) val=$&half rise=2 targ v(clk) val=$&half rise=1
 meas tran delay_pair2 trig v(ss) val=$&half rise=3 targ v(clk) val=$&half rise=2
 meas tran delay_fall trig v(ss) val=$&half fall=2 targ v(clk) val=$&half fall=1
 meas tran edge_rise trig v(clk) val=$&low rise=1 targ v(clk) val=$&high rise=1
 meas tran edge_fall trig v(clk) val=$&high fall=1 targ v(clk) val=$&low fall=1
-meas tran valid_rise trig v(rdy) val=$&half rise=1 targ v(valid) val=$&half rise=1
-meas tran valid_fall trig v(rdy) val=$&half fall=1 targ v(valid) val=$&half fall=1
+meas tran valid_rise trig v(ready8) val=$&half rise=1 targ v(valid) val=$&half rise=1
+meas tran valid_fall trig v(ready8) val=$&half fall=1 targ v(valid) val=$&half fall=1
 
 * CAL, SCLK pin to clk
 meas tran delay_sclk trig v(sclk) val=$&half rise=1 targ v(clk) val=$&half rise=4
@@ -122,7 +139,7 @@ meas tran t_ss when v(ss)=$&half rise=4
 meas tran t_sp when v(sp)=$&half rise=4
 let skew_ps = (t_sp - t_ss) * 1e12
 
-* one conversion, the strobe supply alone
+* one conversion, strobe and ready gate supply
 meas tran q_conv integ i(vstrobe) from=206.9n to=212.9n
 let energy_pj = -q_conv * vs * 1e12
 
@@ -157,5 +174,28 @@ echo "skew_ps = $&skew_ps"
 echo "energy_pj = $&energy_pj"
 echo "pd_na_pins_low = $&pd_na_pins_low"
 echo "pd_na_pins_high = $&pd_na_pins_high"
+
+* checks
+* No strobe in power-down, at the release or after CAL, exactly one per conversion and
+* one per SCLK cycle, a VALID edge for each, every delay found and the taps matched
+* within 1 ps. The edge counts are means times a length, so they are compared to
+* whole numbers within 0.5.
+let failed = 0
+if (fired_pd > 0.5) | (fired_release > 0.5) | (fired_after > 0.5) | (clk_pd_max > 0.1*vs)
+  let failed = failed + 1
+end
+if (abs(fired_pair1 - 1) > 0.5) | (abs(fired_pair2 - 1) > 0.5) | (abs(fired_pair3 - 1) > 0.5) | (abs(fired_cal - 5) > 0.5)
+  let failed = failed + 1
+end
+if abs(valid_edges - 8) > 0.5
+  let failed = failed + 1
+end
+if (delay_pair1 <= 0) | (delay_pair2 <= 0) | (delay_fall <= 0) | (valid_rise <= 0) | (valid_fall <= 0) | (delay_sclk <= 0)
+  let failed = failed + 1
+end
+if abs(skew_ps) > 1
+  let failed = failed + 1
+end
+echo "failed_checks = $&failed"
 .endc
 .end

@@ -1,6 +1,6 @@
-GIGSO gigso_tree block bench, run by hand at tt, ss_cold and ff_hot
-* Block bench, not part of signoff. For ss_cold use "ss", -40 and 1.62, for ff_hot "ff", 85 and 1.98.
-* Run from the repository root: ngspice -b bench/blocks/tree_tb.spice
+GIGSO gigso_tree block bench: pin to spine edges, idle detect and power-down
+* Block bench, not part of signoff. Run from the repository root: ngspice -b bench/blocks/tree_tb.spice
+* make crossings runs copies with the corner, temp and vsup lines below replaced.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vsup=1.8
@@ -54,6 +54,13 @@ let pd_na_pins_high = -q_high / 100n / 2 * 1e9
 meas tran spine_pd_max max v(spine_start) from=300n to=600n
 
 * START tree, pin to spine
+let delay_rise = -1
+let delay_fall = -1
+let edge_rise = -1
+let edge_fall = -1
+let idle_delay = -1
+let t_start = 0
+let t_stop = 1
 meas tran delay_rise trig v(start) val=$&half rise=2 targ v(spine_start) val=$&half rise=2
 meas tran delay_fall trig v(start) val=$&half fall=2 targ v(spine_start) val=$&half fall=2
 meas tran edge_rise trig v(spine_start) val=$&low rise=2 targ v(spine_start) val=$&high rise=2
@@ -84,5 +91,20 @@ echo "skew_ps = $&skew_ps"
 echo "pd_na_pins_low = $&pd_na_pins_low"
 echo "pd_na_pins_high = $&pd_na_pins_high"
 echo "spine_pd_max_v = $&spine_pd_max"
+
+* checks
+* Both edges and idle must come through, the spine must stay low in power-down, and
+* the two trees must match within 1 ps.
+let failed = 0
+if (delay_rise <= 0) | (delay_fall <= 0) | (edge_rise <= 0) | (edge_fall <= 0) | (idle_delay <= 0)
+  let failed = failed + 1
+end
+if spine_pd_max > 0.1*vs
+  let failed = failed + 1
+end
+if abs(skew_ps) > 1
+  let failed = failed + 1
+end
+echo "failed_checks = $&failed"
 .endc
 .end

@@ -1,0 +1,113 @@
+# Corner crossings
+
+GIGSO is signed off at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C). Those corners pair slow devices with a low and cold supply and fast devices with a high and hot one. The ranges also allow the crossings, where temperature and supply work against the process, and we run them once by hand before the corners count as closed. These runs are outside CI. `make crossings` repeats all of them in about 12 minutes on 4 cores and fails when a run cannot run or a figure is missing. A block that runs and misses its own checks is recorded in the tables below.
+
+| crossing | devices | VDDA | temperature | wiring (core) |
+|---|---|---|---|---|
+| ss_1v62_hot | ss | 1.62 V | 85 C | res and cap low |
+| ff_1v98_cold | ff | 1.98 V | -40 C | res and cap high |
+| ff_1v62_hot | ff | 1.62 V | 85 C | res and cap high |
+| ss_1v98_cold | ss | 1.98 V | -40 C | res and cap low |
+
+The wiring is set against the devices at every crossing, low under ss and high under ff, because the core's offsets come from the ratio of device drive to wire load and that ratio moves furthest when the two disagree. This includes the two crossings where the rule was a free choice (ff_1v62_hot and ss_1v98_cold). Note that signoff applies res and cap by loading the kit's rescap model files. They reach kit resistors and capacitors only, and the extracted core has none, so its wiring capacitors (plain C elements in `build/extract/gigso_core.spice`) keep their extracted values at every crossing. The core runs below are therefore at nominal wiring.
+
+## Blocks (schematic)
+
+Each block bench in `bench/blocks/` is copied to `build/crossings/BENCH.CROSSING.spice` by `mk/crossings.py` with its `.lib`, `.temp` and `.param vsup` lines replaced, and run with `ngspice -b` from the project root, four at a time. The tt row is the deck as committed and serves as the reference. Every bench prints `failed_checks`, the number of its own checks that missed:
+
+| bench | checks |
+|---|---|
+| arbiter_tb | offset found inside the ±60 ps search, both resolution runs reach a 0.9 V split with tau below 100 ps, filter outputs below 20 % of VDDA while the mutex is still balanced |
+| tree_tb | every edge and idle delay found, spine below 10 % of VDDA in power-down, START and STOP trees within 1 ps |
+| sampler_tb | all 18 full decisions right, clk to q 90 % within 400 ps, rdy after q at 50 %, part-way rails end at 0 by the end of each 0.5 ns strobe, parked REF reads 0 at every strobe, both latches hold in power-down |
+| refmux_tb | every edge through the selected mux within 100 ps, unselected rails and parking move no output by more than 10 %, parked ra low and rb high |
+| strobe_tb | no strobe in power-down, at the PD release or after CAL, one strobe per conversion and per SCLK cycle, eight VALID edges, every delay found, taps within 1 ps |
+
+Each row was made by `python3 mk/crossings.py block BENCH:CROSSING` (all of them by `make crossings`), with the schematics of commit 2b99cb9.
+
+### gigso_arbiter (arbiter_tb)
+
+| crossing | offset (ps) | tau (ps) | 1 ps resolves in (ps) | metastable qa (V) | filter max (V) | failed checks | works |
+|---|---|---|---|---|---|---|---|
+| tt | -5.83 | 36.0 | 248 | 0.91 | 0.00 | 0 | yes |
+| ss_1v62_hot | -7.38 | 50.8 | 385 | 0.84 | -0.02 | 0 | yes |
+| ff_1v98_cold | -4.96 | 26.5 | 153 | 0.90 | 0.00 | 0 | yes |
+| ff_1v62_hot | -7.19 | 41.9 | 297 | 0.87 | 0.00 | 0 | yes |
+| ss_1v98_cold | -5.00 | 33.3 | 220 | 0.96 | -0.01 | 0 | yes |
+
+### gigso_tree (tree_tb)
+
+| crossing | rise delay (ps) | fall delay (ps) | spine rise 20-80 % (ps) | idle delay (ps) | skew (ps) | spine in PD (V) | PD current, pins high (nA) | failed checks | works |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 97.4 | 184 | 62.0 | 121 | 0 | 0.002 | 1.51 | 0 | yes |
+| ss_1v62_hot | 133 | 239 | 80.6 | 170 | 0 | 0.002 | 2.13 | 0 | yes |
+| ff_1v98_cold | 71.5 | 148 | 55.0 | 90.7 | 0 | 0.001 | 1.02 | 0 | yes |
+| ff_1v62_hot | 110 | 199 | 69.7 | 114 | 0 | 0.002 | 1.63 | 0 | yes |
+| ss_1v98_cold | 91.7 | 179 | 60.0 | 126 | 0 | 0.002 | 1.39 | 0 | yes |
+
+### gigso_sampler (sampler_tb)
+
+| crossing | decision errors | REF errors | clk to q 90 % (ps) | clk to rdy (ps) | REF glitch (V) | q after tie, strobe 4 (V) | PD current (nA) | failed checks | works |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 0 | 257 | 261 | 0.07 | 0.009 | 0.05 | 0 | yes |
+| ss_1v62_hot | 0 | 0 | 370 | 425 | 0.05 | 0.68 | 0.05 | 1 | no |
+| ff_1v98_cold | 0 | 0 | 197 | 174 | 0.03 | 0.000 | 0.07 | 0 | yes |
+| ff_1v62_hot | 0 | 0 | 285 | 269 | 0.28 | 0.045 | 0.17 | 0 | yes |
+| ss_1v98_cold | 0 | 0 | 241 | 239 | 0.002 | 0.001 | 0.08 | 0 | yes |
+
+### gigso_refmux (refmux_tb)
+
+| crossing | slowest edge (ps) | REF1 to REF2 skew (ps) | lowest held output (V) | parked ra max (V) | parked rb min (V) | idle current (nA) | failed checks | works |
+|---|---|---|---|---|---|---|---|---|
+| tt | 29.9 | 0.000 | 1.797 | 0.000 | 1.80 | 5.12 | 0 | yes |
+| ss_1v62_hot | 41.6 | 0.001 | 1.615 | 0.000 | 1.62 | 7.02 | 0 | yes |
+| ff_1v98_cold | 22.3 | 0.000 | 1.977 | 0.000 | 1.98 | 3.61 | 0 | yes |
+| ff_1v62_hot | 29.0 | 0.000 | 1.617 | 0.000 | 1.62 | 8.00 | 0 | yes |
+| ss_1v98_cold | 30.3 | 0.000 | 1.976 | 0.000 | 1.98 | 4.67 | 0 | yes |
+
+### gigso_strobe with gigso_ready (strobe_tb)
+
+| crossing | strobes, pair 1 | strobes, CAL | VALID edges | spine to clk (ps) | SCLK to clk (ps) | last ready to VALID (ps) | PD current (nA) | failed checks | works |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 5 | 8 | 470 | 243 | 227 | 0.06 | 0 | yes |
+| ss_1v62_hot | 1 | 5 | 8 | 703 | 347 | 363 | 0.09 | 0 | yes |
+| ff_1v98_cold | 1 | 5 | 8 | 339 | 188 | 160 | 0.09 | 0 | yes |
+| ff_1v62_hot | 1 | 5 | 8 | 503 | 272 | 246 | 0.38 | 0 | yes |
+| ss_1v98_cold | 1 | 5 | 8 | 458 | 230 | 218 | 0.09 | 0 | yes |
+
+## Drawn core (extracted)
+
+The core bench (`bench/core.spice`, the core alone driven through 150 Ohm) runs on the extracted netlist at each crossing from `signoff/gigso_crossings.toml`. Its row `crossing_core_step_min` asks for a smallest step of at least 6 ps. Each row was made by `signoff sim signoff/gigso_crossings.toml core --corner CROSSING` (all four by `make crossings`), on the layout of commit 2b99cb9 (594.24 x 27.13 um) extracted by `make extract`.
+
+| crossing | A0 (ps) | A7 (ps) | reference zero (ps) | smallest step (ps) | largest step (ps) | works |
+|---|---|---|---|---|---|---|
+| ss_1v62_hot | -62.2 | not found | -1.75 | none | none | no result |
+| ff_1v98_cold | -42.1 | 42.2 | -0.75 | 9.75 | 14.4 | yes |
+| ff_1v62_hot | -53.7 | 53.6 | -1.06 | 12.0 | 18.8 | yes |
+| ss_1v98_cold | -45.7 | 46.1 | -1.06 | 9.25 | 16.8 | yes |
+
+At ss_1v62_hot the bench's coarse pass covers -60 to +60 ps and A7 sits above it, so the bench prints no step and the run fails. A copy of the deck with the coarse pass widened to -76 to +76 ps (`clo=-76p`, `nslot=20` in both `.param` and `.csparam`), run once by hand with `signoff sim` at ss_1v62_hot, found A7 at +63.8 ps, a smallest step of 12.1 ps and a largest of 23.6 ps (A4 to A5). The wide copy is not part of the project.
+
+## Whole circuit (schematic blocks, extracted core)
+
+The function bench (`bench/function.spice`, 17 skews from -64 to +64 ps and a PD release with both pins high) runs at the two worst crossings, with the row `crossing_function` asking for no code errors. On the slow side ss_1v62_hot is clearly worse than ss_1v98_cold: every block is slower there and the arbiter regenerates with tau 51 ps against 33 ps. On the fast side ff_1v62_hot was chosen over ff_1v98_cold. At ff_1v98_cold every block is simply faster, while at ff_1v62_hot the arbiter needs 59 % of the strobe delay to resolve a 1 ps input (297 of 503 ps, against 45 % at ff_1v98_cold and 53 % at tt), leakage is highest (strobe 0.38 nA, reference mux 8.0 nA) and the parked REF output glitches to 0.28 V. Each row was made by `signoff sim signoff/gigso_crossings.toml function --corner CROSSING`.
+
+| crossing | code errors | works |
+|---|---|---|
+| ss_1v62_hot | 2 | no |
+| ff_1v62_hot | 0 | yes |
+
+## Failures seen
+
+- **Conversion range wider than ±64 ps at ss_1v62_hot.** The function bench read code 1 at -64 ps and code 127 at +56 and +64 ps, which are its two errors. The core at this crossing spans -62.2 to +63.8 ps (the wide copy above), so the end skews of the sweep no longer lie outside the outermost offsets. The largest step there, 23.6 ps, and at ff_1v62_hot, 18.8 ps, are also above the 18 ps of the `step_max` row in `signoff/gigso.limits.toml`, although that row is judged on the offsets bench and was not run here.
+- **Sampler decides a tie late at 1.62 V.** With both rails low, as an undecided arbiter leaves them, the sampler at ss_1v62_hot still had q at 0.68 V at the end of the 0.5 ns strobe (`build/crossings/sampler_tb.ss_1v62_hot.log`, `part_end4_v`). A probe of that run showed q falling through half supply about 0.45 ns after the clock edge and reaching 0.09 V only at 0.6 ns, after the strobe had ended, with rdy rising at the same time. The latch still ends at 0. The same bench at ss_cold (ss, 1.62 V, -40 C) also misses this check with q at 0.30 V, so this is not new to the crossing.
+- **Core bench range.** At ss_1v62_hot the core bench cannot print its steps because A7 lies above its +60 ps coarse range, so `make crossings` fails there.
+
+Not failures, but worth a look: at ff_1v62_hot the parked REF sampler's q rises to 0.28 V (17 % of VDDA) while it decides, against 0.07 V at tt, and at ff_1v98_cold, ff_1v62_hot and ss_1v98_cold rdy rises before q reaches 90 % (still after q passes 50 %).
+
+## What was not run
+
+- The function bench at ff_1v98_cold and ss_1v98_cold.
+- Any run with the extracted wiring capacitance scaled to its high or low end, for the reason given at the top.
+- The block benches at the sign-off corners ss_cold and ff_hot, apart from the one sampler run at ss_cold quoted above.
+- The offsets, timing, power and power-down benches at the crossings.
