@@ -96,6 +96,9 @@ The function bench (`bench/function.spice`, 17 skews from -64 to +64 ps and a PD
 |---|---|---|
 | ss_1v62_hot | 2 | no |
 | ff_1v62_hot | 0 | yes |
+| ff_1v98_cold | 0 | yes |
+
+The ff_1v98_cold row comes from one extra run of the same command, made while the target was checked.
 
 ## Failures seen
 
@@ -107,7 +110,7 @@ Not failures, but worth a look: at ff_1v62_hot the parked REF sampler's q rises 
 
 ## What was not run
 
-- The function bench at ff_1v98_cold and ss_1v98_cold.
+- The function bench at ss_1v98_cold.
 - Any run with the extracted wiring capacitance scaled to its high or low end, for the reason given at the top.
 - The block benches at the sign-off corners ss_cold and ff_hot, apart from the one sampler run at ss_cold quoted above.
 - The offsets, timing, power and power-down benches at the crossings.
