@@ -7,14 +7,14 @@
 * A_k takes its START width where A_(7-k) takes its STOP width, so both spines
 * carry the same gate load. Input pull-ups stay at 2.5 um so that the mutex
 * nodes recover within the 0.5 ns low half of a 1 GHz calibration cycle.
-xa0 s p ya0 yb0 vdda trim0 trim1 trim2 vdda vssa gigso_arbiter wa=5.85 wb=1.51
-xa1 s p ya1 yb1 vdda trim3 trim4 trim5 vdda vssa gigso_arbiter wa=4.87 wb=1.8
-xa2 s p ya2 yb2 vdda trim6 trim7 trim8 vdda vssa gigso_arbiter wa=4.02 wb=2.19
-xa3 s p ya3 yb3 vdda trim9 trim10 trim11 vdda vssa gigso_arbiter wa=3.29 wb=2.68
-xa4 s p ya4 yb4 vdda trim12 trim13 trim14 vdda vssa gigso_arbiter wa=2.68 wb=3.29
-xa5 s p ya5 yb5 vdda trim15 trim16 trim17 vdda vssa gigso_arbiter wa=2.19 wb=4.02
-xa6 s p ya6 yb6 vdda trim18 trim19 trim20 vdda vssa gigso_arbiter wa=1.8 wb=4.87
-xa7 s p ya7 yb7 vdda trim21 trim22 trim23 vdda vssa gigso_arbiter wa=1.51 wb=5.85
+xa0 s p ya0 yb0 vdda trim0 trim1 trim2 vdda vssa gigso_arbiter wa=4.73 wb=1.86
+xa1 s p ya1 yb1 vdda trim3 trim4 trim5 vdda vssa gigso_arbiter wa=4.17 wb=2.11
+xa2 s p ya2 yb2 vdda trim6 trim7 trim8 vdda vssa gigso_arbiter wa=3.6 wb=2.44
+xa3 s p ya3 yb3 vdda trim9 trim10 trim11 vdda vssa gigso_arbiter wa=3.15 wb=2.8
+xa4 s p ya4 yb4 vdda trim12 trim13 trim14 vdda vssa gigso_arbiter wa=2.8 wb=3.15
+xa5 s p ya5 yb5 vdda trim15 trim16 trim17 vdda vssa gigso_arbiter wa=2.44 wb=3.6
+xa6 s p ya6 yb6 vdda trim18 trim19 trim20 vdda vssa gigso_arbiter wa=2.11 wb=4.17
+xa7 s p ya7 yb7 vdda trim21 trim22 trim23 vdda vssa gigso_arbiter wa=1.86 wb=4.73
 
 * reference pair
 * REF2 takes STOP on its A input. Both are symmetric, held at the mid trim
