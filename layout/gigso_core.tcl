@@ -72,14 +72,16 @@ foreach name $order {
     foreach {dev info} [dict get $arbiter instances] {
         set w [spice_value [dict get $info params w] $params]
         set l [spice_value [dict get $info params l] $params]
-        set key [list [dict get $info model] $w $l [dict get $gate_side [dict get $row_of $dev]]]
+        lassign [dict get $info nets] drain gate source
+        set split [expr {$drain ni {vdda vssa} || $source ni {vdda vssa}}]
+        set key [list [dict get $info model] $w $l [dict get $gate_side [dict get $row_of $dev]] $split]
         if {![dict exists $devices $key]} {dict set devices $key [make_device {*}$key]}
         dict set cells $name dev $dev $key
     }
 }
 writeall force
 dict for {key def} $devices {
-    dict set devices $key [dict merge $def [read_device $out/[dict get $def cell].mag]]
+    dict set devices $key [dict merge $def [read_device $out/[dict get $def cell].mag [dict get $def copies] [dict get $def nf]]]
 }
 
 # heights shared by every cell, so that rails and tap strips abut
@@ -147,7 +149,10 @@ foreach name $order {
     set x [expr {$x + $width}]
 }
 set row_width $x
-set centre [expr {$row_width / 2.0}]
+
+# The feed sits between REF1 and REF2. The graded cells need not match in
+# width, so that can be off the middle of the row.
+set centre [dict get $cells xr2 at]
 rect nwell -0.6 0 [expr {$row_width + 0.6}] $nwell_top
 
 # Spine pair on metal3: shield, inner track, shield, outer track, shield.

@@ -90,29 +90,53 @@ proc fingers {w} {
     return 1
 }
 
+# Islands: a device with a signal net on its diffusion is split into islands
+# of one or two fingers, each with its own diffusion. Merging fingers, the
+# extraction keeps one of them in hash order and multiplies its junction areas
+# by the finger count. On shared diffusion an edge finger carries twice the
+# drain area of an inner one, so that pick set the junction load of each node
+# and left the two sides of a reference arbiter unequal by a few fF. Every
+# finger of an island is alike, so the merged netlist is right whichever is kept.
+proc islands {w nf} {
+    if {$nf <= 2} {return [list 1 $nf]}
+    set units [expr {round($w * 200)}]
+    for {set n [expr {$nf + $nf % 2}]} {$n <= 2 * $nf} {incr n 2} {
+        if {$units % $n == 0 && $units / $n >= 180} {return [list [expr {$n / 2}] 2]}
+    }
+    return [list $nf 1]
+}
+
 # Poly contacts on one side only, the side facing the gate's channel. A
 # finger too narrow for two bars has its column lengthened downwards
 # (read_device), so its contact stays on top.
-proc make_device {model w l side} {
+proc make_device {model w l side split} {
     set nf [fingers $w]
-    set fw [expr {$w / $nf}]
+    set copies 1
+    set per $nf
+    if {$split} {lassign [islands $w $nf] copies per}
+    set fw [expr {$w / ($copies * $per)}]
     if {$fw < 0.9} {set side top}
     set top [expr {$side eq "top"}]
+    set name [string map {. p sky130_fd_pr__ gigso_} [format "%s_w%.3f_l%.2f_nf%d_%s" $model $fw $l $per [string index $side 0]]]
+    set result [dict create cell $name model $model nf $per copies $copies]
+    if {$name in $::generated} {return $result}
+    lappend ::generated $name
+
     box 0 0 0 0
     set inst dev[incr ::device_count]
-    magic::gencell sky130::$model $inst w [format %.3f $fw] l $l nf $nf guard 0 topc $top botc [expr {!$top}]
+    magic::gencell sky130::$model $inst w [format %.3f $fw] l $l nf $per guard 0 topc $top botc [expr {!$top}]
 
     # The generator names a cell by a short hash of its parameters, and two
     # sizes can share one, the second drawing over the first. Each cell is
     # renamed at once, so that the next hash finds its name free.
-    set name [string map {. p sky130_fd_pr__ gigso_} [format "%s_w%.3f_l%.2f_nf%d_%s" $model $fw $l $nf [string index $side 0]]]
     cellname rename [instance list celldef $inst] $name
-    return [dict create cell $name model $model nf $nf]
+    return $result
 }
+set generated {}
 
 # Geometry of a generated device, in its own coordinates: contact columns,
 # poly contact pads, and the gate buses and strap that the wiring adds.
-proc read_device {path} {
+proc read_device {path {copies 1} {per 1}} {
     set f [open $path]
     set layer ""
     set shapes {}
@@ -125,6 +149,24 @@ proc read_device {path} {
         }
     }
     close $f
+
+    # islands side by side, a diffusion spacing apart
+    set pitch 0.0
+    if {$copies > 1} {
+        set diff [bounds [concat {*}[lmap {layer list} $shapes {expr {[regexp {diff|mos} $layer] ? $list : {}}}]]]
+        set pitch [expr {ceil(([lindex $diff 2] - [lindex $diff 0] + 0.27) * 200) / 200.0}]
+        set copied {}
+        dict for {layer list} $shapes {
+            for {set i 0} {$i < $copies} {incr i} {
+                set dx [expr {($i - ($copies - 1) / 2.0) * $pitch}]
+                foreach r $list {
+                    lassign $r x0 y0 x1 y1
+                    dict lappend copied $layer [list [expr {$x0 + $dx}] $y0 [expr {$x1 + $dx}] $y1]
+                }
+            }
+        }
+        set shapes $copied
+    }
     set all {}
     set gates {}
     dict for {layer list} $shapes {
@@ -147,11 +189,14 @@ proc read_device {path} {
         dict set cols [format %.3f [expr {($x0 + $x1) / 2.0}]] [list $my0 $my1 [expr {($mx1 - $mx0) / 2.0}]]
     }
     # A column too short for two bars is lengthened downwards; only single
-    # fingers are that short, and they have no poly contact below.
+    # fingers are that short, and they have no poly contact below. Columns
+    # count from the left edge of their island, even ones for the drain.
     set columns {}
+    set i 0
     foreach cx [lsort -real [dict keys $cols]] {
         lassign [dict get $cols $cx] y0 y1 hw
-        lappend columns [list $cx [expr {min($y0, $y1 - 0.9)}] $y1 $hw]
+        lappend columns [list $cx [expr {min($y0, $y1 - 0.9)}] $y1 $hw [expr {$i % ($per + 1) % 2}]]
+        incr i
     }
     set low [expr {min([lindex $box 1], [lindex $columns 0 1])}]
     set box [lreplace $box 1 1 $low]
@@ -186,7 +231,9 @@ proc read_device {path} {
     }
     set ext [bounds [concat [list $box] [dict values $buses] [expr {$strap eq "" ? {} : [list $strap]}]]]
     lassign $ext x0 y0 x1 y1
-    return [dict create columns $columns buses $buses strap $strap yc $yc \
+    set offsets {}
+    for {set i 0} {$i < $copies} {incr i} {lappend offsets [expr {($i - ($copies - 1) / 2.0) * $pitch}]}
+    return [dict create columns $columns buses $buses strap $strap yc $yc offsets $offsets \
         x0 [expr {$x0 - 0.1}] x1 [expr {$x1 + 0.1}] below [expr {$yc - $y0}] above [expr {$y1 - $yc}]]
 }
 
@@ -204,7 +251,9 @@ proc dict_get {d key} {expr {[dict exists $d $key] ? [dict get $d $key] : {}}}
 
 # Free x for a metal3 vertical over y0..y1, nearest to want within lo..hi.
 # It may overlap a shape of its own net, never come near one without touching.
-proc find_x {net lo hi want y0 y1} {
+# Two verticals of one net that overlap in part keep their via2 cuts at least
+# 0.4 um apart in y, because the cuts would otherwise sit closer than via2.2.
+proc find_x {net lo hi want y0 y1 {vias {}}} {
     set xs {}
     for {set x [expr {ceil($lo * 20) / 20.0}]} {$x <= $hi + 1e-9} {set x [expr {$x + 0.05}]} {
         lappend xs [list [expr {abs($x - $want)}] $x]
@@ -213,8 +262,17 @@ proc find_x {net lo hi want y0 y1} {
         set x [lindex $pair 1]
         set clear 1
         foreach r $::occupied {
-            lassign $r rx0 ry0 rx1 ry1 rnet
-            if {$rnet eq $net && $x - 0.17 < $rx1 && $x + 0.17 > $rx0 && $y0 < $ry1 && $y1 > $ry0} continue
+            lassign $r rx0 ry0 rx1 ry1 rnet rvias
+            if {$rnet eq $net && $x - 0.17 < $rx1 && $x + 0.17 > $rx0 && $y0 < $ry1 && $y1 > $ry0} {
+                set dx [expr {abs($x - ($rx0 + $rx1) / 2.0)}]
+                if {$dx > 0.001 && $dx < 0.4} {
+                    foreach v $vias {
+                        foreach rv $rvias {if {abs($v - $rv) < 0.4} {set clear 0}}
+                    }
+                }
+                if {$clear} continue
+                break
+            }
             if {$x - 0.17 < $rx1 + 0.3 && $x + 0.17 > $rx0 - 0.3 && $y0 < $ry1 + 0.3 && $y1 > $ry0 - 0.3} {
                 set clear 0
                 break
@@ -259,7 +317,7 @@ proc net_of {local nets} {
 
 # Buses, strap and source/drain bars of one placed device. Returns its
 # terminals: net and the places (y, x range) a vertical may land on.
-proc wire_device {d ox oy sign sx0 sx1 netlist} {
+proc wire_device {d ox oy sign sx0 sx1 netlist {inner_drain 0}} {
     lassign $netlist dnet gnet snet
     set gate {}
     dict for {which b} [dict get $d buses] {
@@ -286,15 +344,13 @@ proc wire_device {d ox oy sign sx0 sx1 netlist} {
     lassign [lindex $columns 0] cx cy0 cy1
     set yd [expr {$oy + $cy1 - 0.2}]
     set ys [expr {$oy + $cy0 + 0.2}]
-    set i 0
     foreach col $columns {
-        lassign $col cx y0 y1 hw
+        lassign $col cx y0 y1 hw odd
         set x [expr {$ox + $sign * $cx}]
-        set y [expr {$i % 2 ? $ys : $yd}]
+        set y [expr {$odd != $inner_drain ? $ys : $yd}]
         rect metal1 [expr {$x - $hw}] [expr {$oy + $y0}] [expr {$x + $hw}] [expr {$oy + $y1}]
         rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
         via1 $x $y
-        incr i
     }
     foreach y [list $yd $ys] net [list $dnet $snet] {
         rect metal2 [expr {$sx0 + 0.1}] [expr {$y - 0.14}] [expr {$sx1 - 0.1}] [expr {$y + 0.14}]
@@ -350,14 +406,25 @@ proc draw_arbiter {name} {
                 set oy [g [expr {$ry - [dict get $d yc]}]]
                 if {$flip} {
                     set ox [g [expr {($sx0 + $sx1) / 2.0 + $mid}]]
-                    getcell [dict get $d cell] h child 0 0 parent [um $ox] [um $oy]
+                    foreach dx [dict get $d offsets] {
+                        getcell [dict get $d cell] h child 0 0 parent [um [expr {$ox - $dx}]] [um $oy]
+                    }
                 } else {
                     set ox [g [expr {($sx0 + $sx1) / 2.0 - $mid}]]
-                    getcell [dict get $d cell] child 0 0 parent [um $ox] [um $oy]
+                    foreach dx [dict get $d offsets] {
+                        getcell [dict get $d cell] child 0 0 parent [um [expr {$ox + $dx}]] [um $oy]
+                    }
                 }
                 set local [lrange [dict get $arbiter instances $dev nets] 0 2]
                 if {$dev in $::turned} {set local [lreverse $local]}
-                foreach term [wire_device $d $ox $oy [expr {$flip ? -1 : 1}] $sx0 $sx1 [lmap n $local {net_of $n $nets}]] {
+
+                # The middle column of a two-finger island has half the
+                # junction of the edges, so it takes the net nearer the mutex.
+                set inner_drain 0
+                if {[dict get $d nf] == 2 && [dict get $d copies] > 1} {
+                    set inner_drain [expr {[sensitivity [lindex $local 0]] > [sensitivity [lindex $local 2]]}]
+                }
+                foreach term [wire_device $d $ox $oy [expr {$flip ? -1 : 1}] $sx0 $sx1 [lmap n $local {net_of $n $nets}] $inner_drain] {
                     lassign $term net kind options
                     set room 0
                     foreach option $options {set room [expr {max($room, [lindex $option 2] - [lindex $option 1])}]}
@@ -451,7 +518,7 @@ proc draw_arbiter {name} {
                 if {$kind eq "pin"} {
                     set x [find_pin_x $net $lo $hi $want $ty $y0 $y1]
                 } else {
-                    set x [find_x $net $lo $hi $want $y0 $y1]
+                    set x [find_x $net $lo $hi $want $y0 $y1 [list $ya $ty]]
                 }
                 if {$x ne ""} break
             }
@@ -463,7 +530,7 @@ proc draw_arbiter {name} {
                 lappend ::occupied [list [expr {$x - 0.17}] [expr {$ty - 0.36}] [expr {$x + 0.17}] [expr {$ty + 0.36}] $net]
                 lappend ::occupied4 [list [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1]
             } else {
-                lappend ::occupied [list [expr {$x - 0.17}] $y0 [expr {$x + 0.17}] $y1 $net]
+                lappend ::occupied [list [expr {$x - 0.17}] $y0 [expr {$x + 0.17}] $y1 $net [list $ya $ty]]
             }
             dict lappend points "$ty $net" $x
             if {$kind eq "pin"} {
@@ -527,6 +594,13 @@ proc draw_arbiter {name} {
     }
     rect nwell 0 0 $width $nwell_top
     return [lmap pin $pins {lrange $pin 0 2}]
+}
+
+proc sensitivity {net} {
+    foreach {rank nets} {3 {qa qb} 2 {na nb} 0 {vdda vssa}} {
+        if {$net in $nets} {return $rank}
+    }
+    return 1
 }
 
 proc cell_x {name x} {

@@ -24,6 +24,15 @@ def render(view, box, height):
     return view.get_pixels_with_options(WIDTH, height, 0, 1, 0, box)
 
 
+def feed_x(layout):
+    top = layout.top_cell()
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each(db.Shapes.STexts):
+            if shape.text_string == "s":
+                return shape.dtext.x
+    raise SystemExit("gigso_png: no START label in the top cell")
+
+
 def main(gds, png):
     view = lay.LayoutView()
     view.load_layout(gds, True)
@@ -38,8 +47,8 @@ def main(gds, png):
     view.max_hier()
     whole = view.active_cellview().layout().top_cell().dbbox().enlarged(1.0, 1.0)
 
-    # the centre quarter: A3, the reference pair and A4
-    middle = whole.center().x
+    # a quarter of the row around the START feed: A3, the reference pair and A4
+    middle = feed_x(view.active_cellview().layout())
     quarter = whole.width() / 8
     centre = db.DBox(middle - quarter, whole.bottom, middle + quarter, whole.top)
 
