@@ -10,7 +10,7 @@ all: rtl
 include mk/rtl.mk
 include mk/layout.mk
 include mk/crossings.mk
-include mk/crossings.mk
+include mk/checks.mk
 
 # unit tests of the measurement and bench code
 pytest:

@@ -5,6 +5,7 @@ GIGSO offset search: bisection of all eight offsets and the reference-tap skew
 .param code0=4 code1=4 code2=4 code3=4 code4=4 code5=4 code6=4 code7=4
 
 .include common/slots.spice
+.csparam tapskew=1
 
 bstart start_src 0 v = {vdd} * slotstart(time)
 bstop stop_src 0 v = {vdd} * slotstop(time, slotskew(time))
@@ -29,24 +30,27 @@ while k < 8
   let k = k + 1
 end
 
-* skew at the reference taps
-* One event at d = 0 with every trim code at 0, 4 and 7 in turn.
-foreach trimcode 0 4 7
-  alterparam code0=$trimcode
-  alterparam code1=$trimcode
-  alterparam code2=$trimcode
-  alterparam code3=$trimcode
-  alterparam code4=$trimcode
-  alterparam code5=$trimcode
-  alterparam code6=$trimcode
-  alterparam code7=$trimcode
-  alterparam e0=0
-  reset
-  tran $&tstep 6n 0 $&tstep
-  meas tran tap_start when v(xdut.spine_s)=$&half rise=1
-  meas tran tap_stop when v(xdut.spine_p)=$&half rise=1
-  let tapskew = (tap_stop - tap_start)/1p
-  echo "tap_skew_code$trimcode = $&tapskew"
+* skew at the core's feed
+* One event at d = 0 with every trim code at 0, 4 and 7 in turn. The trim bench
+* leaves it out (tapskew 0).
+if tapskew = 1
+  foreach trimcode 0 4 7
+    alterparam code0=$trimcode
+    alterparam code1=$trimcode
+    alterparam code2=$trimcode
+    alterparam code3=$trimcode
+    alterparam code4=$trimcode
+    alterparam code5=$trimcode
+    alterparam code6=$trimcode
+    alterparam code7=$trimcode
+    alterparam e0=0
+    reset
+    tran $&tstep 6n 0 $&tstep
+    meas tran tap_start when v(xdut.spine_s)=$&half rise=1
+    meas tran tap_stop when v(xdut.spine_p)=$&half rise=1
+    let feedskew = (tap_stop - tap_start)/1p
+    echo "tap_skew_code$trimcode = $&feedskew"
+  end
 end
 .endc
 .end

@@ -11,7 +11,8 @@ GIGSO calibration windows: cycle counts of all eight arbiters against REF1 and R
 * REF1 and odd ones against REF2, so four windows take start phases 0, 1, 2
 * and 3 ps and two windows (before trim) take 0 and 2 ps. SCLK (M = 1) rises
 * tsclk after oscA, and both oscillators stay high for thigh.
-.param tw=6n wlen=29n ncyc=24 dstart=46p tsclk=290p thigh=450p
+.param tw=6n wlen=29n ncyc=24 dstart=46p tsclk=290p
+.param thigh=450p
 .param nwin=4
 .csparam nwin=4
 .csparam wlen=29n tw=6n

@@ -14,6 +14,10 @@ import gigso_trim  # noqa: E402
 
 COUNTERS = ROOT / "build" / "cosim" / "gigso_count8.vvp"
 
+# offset change per trim code, A0 to A7, from the core bench of the extracted core
+# at tt with every trim at code 0 and at code 7
+TRIM_STEPS_PS = [-2.29, -2.23, -2.36, -2.30, -2.13, -2.16, -2.14, -2.00]
+
 
 class BenchError(Exception):
     pass
@@ -37,10 +41,12 @@ def inline(path, netlist_text, seen=()):
     return lines
 
 
-def specialise(lines, codes=None, windows=None, step_ps=None, seeds_ps=None):
-    """The deck's lines with its trim codes, window count, largest step, search seeds and counter path set for this run."""
+def specialise(lines, codes=None, windows=None, step_ps=None, seeds_ps=None, high_ps=None, tap_skew=None):
+    """The deck's lines with its trim codes, window count, largest step, search seeds, oscillator high time,
+    tap-skew runs and counter path set for this run."""
     wanted = {".param code0=": codes is not None, ".param nwin=": windows is not None, ".csparam nwin=": windows is not None,
-              ".csparam tstep=": step_ps is not None, ".csparam seeded=": seeds_ps is not None}
+              ".csparam tstep=": step_ps is not None, ".csparam seeded=": seeds_ps is not None, ".param thigh=": high_ps is not None,
+              ".csparam tapskew=": tap_skew is not None}
     found = dict.fromkeys(wanted, False)
     out = []
     for line in lines:
@@ -55,6 +61,12 @@ def specialise(lines, codes=None, windows=None, step_ps=None, seeds_ps=None):
         if seeds_ps is not None and line.startswith(".csparam seeded="):
             line = ".csparam seeded=1 " + " ".join(f"seed{k}={seed:.3f}p" for k, seed in enumerate(seeds_ps))
             found[".csparam seeded="] = True
+        if tap_skew is not None and line.startswith(".csparam tapskew="):
+            line = f".csparam tapskew={int(tap_skew)}"
+            found[".csparam tapskew="] = True
+        if high_ps is not None and line.startswith(".param thigh="):
+            line = f".param thigh={high_ps}p"
+            found[".param thigh="] = True
         if step_ps is not None and line.startswith(".csparam tstep="):
             line = f".csparam tstep={step_ps}p"
             found[".csparam tstep="] = True
@@ -81,10 +93,13 @@ class Runner:
         link.unlink(missing_ok=True)
         link.symlink_to(COUNTERS)
 
-    def deck(self, bench, codes=None, windows=None, seeds=None):
-        # GIGSO_STEP_PS overrides the largest transient step (make step-check).
+    def deck(self, bench, codes=None, windows=None, seeds=None, tap_skew=None):
+        # GIGSO_STEP_PS overrides the largest transient step (make step-check), and
+        # GIGSO_HIGH_PS the oscillators' high time in the windows (make release-check).
         step = os.environ.get("GIGSO_STEP_PS")
-        lines = specialise(inline(ROOT / "bench" / bench, self.netlist_text), codes, windows, step and float(step), seeds)
+        high = os.environ.get("GIGSO_HIGH_PS") if bench == "windows.spice" else None
+        lines = specialise(inline(ROOT / "bench" / bench, self.netlist_text), codes, windows, step and float(step), seeds,
+                           high and float(high), tap_skew)
         return [lines[0], f".include {self.header}", f".include {self.netlist}", *lines[1:]]
 
     def run(self, name, lines):
@@ -103,7 +118,8 @@ class Runner:
         """Windows, then the offset search seeded from their counts. Returns the figures, and the bisection offsets and tap skews as printed."""
         counted = self.run(f"windows{tag}", self.deck("windows.spice", codes, windows))
         seeds = gigso_meas.count_offsets(counted, windows or gigso_meas.WINDOWS)
-        text = counted + "\n" + self.run(f"search{tag}", self.deck("search.spice", codes, seeds=seeds))
+        tap_skew = None if windows is None else False
+        text = counted + "\n" + self.run(f"search{tag}", self.deck("search.spice", codes, seeds=seeds, tap_skew=tap_skew))
         extra = re.findall(r"(?m)^(bisect\d|tap_skew_code\d) = (\S+)$", text)
         return gigso_meas.offsets(text, windows or gigso_meas.WINDOWS), extra
 
@@ -120,7 +136,7 @@ def offsets_bench(runner):
     # offset figures above still stand.
     counts = [value for name, value in figures if re.fullmatch(r"count\d_ps", name)]
     try:
-        table = gigso_trim.trim_table_text(gigso_trim.trim_codes(counts), 0, "fitted", "offsets bench, four windows")
+        table = gigso_trim.trim_table_text(gigso_trim.trim_codes(counts, TRIM_STEPS_PS), 0, "fitted", "offsets bench, four windows")
     except gigso_trim.TrimRangeError as error:
         table = f"no trim table: {error}\n"
     (runner.folder / "trim_table.txt").write_text(table)
@@ -130,7 +146,13 @@ def trim_bench(runner):
     # two windows at mid code, start phases 0 and 2 ps
     text = runner.run("mid_code", runner.deck("windows.spice", windows=2))
     before = gigso_meas.count_offsets(text, windows=2)
-    codes = gigso_trim.trim_codes(before)
+    # A code the trim cannot reach is clamped, and the die is measured all the same.
+    codes = gigso_trim.trim_codes(before, TRIM_STEPS_PS, clamp=True)
+    try:
+        gigso_trim.trim_codes(before, TRIM_STEPS_PS)
+        print("clamped = 0")
+    except gigso_trim.TrimRangeError as error:
+        print(f"clamped = {str(error).count('needs code')}")
     grid = gigso_trim.target_grid(before)
     for k in range(8):
         print(gigso_meas.format_figure(f"before{k}_ps", before[k]))

@@ -125,11 +125,12 @@ def target_grid(offsets_ps, step_ps=TRIM_STEP_PS, target="fitted"):
     raise ValueError(f"target must be one of {', '.join(TARGETS)}, not {target!r}")
 
 
-def trim_codes(offsets_ps, step_ps=TRIM_STEP_PS, target="fitted"):
+def trim_codes(offsets_ps, step_ps=TRIM_STEP_PS, target="fitted", clamp=False):
     """Trim code per arbiter that moves its offset onto the target grid.
 
     step_ps is the offset change per code, negative because a higher code lowers
-    the offset. Raises TrimRangeError when a code falls outside 0 to 7.
+    the offset. Raises TrimRangeError when a code falls outside 0 to 7, or with
+    clamp limits it to that range, for a bench that measures such a die anyway.
     """
     offsets = offset_array(offsets_ps)
     steps = trim_steps(step_ps)
@@ -139,6 +140,8 @@ def trim_codes(offsets_ps, step_ps=TRIM_STEP_PS, target="fitted"):
     # side, the same as the trim benches do.
     codes = [MID_CODE + round(float(change)) for change in (goal - offsets) / steps]
 
+    if clamp:
+        return [min(TOP_CODE, max(0, code)) for code in codes]
     unreachable = [f"arbiter {k} needs code {code}" for k, code in enumerate(codes) if not 0 <= code <= TOP_CODE]
     if unreachable:
         raise TrimRangeError(f"{' and '.join(unreachable)}, outside 0 to {TOP_CODE} ({target} grid)")

@@ -49,6 +49,12 @@ def test_specialise_seeds_the_search():
         gigso_bench.specialise(["title"], seeds_ps=[0.0] * 8)
 
 
+def test_specialise_sets_the_oscillator_high_time():
+    assert gigso_bench.specialise(["title", ".param thigh=450p"], high_ps=350.0)[1] == ".param thigh=350.0p"
+    with pytest.raises(gigso_bench.BenchError):
+        gigso_bench.specialise(["title", ".param tw=6n"], high_ps=350.0)
+
+
 def test_specialise_leaves_the_deck_alone_when_nothing_is_asked():
     lines = ["title", ".param code0=4 code1=4", ".param nwin=4", ".csparam nwin=4"]
     assert gigso_bench.specialise(lines) == lines

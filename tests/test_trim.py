@@ -214,6 +214,14 @@ def test_unreachable_code_either_end(arbiter, shift, code):
     assert str(error.value).startswith(f"arbiter {arbiter} needs code {code},")
 
 
+def test_clamp_limits_unreachable_codes():
+    offsets = list(NOMINAL)
+    offsets[0] += 20.0
+    offsets[7] -= 20.0
+    assert gigso_trim.trim_codes(offsets, target="nominal", clamp=True) == [7, 4, 4, 4, 4, 4, 4, 0]
+    assert gigso_trim.trim_codes(NOMINAL, target="nominal", clamp=True) == [4] * 8
+
+
 def test_unreachable_codes_are_all_named():
     offsets = list(NOMINAL)
     offsets[0] += 20.0

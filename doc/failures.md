@@ -40,7 +40,7 @@ With hvt output pfets, the metastability filter needed the mutex almost fully re
 
 ## An unbiased sampler sat undecided on a neither-side input
 
-With equal bleeders, a sampler whose arbiter was still undecided saw both inputs low and no imbalance at all, and at ss_cold in CAL it had not decided when the strobe ended: VALID came 2.1 ns after the sampler clock, one whole calibration cycle late, for a sample at d = 0 on the reference pair. The reset bleeder is now 0.5 um against 0.42 um, which reads a neither-side input as 0 within the strobe (VALID 0.84 ns after the clock at ss_cold). A decided arbiter drives one input to the rail, so this imbalance moves no resolved threshold.
+With equal bleeders, a sampler whose arbiter was still undecided saw both inputs low and no imbalance at all, and at ss_cold in CAL it had not decided when the strobe ended: VALID came 2.1 ns after the sampler clock, one whole calibration cycle late, for a sample at d = 0 on the reference pair. A reset bleeder of 0.5 um against 0.42 um read a neither-side input as 0 within the strobe at ss_cold on the whole circuit (VALID 0.84 ns after the clock), but the sampler block bench with both inputs held low still showed q at 0.2 V when a 0.5 ns strobe ended at ss_cold, and at 0.68 V at ss, 1.62 V, 85 C. At 0.7 um q is at 0.02 V at ss_cold when the strobe ends. A decided arbiter drives one input to the rail, so this imbalance moves no resolved threshold.
 
 ## Unmerged extraction simulated four times slower
 
