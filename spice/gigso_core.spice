@@ -7,22 +7,22 @@
 * A_k takes its START width where A_(7-k) takes its STOP width, so both spines
 * carry the same gate load. Input pull-ups stay at 2.5 um so that the mutex
 * nodes recover within the 0.5 ns low half of a 1 GHz calibration cycle.
-xa0 s p ya0 yb0 vdda trim0 trim1 trim2 vdda vssa gigso_arbiter wa=4.73 wb=1.86
-xa1 s p ya1 yb1 vdda trim3 trim4 trim5 vdda vssa gigso_arbiter wa=4.17 wb=2.11
-xa2 s p ya2 yb2 vdda trim6 trim7 trim8 vdda vssa gigso_arbiter wa=3.6 wb=2.44
-xa3 s p ya3 yb3 vdda trim9 trim10 trim11 vdda vssa gigso_arbiter wa=3.15 wb=2.8
-xa4 s p ya4 yb4 vdda trim12 trim13 trim14 vdda vssa gigso_arbiter wa=2.8 wb=3.15
-xa5 s p ya5 yb5 vdda trim15 trim16 trim17 vdda vssa gigso_arbiter wa=2.44 wb=3.6
-xa6 s p ya6 yb6 vdda trim18 trim19 trim20 vdda vssa gigso_arbiter wa=2.11 wb=4.17
-xa7 s p ya7 yb7 vdda trim21 trim22 trim23 vdda vssa gigso_arbiter wa=1.86 wb=4.73
+xa0 s p ya0 yb0 vdda trim0 trim1 trim2 vdda vssa gigso_arbiter wa=4.6 wb=1.91 wt=1.6 wd=4.24
+xa1 s p ya1 yb1 vdda trim3 trim4 trim5 vdda vssa gigso_arbiter wa=4.06 wb=2.17 wt=1.73 wd=5.52
+xa2 s p ya2 yb2 vdda trim6 trim7 trim8 vdda vssa gigso_arbiter wa=3.55 wb=2.47 wt=2 wd=7.21
+xa3 s p ya3 yb3 vdda trim9 trim10 trim11 vdda vssa gigso_arbiter wa=3.13 wb=2.82 wt=2.15 wd=8.34
+xa4 s p ya4 yb4 vdda trim12 trim13 trim14 vdda vssa gigso_arbiter wa=2.82 wb=3.13 wt=2.3 wd=8.18
+xa5 s p ya5 yb5 vdda trim15 trim16 trim17 vdda vssa gigso_arbiter wa=2.47 wb=3.55 wt=2.77 wd=8.52
+xa6 s p ya6 yb6 vdda trim18 trim19 trim20 vdda vssa gigso_arbiter wa=2.17 wb=4.06 wt=3 wd=8.94
+xa7 s p ya7 yb7 vdda trim21 trim22 trim23 vdda vssa gigso_arbiter wa=1.91 wb=4.6 wt=3.24 wd=8.45
 
 * reference pair
 * REF2 takes STOP on its A input. Both are symmetric, held at the mid trim
 * code and switched off outside CAL by their footers, which are outside the
-* edge path. Three times the unit widths bring the random zero of the pair's
-* average to about 0.4 ps sigma.
-xr1 s p ya_r1 yb_r1 cal vssa vssa vdda vdda vssa gigso_arbiter wa=9 wb=9 wpa=7.5 wpb=7.5 wq=24 wx=15 wf=60 wt=6 wd=24 wfp=9 wfn=1.5
-xr2 p s ya_r2 yb_r2 cal vssa vssa vdda vdda vssa gigso_arbiter wa=9 wb=9 wpa=7.5 wpb=7.5 wq=24 wx=15 wf=60 wt=6 wd=24 wfp=9 wfn=1.5
+* edge path. Six times the unit widths bring the random zero of the pair's
+* average to about 0.5 ps sigma.
+xr1 s p ya_r1 yb_r1 cal vssa vssa vdda vdda vssa gigso_arbiter wa=18 wb=18 wpa=15 wpb=15 wq=48 wx=30 wf=120 wt=12 wd=48 wfp=18 wfn=3
+xr2 p s ya_r2 yb_r2 cal vssa vssa vdda vdda vssa gigso_arbiter wa=18 wb=18 wpa=15 wpb=15 wq=48 wx=30 wf=120 wt=12 wd=48 wfp=18 wfn=3
 
 * end dummies
 * Inputs and footer at ground, so both mutex nodes idle high and draw nothing.
