@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 OUT = Path("build/crossings")
-CONFIG = "signoff/gigso_crossings.toml"
+CONFIG = "mk/crossings.toml"
 
 # name: process, vdd, temp
 CROSSINGS = {

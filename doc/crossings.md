@@ -77,7 +77,7 @@ Each row was made by `python3 mk/crossings.py block BENCH:CROSSING` (all of them
 
 ## Drawn core (extracted)
 
-The core bench (`bench/core.spice`, the core alone driven through 150 Ohm) runs on the extracted netlist at each crossing from `signoff/gigso_crossings.toml`. Its row `crossing_core_step_min` asks for a smallest step of at least 6 ps. Each row was made by `signoff sim signoff/gigso_crossings.toml core --corner CROSSING` (all four by `make crossings`), on the layout of commit 2b99cb9 (594.24 x 27.13 um) extracted by `make extract`.
+The core bench (`bench/core.spice`, the core alone driven through 150 Ohm) runs on the extracted netlist at each crossing from `mk/crossings.toml`. Its row `crossing_core_step_min` asks for a smallest step of at least 6 ps. Each row was made by `signoff sim mk/crossings.toml core --corner CROSSING` (all four by `make crossings`), on the layout of commit 2b99cb9 (594.24 x 27.13 um) extracted by `make extract`.
 
 | crossing | A0 (ps) | A7 (ps) | reference zero (ps) | smallest step (ps) | largest step (ps) | works |
 |---|---|---|---|---|---|---|
@@ -90,7 +90,7 @@ At ss_1v62_hot the bench's coarse pass covers -60 to +60 ps and A7 sits above it
 
 ## Whole circuit (schematic blocks, extracted core)
 
-The function bench (`bench/function.spice`, 17 skews from -64 to +64 ps and a PD release with both pins high) runs at the two worst crossings, with the row `crossing_function` asking for no code errors. On the slow side ss_1v62_hot is clearly worse than ss_1v98_cold: every block is slower there and the arbiter regenerates with tau 51 ps against 33 ps. On the fast side ff_1v62_hot was chosen over ff_1v98_cold. At ff_1v98_cold every block is simply faster, while at ff_1v62_hot the arbiter needs 59 % of the strobe delay to resolve a 1 ps input (297 of 503 ps, against 45 % at ff_1v98_cold and 53 % at tt), leakage is highest (strobe 0.38 nA, reference mux 8.0 nA) and the parked REF output glitches to 0.28 V. Each row was made by `signoff sim signoff/gigso_crossings.toml function --corner CROSSING`.
+The function bench (`bench/function.spice`, 17 skews from -64 to +64 ps and a PD release with both pins high) runs at the two worst crossings, with the row `crossing_function` asking for no code errors. On the slow side ss_1v62_hot is clearly worse than ss_1v98_cold: every block is slower there and the arbiter regenerates with tau 51 ps against 33 ps. On the fast side ff_1v62_hot was chosen over ff_1v98_cold. At ff_1v98_cold every block is simply faster, while at ff_1v62_hot the arbiter needs 59 % of the strobe delay to resolve a 1 ps input (297 of 503 ps, against 45 % at ff_1v98_cold and 53 % at tt), leakage is highest (strobe 0.38 nA, reference mux 8.0 nA) and the parked REF output glitches to 0.28 V. Each row was made by `signoff sim mk/crossings.toml function --corner CROSSING`.
 
 | crossing | code errors | works |
 |---|---|---|

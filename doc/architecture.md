@@ -1,0 +1,97 @@
+# GIGSO architecture
+
+GIGSO is a sampling-offset flash TDC for the SKY130 microcontroller line. Eight cross-coupled NAND arbiters compare the rising edges of START and STOP. Each arbiter is unbalanced on purpose by its input-device widths, so it flips at its own skew (its offset), and the eight sampled outputs form a thermometer code over about -35 to +35 ps. A symmetric reference arbiter pair lets the production tester measure every offset with two free-running oscillators and a cycle counter, and a 3-bit trim per arbiter then pulls the offsets onto their grid.
+
+This is the design as it stands. It started from the plan reviewed before design work, and the review of the first cut changed the arbiter, the sampler, the reference pair, the strobe timing and VALID (rows D1 to D8 of `doc/design_review.rst`).
+
+Skew is d = t(STOP) - t(START) at the macro pins, at 50 % of VDDA. CODE[k] is 1 when START wins at arbiter k, which happens when d > t_k. Offsets are always referred to the pins. The nominal grid is t_k = -31.5 + 9k ps (k = 0 to 7). With every trim at mid code the arbiters sit about 1.2 ps below it at the typical corner, half a trim step, so that the trim reaches as far up as down from the nominal grid.
+
+## Block diagram
+
+```
+          PD                                               SCLK (CAL)   PD
+          |                                                   |          |
+ START --[tree S]==spine S==+==> core (START side)       [strobe: self-timed | SCLK]--> clk
+ STOP  --[tree P]==spine P==+==> core (STOP side)                         ^
+                            +--> strobe AND                               |
+   +------------------------------------------+                           |
+   | gigso_core, drawn: dummy A0..A3 REF1 REF2 |--ya/yb-->[9 samplers]--> CODE[7:0], REF
+   | A4..A7 dummy, shielded spine pair inside  |  [ref mux, REFSEL, CAL]     |
+   +------------------------------------------+                ready x9 -->[gigso_ready]--> VALID
+```
+
+## Blocks
+
+| Block | Source | Contents |
+|---|---|---|
+| Buffer tree | spice/gigso_tree.spice | PD gate, taper, and the spine driver. START and STOP use two identical instances, each feeding its spine at the centre of the core. |
+| Arbiter | spice/gigso_arbiter.spice | NAND mutex with graded input nfets, low-Vt cross-coupled pfets, a 3-bit trim on the START-side internal node, a fixed load on the STOP side, and a metastability filter. |
+| Arbiter core | spice/gigso_core.spice, layout/gigso_core.tcl | A0 to A7 with antisymmetric grading, the reference pair at the centre, a dummy at each end, and the START/STOP spine pair. This is the drawn block. |
+| Reference mux | spice/gigso_refmux.spice | CAL and REFSEL select REF1 straight or REF2 rail-swapped, so REF means "START won" for both. Outside CAL it parks the REF sampler's inputs apart, so REF reads 0. |
+| Sampler | spice/gigso_sampler.spice | StrongARM latch on the filtered arbiter outputs, NAND SR latch, output driver, ready detect. Nine instances. |
+| Ready | spice/gigso_ready.spice | AND of the nine samplers' ready outputs, the source of VALID. |
+| Strobe | spice/gigso_strobe.spice | Self-timed strobe (AND of the two spines, armed only after both pins were seen low since PD fell), SCLK in CAL, strobe buffer, VALID buffer. |
+| Top | spice/gigso.spice | Instances and pins only. Estimated wire loads outside the drawn core live in spice/gigso_wires.spice. |
+
+## Arbiter
+
+After both inputs rise, each mutex node falls to the metastable level and the cross-coupled pair regenerates from there. Regeneration is fast only if both device types still conduct well at that level. Below 1.8 V and at -40 C a standard or high-Vt pfet barely conducts at mid-rail, so the first cut's hvt pfets against wide nfets put the metastable point near 0.5 V and regenerated with a time constant near 200 ps. The cross-coupled pfets are now pfet_01v8_lvt at L = 0.35 um (8 um), against 5 um cross-coupled nfets and 20 um footers. Every terminal of these pfets sits at VDDA in power-down, so they leak nothing, and they are the only low-Vt devices in the macro. The arbiter block bench (`bench/blocks/arbiter_tb.spice`, a symmetric 3 um arbiter) gives:
+
+| Corner | tt | ss, -40 C, 1.62 V | ff, 85 C, 1.98 V |
+|---|---|---|---|
+| Metastable level | 0.91 V | 0.80 V | 0.98 V |
+| Regeneration time constant | 36 ps | 52 ps | 35 ps |
+| 1 ps from the offset to 0.9 V at the filter, after the inputs | 250 ps | 374 ps | 210 ps |
+
+The output stage is a metastability filter. Each output pfet takes its source from the other mutex node, so ya rises only once qb stands a pfet threshold above qa, and an undecided mutex reads neither side (both outputs low). The filter pfets are standard Vt at L = 0.25 um, which leak a few pA in power-down where they hold VDDA across them, and whose lower threshold lets a decided arbiter show itself sooner than an hvt filter would.
+
+The grading is carried by the input nfets (A0 4.73 and 1.86 um, A1 4.17 and 2.11 um, A2 3.60 and 2.44 um, A3 3.15 and 2.80 um, A4 to A7 mirrored). It was set on the extracted core: the drawn cells add 14 to 17 fF of wiring to each mutex node, which makes every offset about 1.5 times its schematic value, so the schematic alone grades the array too weakly. The core bench (`bench/core.spice`, the core alone driven through 150 Ohm) puts the extracted offsets at -33.1, -23.6, -14.9, -6.2, 3.2, 12.4, 21.4 and 30.6 ps at tt, with steps of 7.5 to 9.6 ps at ss_cold and 8.4 to 10.1 ps at ff_hot. A_k's START width equals A_(7-k)'s STOP width, so both spines carry the same gate load. The trim is a 3-bit binary bank of 2 um switches and 2 um by 0.5 um MOS loads on the START-side node between the input and cross-coupled nfets, so it never loads a spine; the STOP side carries a fixed 6.95 um load, 3.5 trim units, which puts the untrimmed offsets half a step below the grid. One code moves an offset by about -2.4 ps at the typical corner.
+
+## Reference pair
+
+REF1 takes START on input A, REF2 takes STOP on input A, and both carry the mid-code load on both sides, so each is symmetric by construction. Counting against REF1 and against REF2 and averaging cancels the pair's systematic asymmetry. The random part enters as (o1 - o2) / 2, so the pair is three times the unit widths. Both are switched off outside CAL by their footers, which are outside the edge path. In the layout REF2 is the mirror image of REF1, with identical taps on both inputs.
+
+## Sampler, REF and VALID
+
+The samplers take the filter outputs, which sit at a rail once an arbiter has decided. Their two bleeders differ (0.42 and 0.7 um), so an input that reads neither side, which only an undecided arbiter gives, is read as 0 within the strobe. A decided arbiter puts one input at the rail, far beyond that imbalance, so the samplers carry no bias into any resolved threshold, where the first cut's 0.2 V bias raised every normal-mode threshold.
+
+Outside CAL the reference pair idles with both filter outputs low. The mux then opens both paths and holds the REF sampler's inputs apart, so REF reads 0 in normal mode.
+
+VALID rises once all nine samplers have decided: each sampler's ready output goes through a NAND3/NOR3 tree (gigso_ready) and the VALID buffer. So CODE and REF are settled at VALID even when a sampler reads an undecided arbiter and takes the whole strobe to decide. Measured from the sampler clock on the schematic: 0.53 ns at tt, 0.84 ns at ss_cold and 0.40 ns at ff_hot.
+
+## Normal operation
+
+START and STOP rise within about 50 ps of each other and stay high for at least 2 ns. The trees deliver both edges to every arbiter. The self-timed strobe fires the samplers after the later spine edge through four slow inverters (0.45 ns at tt, 0.74 ns at ss_cold, 0.36 ns at ff_hot), each StrongARM reads its arbiter and the SR latch holds the bit. The reference pair is unpowered and REF reads 0.
+
+## Calibration
+
+The tester drives START from oscA (T_A = 1 ns) and STOP from oscB (T_B = 996 ps), both high for about 450 ps, so d falls by T_D = 4 ps every cycle and its phase repeats after Q = T_B / T_D = 249 samples. Arbiter k switches from 1 to 0 when d falls below t_k, and the selected reference does so at t_ref. The signed count c_k = n_ref - n_k gives t_k - t_ref = c_k T_D, and the offset estimate is t_k = T_D (c_k(REF1) + c_k(REF2)) / 2. The START-to-STOP skew of the trees at the core's feed is not cancelled and shifts every calibrated offset, so the trees are identical and equally loaded.
+
+In calibration the samplers fire on SCLK = oscA / M (M = 7 in silicon, M = 1 in the transistor benches). The tester places SCLK 290 ps after oscA at the pins. The samplers then read the arbiters 0.41 ns after the later spine edge at tt, 0.49 ns at ss_cold and 0.39 ns at ff_hot, and the earlier spine falls 117, 85 and 129 ps after that at d = 0 (less by |d| elsewhere). Both modes read decided arbiters: at every corner the arbiter has resolved an imbalance of 1 ps before the read, and the threshold shift left by a neither-side read is the width that is still undecided at the read, about 0.03 ps at tt and 0.2 ps at ss_cold.
+
+gigso_count (rtl/gigso_count.sv) holds one signed 12-bit counter, clocked by VALID. After reset, or a step to another arbiter or REFSEL, a sweep opens at the first sample in which REF and the selected arbiter both read 1 and lasts exactly Q samples. It records the 0-to-1 spacing too and flags reversed sweeps. The Python procedure (python/gigso_trim.py) averages the counts into offsets and writes the trim table, code_k = 4 + round((target_k - t_k) / step), with the target a grid of one gain and one shift fitted to the eight offsets.
+
+The transistor benches use M = 1 and four windows of 24 cycles that open at d = +46 ps (both outputs 1): REF1 at start phases 0 and 2 ps, REF2 at 1 and 3 ps. Eight copies of gigso_count, one per arbiter, count in one d_cosim instance.
+
+## Budgets
+
+| Quantity | Typical | Slow, -40 C, 1.62 V | Fast, 85 C, 1.98 V | Limit |
+|---|---|---|---|---|
+| Offset step, untrimmed | 9 ps | 6.5 ps or more | 8 ps or more | 6 to 18 ps, stretch 8 ps fast |
+| Regeneration time constant | 36 ps | 52 ps | 35 ps | 50 ps aimed at ss_cold |
+| Trim step, range | -2.4 ps, -7 to +9.6 ps | | | covers 3 sigma of mismatch |
+| Reference pair average, mismatch sigma | 0.5 ps or less | | | |
+| Tree skew at the core feed | 0.5 ps systematic, 0.3 ps sigma | same | same | |
+| Calibration error in the benches (four windows) | quantisation 0.5, mode difference 0.2, tree skew 0.5, margin | same | same | 5 ps, 2.5 ps aimed extracted |
+| Calibration error of the model (256 sweeps, phase steps of T_D / 4) | quantisation 0.3, pair 0.5, tree skew 0.3, noise 0.1 ps RMS, total 0.7 ps | | | 2 ps RMS |
+| STOP to CODE valid at 4 ps from an offset | 0.6 ns | 1.2 ns | 0.5 ns | 2 ns slow |
+| Power-down current | | | counted device by device from the netlist | 100 nA |
+| Logic clock | 7 ns | 7 ns, ss_n40C_1v60 | 7 ns, ff_n40C_1v95 | no negative slack, 5 % derate |
+
+Every bench drives START, STOP and SCLK through 1 kOhm and 20 fF with 50 ps edges and loads each output with 10 fF.
+
+## Layout
+
+The core is drawn by one Magic Tcl script from the kit's device generators (`make layout`), which takes every width and length from the schematic. The twelve cells sit in one row with REF1 and REF2 in the middle as mirror images, and dummies at both ends. START and STOP run as a shielded pair along the row, fed at the centre, where they cross over, so the right half is the mirror image of the left with START and STOP exchanged: A_(7-k) is the mirror of A_k and both spines carry identical loads. Trim devices sit inside each arbiter cell.
+
+The simulated netlist comes from Magic with the fingers of each device merged (`make extract`, layout/gigso_extract.tcl). Magic's unmerged netlist holds four times as many transistors and simulates four times slower, with the same capacitance. Only capacitance is extracted.
