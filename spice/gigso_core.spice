@@ -19,10 +19,10 @@ xa7 s p ya7 yb7 vdda trim21 trim22 trim23 vdda vssa gigso_arbiter wa=1.91 wb=4.6
 * reference pair
 * REF2 takes STOP on its A input. Both are symmetric, held at the mid trim
 * code and switched off outside CAL by their footers, which are outside the
-* edge path. Six times the unit widths bring the random zero of the pair's
-* average to about 0.5 ps sigma.
-xr1 s p ya_r1 yb_r1 cal vssa vssa vdda vdda vssa gigso_arbiter wa=18 wb=18 wpa=15 wpb=15 wq=48 wx=30 wf=120 wt=12 wd=48 wfp=18 wfn=3
-xr2 p s ya_r2 yb_r2 cal vssa vssa vdda vdda vssa gigso_arbiter wa=18 wb=18 wpa=15 wpb=15 wq=48 wx=30 wf=120 wt=12 wd=48 wfp=18 wfn=3
+* edge path. At three times the unit widths the random zero of the pair's
+* average is 0.73 ps sigma, and six times gave no less.
+xr1 s p ya_r1 yb_r1 cal vssa vssa vdda vdda vssa gigso_arbiter wa=9 wb=9 wpa=7.5 wpb=7.5 wq=24 wx=15 wf=60 wt=6 wd=24 wfp=9 wfn=1.5
+xr2 p s ya_r2 yb_r2 cal vssa vssa vdda vdda vssa gigso_arbiter wa=9 wb=9 wpa=7.5 wpb=7.5 wq=24 wx=15 wf=60 wt=6 wd=24 wfp=9 wfn=1.5
 
 * end dummies
 * Inputs and footer at ground, so both mutex nodes idle high and draw nothing.

@@ -11,7 +11,7 @@ xin_reset mid_reset inn tail vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=
 * breaks that tie toward 0. A decided arbiter puts one input at the rail, far
 * beyond this imbalance, so it moves no threshold of a resolved arbiter.
 xbleed_set mid_set vdda tail vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xbleed_reset mid_reset vdda tail vssa sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 as=0.203 ad=0.203 ps=1.98 pd=1.98
+xbleed_reset mid_reset vdda tail vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * regenerative pair
 xcross_n_set setb resetb mid_set vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
