@@ -249,17 +249,21 @@ proc bounds {rects} {
 proc dict_get {d key} {expr {[dict exists $d $key] ? [dict get $d $key] : {}}}
 
 
+# grid positions within lo..hi, nearest to want first
+proc candidates {lo hi want} {
+    set xs {}
+    for {set x [expr {ceil($lo * 20) / 20.0}]} {$x <= $hi + 1e-9} {set x [expr {$x + 0.05}]} {
+        lappend xs [list [expr {abs($x - $want)}] $x]
+    }
+    return [lmap pair [lsort -real -index 0 $xs] {lindex $pair 1}]
+}
+
 # Free x for a metal3 vertical over y0..y1, nearest to want within lo..hi.
 # It may overlap a shape of its own net, never come near one without touching.
 # Two verticals of one net that overlap in part keep their via2 cuts at least
 # 0.4 um apart in y, because the cuts would otherwise sit closer than via2.2.
 proc find_x {net lo hi want y0 y1 {vias {}}} {
-    set xs {}
-    for {set x [expr {ceil($lo * 20) / 20.0}]} {$x <= $hi + 1e-9} {set x [expr {$x + 0.05}]} {
-        lappend xs [list [expr {abs($x - $want)}] $x]
-    }
-    foreach pair [lsort -real -index 0 $xs] {
-        set x [lindex $pair 1]
+    foreach x [candidates $lo $hi $want] {
         set clear 1
         foreach r $::occupied {
             lassign $r rx0 ry0 rx1 ry1 rnet rvias
@@ -285,12 +289,7 @@ proc find_x {net lo hi want y0 y1 {vias {}}} {
 
 # free x for a metal4 pin over y0..y1 with its via pad at ty, nearest to want
 proc find_pin_x {net lo hi want ty y0 y1} {
-    set xs {}
-    for {set x [expr {ceil($lo * 20) / 20.0}]} {$x <= $hi + 1e-9} {set x [expr {$x + 0.05}]} {
-        lappend xs [list [expr {abs($x - $want)}] $x]
-    }
-    foreach pair [lsort -real -index 0 $xs] {
-        set x [lindex $pair 1]
+    foreach x [candidates $lo $hi $want] {
         set clear 1
         foreach r $::occupied {
             lassign $r rx0 ry0 rx1 ry1 rnet

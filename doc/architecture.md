@@ -45,11 +45,11 @@ After both inputs rise, each mutex node falls to the metastable level and the cr
 
 The output stage is a metastability filter. Each output pfet takes its source from the other mutex node, so ya rises only once qb stands a pfet threshold above qa, and an undecided mutex reads neither side (both outputs low). The filter pfets are standard Vt at L = 0.25 um, which leak a few pA in power-down where they hold VDDA across them, and whose lower threshold lets a decided arbiter show itself sooner than an hvt filter would.
 
-The grading is carried by the input nfets (A0 4.73 and 1.86 um, A1 4.17 and 2.11 um, A2 3.60 and 2.44 um, A3 3.15 and 2.80 um, A4 to A7 mirrored). It was set on the extracted core: the drawn cells add 14 to 17 fF of wiring to each mutex node, which makes every offset about 1.5 times its schematic value, so the schematic alone grades the array too weakly. The core bench (`bench/core.spice`, the core alone driven through 150 Ohm) puts the extracted offsets at -33.1, -23.6, -14.9, -6.2, 3.2, 12.4, 21.4 and 30.6 ps at tt, with steps of 7.5 to 9.6 ps at ss_cold and 8.4 to 10.1 ps at ff_hot. A_k's START width equals A_(7-k)'s STOP width, so both spines carry the same gate load. The trim is a 3-bit binary bank of 2 um switches and 2 um by 0.5 um MOS loads on the START-side node between the input and cross-coupled nfets, so it never loads a spine; the STOP side carries a fixed 6.95 um load, 3.5 trim units, which puts the untrimmed offsets half a step below the grid. One code moves an offset by about -2.4 ps at the typical corner.
+The grading is carried by the input nfets (A0 4.73 and 1.86 um, A1 4.17 and 2.11 um, A2 3.60 and 2.44 um, A3 3.15 and 2.80 um, A4 to A7 mirrored). It was set on the extracted core: the drawn cells add 14 to 17 fF of wiring to each mutex node, which makes every offset about 1.5 times its schematic value, so the schematic alone grades the array too weakly. The core bench (`bench/core.spice`, the core alone driven through 150 Ohm) puts the extracted offsets at -33.1, -23.6, -14.9, -6.2, 3.2, 12.4, 21.4 and 30.6 ps at tt, with steps of 7.5 to 9.6 ps at ss_cold and 8.4 to 10.1 ps at ff_hot. A_k's START width equals A_(7-k)'s STOP width, so both spines carry the same gate load. The trim is a 3-bit binary bank of switches and 0.5 um long MOS loads on the START-side node between the input and cross-coupled nfets, so it never loads a spine. A node behind a narrow input device responds less to the same load, so the trim unit grows from 1.6 um on A0 to 3.24 um on A7, which evens the step to -2.00 to -2.36 ps a code on the extracted core at tt (core bench at codes 0 and 7). The STOP side carries a fixed load of about 3.5 trim units, set per arbiter on the extracted core so that the untrimmed offsets sit half a step below the grid.
 
 ## Reference pair
 
-REF1 takes START on input A, REF2 takes STOP on input A, and both carry the mid-code load on both sides, so each is symmetric by construction. Counting against REF1 and against REF2 and averaging cancels the pair's systematic asymmetry. The random part enters as (o1 - o2) / 2, so the pair is three times the unit widths. Both are switched off outside CAL by their footers, which are outside the edge path. In the layout REF2 is the mirror image of REF1, with identical taps on both inputs.
+REF1 takes START on input A, REF2 takes STOP on input A, and both carry the mid-code load on both sides, so each is symmetric by construction. Counting against REF1 and against REF2 and averaging cancels the pair's systematic asymmetry. The random part enters as (o1 - o2) / 2. A 30-sample mismatch run of the extracted core at three times the unit widths gave 0.96 and 1.12 ps sigma for the two references and 0.73 ps for their average, so the pair is now six times the unit widths (18 um input nfets, 48 um cross-coupled pfets). Both are switched off outside CAL by their footers, which are outside the edge path. In the layout REF2 is the mirror image of REF1, with identical taps on both inputs.
 
 ## Sampler, REF and VALID
 
@@ -67,7 +67,7 @@ START and STOP rise within about 50 ps of each other and stay high for at least 
 
 The tester drives START from oscA (T_A = 1 ns) and STOP from oscB (T_B = 996 ps), both high for about 450 ps, so d falls by T_D = 4 ps every cycle and its phase repeats after Q = T_B / T_D = 249 samples. Arbiter k switches from 1 to 0 when d falls below t_k, and the selected reference does so at t_ref. The signed count c_k = n_ref - n_k gives t_k - t_ref = c_k T_D, and the offset estimate is t_k = T_D (c_k(REF1) + c_k(REF2)) / 2. The START-to-STOP skew of the trees at the core's feed is not cancelled and shifts every calibrated offset, so the trees are identical and equally loaded.
 
-In calibration the samplers fire on SCLK = oscA / M (M = 7 in silicon, M = 1 in the transistor benches). The tester places SCLK 290 ps after oscA at the pins. The samplers then read the arbiters 0.41 ns after the later spine edge at tt, 0.49 ns at ss_cold and 0.39 ns at ff_hot, and the earlier spine falls 117, 85 and 129 ps after that at d = 0 (less by |d| elsewhere). Both modes read decided arbiters: at every corner the arbiter has resolved an imbalance of 1 ps before the read, and the threshold shift left by a neither-side read is the width that is still undecided at the read, about 0.03 ps at tt and 0.2 ps at ss_cold.
+In calibration the samplers fire on SCLK = oscA / M (M = 7 in silicon, M = 1 in the transistor benches). The tester places SCLK 290 ps after oscA at the pins. The samplers then read the arbiters 0.41 ns after the later spine edge at tt, 0.49 ns at ss_cold and 0.39 ns at ff_hot, and the earlier spine falls 117, 85 and 129 ps after that at d = 0 (less by |d| elsewhere). On the schematic both modes read decided arbiters: at every corner the arbiter has resolved an imbalance of 1 ps before the read, and the threshold shift left by a neither-side read is the width that is still undecided at the read, about 0.03 ps at tt and 0.2 ps at ss_cold. On the extracted core this does not hold yet. The drawn cells add 14 to 17 fF to each mutex node, and at ss_cold the trees stretch the spines' high time to about 650 ps, so an arbiter's nodes do not recover between two calibration cycles and the next race leans toward the last winner. The calibration then reads the reference about 14 ps off at ss_cold and A7 about 8 ps off at tt (`doc/failures.md`). A faster falling spine edge (a 16 um gate pull-up and a 14 um spine nfet in the tree) makes the schematic read right at ss_cold and tt but not the extracted core, so the node capacitance of the drawn cells has to come down as well.
 
 gigso_count (rtl/gigso_count.sv) holds one signed 12-bit counter, clocked by VALID. After reset, or a step to another arbiter or REFSEL, a sweep opens at the first sample in which REF and the selected arbiter both read 1 and lasts exactly Q samples. It records the 0-to-1 spacing too and flags reversed sweeps. The Python procedure (python/gigso_trim.py) averages the counts into offsets and writes the trim table, code_k = 4 + round((target_k - t_k) / step), with the target a grid of one gain and one shift fitted to the eight offsets.
 
@@ -79,10 +79,10 @@ The transistor benches use M = 1 and four windows of 24 cycles that open at d = 
 |---|---|---|---|---|
 | Offset step, untrimmed | 9 ps | 6.5 ps or more | 8 ps or more | 6 to 18 ps, stretch 8 ps fast |
 | Regeneration time constant | 36 ps | 52 ps | 35 ps | 50 ps aimed at ss_cold |
-| Trim step, range | -2.4 ps, -7 to +9.6 ps | | | covers 3 sigma of mismatch |
+| Trim step, range | -2.0 to -2.4 ps, about -6 to +8.5 ps | | | covers 3 sigma of mismatch (1.1 to 2.0 ps sigma per arbiter, extracted) |
 | Reference pair average, mismatch sigma | 0.5 ps or less | | | |
 | Tree skew at the core feed | 0.5 ps systematic, 0.3 ps sigma | same | same | |
-| Calibration error in the benches (four windows) | quantisation 0.5, mode difference 0.2, tree skew 0.5, margin | same | same | 5 ps, 2.5 ps aimed extracted |
+| Calibration error in the benches (four windows) | quantisation 1.5 worst case (0.5 sigma), mode difference 0.2, tree skew 0.5, pair zero 0.2, margin 0.1 | same | same | 5 ps, 2.5 ps aimed extracted |
 | Calibration error of the model (256 sweeps, phase steps of T_D / 4) | quantisation 0.3, pair 0.5, tree skew 0.3, noise 0.1 ps RMS, total 0.7 ps | | | 2 ps RMS |
 | STOP to CODE valid at 4 ps from an offset | 0.6 ns | 1.2 ns | 0.5 ns | 2 ns slow |
 | Power-down current | | | counted device by device from the netlist | 100 nA |

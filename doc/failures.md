@@ -49,3 +49,11 @@ Magic's netlist of the drawn core listed every finger as its own transistor, 120
 ## A longer transient step moved the offsets
 
 Raising the largest transient step from 10 to 20 ps with the default truncation tolerance moved the core's offsets by up to 0.9 ps, because the 50 ps input ramps are smooth functions that give the simulator no breakpoints. With KLU and a truncation tolerance of 1, steps of 40 ps and 20 ps gave offsets within 0.125 ps of each other, and within 0.25 ps of a 5 ps run, in 60 % of the time of the 10 ps default.
+
+## Calibration at 1 GHz reads the extracted arbiters with a memory
+
+On the extracted core the calibration windows go wrong, worst at ss_cold. In a window at ss_cold the selected reference read START as the winner down to d = -14 ps, where the same core bisected alone (core bench, one event every 2 ns) puts it at 0. At tt the references were right but A7 counted about 8 ps above its bisection. Probes of the whole circuit show why. At ss_cold the trees stretch the spines' high time from the pins' 450 ps to about 650 ps, because the falling edge waits for the hvt pull-up of the gate stage, so the arbiter inputs are low for only about 350 ps of each 1 ns cycle. The node of the arbiter that won the last race recovers only to 1.2 V in that time, and the losing side's internal node keeps part of its charge, so the next race starts tilted toward the last winner. The schematic arbiter loses part of its lead the same way but reads right; the drawn cells add 14 to 17 fF of wiring to each node and tip it over. A tree with a wider gate pull-up (16 um) and spine nfet (14 um) brings the falling edge 75 ps earlier, but the release race then comes within 35 ps of the calibration read. Not mended yet: the calibration needs either an arbiter whose nodes recover within about 350 ps at ss_cold, a tree whose spine keeps the pins' duty cycle, or both, with the read placed between the decision and the release at every corner.
+
+## A strong sampler tie-break moved the calibration thresholds
+
+With the reset bleeder at 0.7 um, a sampler whose arbiter had only partly decided read 0, and A7 never read 1 in a tt calibration window that started 16 ps above its offset. With 0.42 or 0.5 um the same window put A7, A6, REF and A0 where the bisection puts them. The bleeder is 0.5 um again.
