@@ -279,7 +279,10 @@ last column, all of them kept in this project as make targets or benches.
        seeded from the same run's counts, two windows before and after trim,
        a merged extraction of the drawn core, and a hundredfold step in the
        power-down transient.
-     - The CPU time of the CI run is recorded in the README.
+     - Not met yet. The CI run of commit f111eca took 140 CPU minutes and
+       27.5 minutes on 8 cores with five trim samples and one offsets bench
+       ending early, so a complete run needs about 160, against 110 aimed
+       for (README).
    * - D9
      - The extracted core's offsets were 1.5 times the schematic's (A0 at
        -50 ps against -33 ps), because the drawn cells add 14 to 17 fF of

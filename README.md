@@ -3,40 +3,74 @@
 GIGSO is a sampling-offset flash time-to-digital converter for the SKY130 microcontroller line. Eight cross-coupled NAND arbiters compare the rising edges of START and STOP, each unbalanced on purpose by its input-device widths, so the eight sampled outputs form a thermometer code of the skew d = t(STOP) - t(START) over about -35 to +35 ps. A symmetric reference arbiter pair lets the production tester measure every offset with two free-running oscillators and a cycle counter, and a 3-bit trim per arbiter pulls the offsets onto their grid. Firmware and the production tester use it to measure clock jitter and path slack.
 
 ```
-          PD                                                SCLK  CAL   PD
-          |                                                    |     |     |
- START --[tree S]==spine S==+==> A0..A7 (START inputs)     [strobe: self-timed or SCLK]--+
-                            +==> REF1, REF2 (centre tap)                                 | clk
- STOP  --[tree P]==spine P==+==> A0..A7 (STOP inputs)     +-------------------+          v
-                            +==> REF1, REF2 (centre tap)  | arbiter core      |--> [9 samplers] --> CODE[7:0], REF
-                            +--> strobe                    | A0..A7 with TRIM  |    [ref mux, REFSEL]
-                                                           | REF1, REF2 (CAL)  |    [replica] ----> VALID
-                                                           +-------------------+
+          PD                                                 SCLK  CAL   PD
+          |                                                     |     |     |
+ START --[tree S]==spine S==+                           [strobe: self-timed or SCLK]--> clk
+ STOP  --[tree P]==spine P==+--> strobe                                                 |
+                            |                                                           v
+            +---------------v----------------------------+         +--------------------------+
+            | gigso_core (drawn): dummy A0..A3 REF1 REF2 |--ya/yb->| 9 samplers, ref mux      |--> CODE[7:0], REF
+            | A4..A7 dummy, trim inside each arbiter     |         | (REFSEL, CAL)            |
+            +--------------------------------------------+         +-------------+------------+
+                                                                      ready x 9  v
+                                                                   [gigso_ready] --> VALID
 ```
 
-The circuit is hand-written SPICE on the kit's 1.8 V devices, one block a file in `spice/`. The counting logic of the calibration (`rtl/gigso_count.sv`) is SystemVerilog.
+The circuit is hand-written SPICE on the kit's 1.8 V devices, one block a file in `spice/`. The arbiter core is drawn by a Magic Tcl script and every figure of the sign-off run uses its extracted netlist, with the other blocks as schematics. The counting logic of the calibration (`rtl/gigso_count.sv`) is SystemVerilog. The design as it stands is described in `doc/architecture.md`.
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads, no layout yet), simulated by the benches of `signoff/gigso.toml` in the CI run `signoff run signoff/gigso.toml` of commit e616a89 on a clean clone. Its verdict was SIGNOFF OPEN. The core is not drawn yet, so no figure is extracted, and there is no model yet.
+The figures below come from the CI run (`.ci/run` on a clean clone with an empty HOME) of commit f111eca, except where a row says otherwise. Every run of the whole macro uses the drawn core's extracted netlist with the other blocks as schematics; the core's own rows use the extracted core alone. That run ended SIGNOFF PASS for `signoff/gigso_core.toml` and SIGNOFF FAIL for `signoff/gigso.toml`: the calibration windows at ss_cold miss an arbiter's 1-to-0 event and five of the eight trim samples end without a bisection offset (see below), so the macro is not signed off.
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Limit | Unit |
 |---|---|---|---|---|---|---|
-| Smallest offset step (step_min) | trim code 4 | 7.88 | 7.13 | 7.50 | at least 6 | ps |
-| Largest offset step (step_max) | trim code 4 | 10.50 | 11.25 | 10.13 | at most 18 | ps |
-| Count offset against bisection (cal_error) | four M = 1 windows | 2.69 | 2.94 | 3.06 | at most 5 | ps |
-| Same after trim, 8 mismatch samples (trim_error) | worst sample | 4.94 | | | at most 5 | ps |
+| Smallest offset step (step_min) | trim code 4, whole macro | 8.25 | no value | 7.25 | at least 6 | ps |
+| Largest offset step (step_max) | trim code 4, whole macro | 9.75 | no value | 9.75 | at most 18 | ps |
+| Count offset against bisection (cal_error) | four windows at M = 1 | 3.13 | no value | 2.88 | at most 5 | ps |
+| Same after trim (trim_error) | 8 mismatch samples | 2.38, 2.38 and 2.88 in three samples, five with no value | | | at most 5 | ps |
 | Code errors, 17 skews and a PD release (function) | | 0 | 0 | 0 | 0 | |
 | Code errors, 61 skews (function_tt) | | 0 | | | 0 | |
-| STOP to a settled code, 4 ps from an offset (valid_time) | | | 1.15 | | at most 2 | ns |
-| Supply power at 1 MS/s (power) | every output toggling | 5.62 | | | at most 8 | uW |
-| Power-down current (powerdown) | PD high, transient | | | 8.17 | at most 100 | nA |
-| Smallest step, stretch (step_fast) | | | | 7.50 | at least 8 | ps |
-| START-to-STOP skew at the reference taps | trim codes 0, 4, 7 | 0.02, 0.00, -0.01 | 0.01, 0.00, -0.01 | 0.04, 0.00, -0.02 | | ps |
+| STOP to a settled code, 4 ps from an offset (valid_time) | | | 1.19 | | at most 2 | ns |
+| Supply power at 1 MS/s (power) | every output toggling | 7.34 | | | at most 8 | uW |
+| Power-down current (powerdown) | PD high, transient | | | 10.5 | at most 100 | nA |
+| Smallest step, stretch (step_fast) | | | | 7.25 | at least 8 | ps |
+| Core alone, smallest step (core_step_min) | driven through 150 Ohm | 7.63 | 6.13 | 7.13 | at least 6 | ps |
+| Core alone, reference zero (core_ref_zero) | (REF1 + REF2) / 2 | 0.19 | 0.13 | 0.19 | -0.5 to 0.5 | ps |
+| Core area | drawn, 265.7 x 50.5 um | 13425 | | | reported | um2 |
 
-The stretch row is not met. The rows of the model, the calibration logic and its flow have no bench yet and stand in `signoff/pending` with every part still to build.
+At tt the core alone bisects to -30.8, -21.8, -14.7, -5.1, 4.1, 13.2, 20.4 and 29.3 ps (ss_cold -28.9 to 24.7 ps, ff_hot -30.3 to 27.9 ps), and the whole macro to -31.4, -21.6, -12.9, -3.9, 4.6, 12.9, 21.1 and 30.6 ps. The count offsets of the whole macro sit 1.1 to 3.1 ps below the bisection for A0 to A6 at tt.
 
-At tt the offset search puts A0 to A7 at -29.8, -19.3, -10.3, -1.7, 6.2, 14.8, 23.1 and 33.6 ps, and the cycle counts at -32, -22, -12, -4, 6, 14, 24 and 34 ps. `make calibrate` prints both with their differences.
+The calibration windows do not yet work on the extracted core at ss_cold. At 1 GHz the arbiters' nodes do not recover between two races there, and the next race leans toward the last winner, so the reference switched about 14 ps off and A0 never counted (`doc/failures.md`). The same effect moves single counts under mismatch at tt, and the trim bench's search, which starts from the counts, then missed its bracket in five samples. The stretch row is not met. The model, the calibration sequencer and its flow are not built and stand in `signoff/pending`.
+
+## Arbiter and reference pair
+
+The arbiter's regeneration time constant comes from its block bench (`bench/blocks/arbiter_tb.spice`, a symmetric 3 um arbiter driven through 200 Ohm, schematic, run by hand at each corner and by `make crossings` at the crossings). The drawn cells add 14 to 17 fF of wiring to each mutex node, so the extracted arbiter regenerates more slowly than these schematic figures; no bench measures that yet.
+
+| Corner | tt | ss_cold | ff_hot | ss 1.62 V 85 C | ff 1.98 V -40 C | ff 1.62 V 85 C | ss 1.98 V -40 C |
+|---|---|---|---|---|---|---|---|
+| Time constant (ps) | 36 | 52 | 35 | 51 | 27 | 42 | 33 |
+| Metastable level (V) | 0.91 | 0.80 | 0.98 | 0.83 | | | |
+
+A mismatch run of the drawn core (`signoff sim signoff/gigso_core.toml core --corner tt --samples 30`, extracted, 30 fixed seeds, commit edc612d) gives these sigmas for the offsets bisected on the core alone:
+
+| Offset | A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7 | REF1 | REF2 | (REF1 + REF2) / 2 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Sigma (ps) | 1.50 | 1.52 | 1.48 | 1.68 | 1.39 | 1.37 | 2.44 | 2.33 | 1.36 | 1.11 | 0.71 |
+
+The average of the reference pair, the zero of every calibrated offset, is at 0.71 ps sigma against the 0.5 ps aimed for. The same run with the pair at three times the unit widths gave 0.73 ps, so the larger pair did not help, and the cause is still open.
+
+## Views
+
+| View | Where | Made by |
+|---|---|---|
+| Schematics | `spice/` | hand-written SPICE, one block a file |
+| Core layout | `layout/gigso_core.tcl`, `layout/gigso_parts.tcl`, picture `doc/layout.png` | `make layout` (GDS in `build/layout/`), `make layout-png` |
+| Extracted core | `layout/gigso_extract.tcl`, `layout/gigso_ports.py` | `make extract` (`build/extract/gigso_core.spice`) |
+| Calibration logic | `rtl/gigso_count.sv`, testbench `tests/rtl/tb_gigso_count.sv` | `make rtl-test` |
+| Trim procedure | `python/gigso_trim.py`, tests `tests/test_trim.py` | `make pytest` |
+| Benches | `bench/` (decks), `bench/blocks/` (block benches), `python/gigso_bench.py` (offsets and trim) | |
+| Configurations | `signoff/gigso.toml` (whole macro, kind models), `signoff/gigso_core.toml` (drawn core, kind analog), `mk/crossings.toml` (crossings, outside CI) | `signoff run` |
+| Planted faults | `tests/faults/` | `[[fault]]` entries of the configurations |
 
 ## Pins
 
@@ -45,12 +79,12 @@ At tt the offset search puts A0 to A7 at -29.8, -19.3, -10.3, -1.7, 6.2, 14.8, 2
 | VDDA, VSSA | supply | 1.8 V (1.62 to 1.98 V) and ground |
 | START, STOP | in | edges to compare, high for at least 2 ns in normal mode |
 | PD | in | power-down, active high, gates START, STOP and SCLK at their first stage |
-| CAL | in | calibration mode, powers the reference pair and strobes the samplers from SCLK |
+| CAL | in | calibration mode, powers the reference pair, strobes the samplers from SCLK and connects the reference mux |
 | REFSEL | in | 0 selects REF1, 1 selects REF2 |
-| SCLK | in | calibration sample clock, M periods of oscA |
+| SCLK | in | calibration sample clock, M periods of oscA, rising 290 ps after oscA |
 | TRIM[23:0] | in | TRIM[3k+2:3k] for arbiter k, code 4 is nominal, static |
-| CODE[7:0], REF | out | sampled outputs, held until the next strobe |
-| VALID | out | rises after CODE and REF have settled, the data clock of the calibration logic |
+| CODE[7:0], REF | out | sampled outputs, held until the next strobe; REF reads 0 outside CAL |
+| VALID | out | rises once all nine samplers have decided, the data clock of the calibration logic; take CODE and REF on its rising edge only |
 
 ## Count file
 
@@ -101,7 +135,7 @@ Other header keys (a lot or wafer name, for example) are allowed and ignored. A 
 
 The reversed flag is ignored on a sweep whose spacing is 2 counts or less, because an arbiter within two steps of its reference can come out reversed on a good die. Swapped oscillators on a slow die need not flag any sweep, and the A0 to A7 rule catches them.
 
-The trim target is the fitted grid. We fit one gain and one shift of the nominal grid (-31.5 + 9k ps) to the eight measured offsets by least squares, so a die whose offsets all scale with its corner still trims. A higher trim code lowers the offset by the trim step (about 2.4 ps today, given as `--step -2.4` or as eight values), and code_k = 4 + round((target_k - t_k) / step_k), with a tie going to the even code. A code outside 0 to 7 rejects the die. The offsets need not rise before trim, because about 4 % of good dies have two neighbours crossed, which the trim mends. The `after` command reads the count file of the die measured with its trim applied and rejects it unless the offsets rise strictly.
+The trim target is the fitted grid. We fit one gain and one shift of the nominal grid (-31.5 + 9k ps) to the eight measured offsets by least squares, so a die whose offsets all scale with its corner still trims. A higher trim code lowers the offset by the trim step (given as one value, `--step -2.4` by default, or as eight values; the extracted core's own steps are -2.00 to -2.36 ps, in `python/gigso_bench.py`), and code_k = 4 + round((target_k - t_k) / step_k), with a tie going to the even code. A code outside 0 to 7 rejects the die. The offsets need not rise before trim, because about 4 % of good dies have two neighbours crossed, which the trim mends. The `after` command reads the count file of the die measured with its trim applied and rejects it unless the offsets rise strictly.
 
 The trim table is written whole to a temporary file and then renamed, so a rejected die leaves no table and an older table is kept. For the typical die of `tests/cases/` it reads:
 
@@ -140,12 +174,18 @@ The transistor benches call `offsets_from_counts`, `fitted_grid` and `trim_codes
 
 ## Running the checks
 
-The project needs the `signoff` command of this machine, which judges every figure against the specification's locked limits. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the last line reads SIGNOFF OPEN.
+The project needs the `signoff` command of this machine, which judges every figure against the specification's locked limits. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the last line reads SIGNOFF OPEN. The layout needs Magic, netgen and KLayout, and the benches ngspice and Icarus Verilog, all as installed on this machine.
 
-```
-make test        # unit tests, the counting-logic testbench, then signoff run signoff/gigso.toml
-make calibrate   # offsets bench at tt: bisection offset, count offset and their difference per arbiter
-python3 python/gigso_trim.py trim counts.txt --out trim.txt   # offsets and trim table of a tester count file
-```
+| Command | What it does | Time on 8 cores |
+|---|---|---|
+| `make test` | unit tests, the counting-logic testbench, the core layout and its extraction, then `signoff run` on `signoff/gigso_core.toml` and `signoff/gigso.toml` | see CI below |
+| `make layout`, `make extract` | draws the core (GDS in `build/layout/`) and extracts it for simulation (`build/extract/`) | 25 s |
+| `make calibrate` | offsets bench at tt: bisection offsets, count offsets and their differences, then the trim table written by `python/gigso_trim.py` from the counts | about 11 min |
+| `make crossings` | block benches, the core and the function bench at the corner crossings (`doc/crossings.md`) | about 12 min on 4 cores |
+| `make step-check` | offsets bench at tt and power-down bench at ff_hot at the benches' step and at half of it, with their differences | not run yet |
+| `make release-check` | offsets bench at ss_cold with the oscillators high for 450 and for 350 ps, with the change of the count offsets | not run yet |
+| `python3 python/gigso_trim.py trim counts.txt --out trim.txt` | offsets and trim table of a tester count file | under 1 s |
 
-`.ci/run` installs what the checks use and runs `make test`. On 8 cores the whole CI took 2739 s (46 min) for commit e616a89, most of it in the trim bench's eight mismatch samples and the 1 us power-down transient.
+`.ci/run` installs what the checks use and runs `make test`.
+
+The CI run of commit f111eca on this machine's 8 cores took 27.5 minutes of wall time and 140 CPU minutes (8,427 s of user and system time, measured with `/usr/bin/time`), with five trim samples and the ss_cold offsets bench ending early. The trim bench's eight samples take about half of it. A run in which every bench completes needs about 160 CPU minutes, against 110 aimed for, so CI does not yet fit a 2-core machine within its 120 minutes with the margin wanted.

@@ -45,11 +45,11 @@ After both inputs rise, each mutex node falls to the metastable level and the cr
 
 The output stage is a metastability filter. Each output pfet takes its source from the other mutex node, so ya rises only once qb stands a pfet threshold above qa, and an undecided mutex reads neither side (both outputs low). The filter pfets are standard Vt at L = 0.25 um, which leak a few pA in power-down where they hold VDDA across them, and whose lower threshold lets a decided arbiter show itself sooner than an hvt filter would.
 
-The grading is carried by the input nfets (A0 4.73 and 1.86 um, A1 4.17 and 2.11 um, A2 3.60 and 2.44 um, A3 3.15 and 2.80 um, A4 to A7 mirrored). It was set on the extracted core: the drawn cells add 14 to 17 fF of wiring to each mutex node, which makes every offset about 1.5 times its schematic value, so the schematic alone grades the array too weakly. The core bench (`bench/core.spice`, the core alone driven through 150 Ohm) puts the extracted offsets at -33.1, -23.6, -14.9, -6.2, 3.2, 12.4, 21.4 and 30.6 ps at tt, with steps of 7.5 to 9.6 ps at ss_cold and 8.4 to 10.1 ps at ff_hot. A_k's START width equals A_(7-k)'s STOP width, so both spines carry the same gate load. The trim is a 3-bit binary bank of switches and 0.5 um long MOS loads on the START-side node between the input and cross-coupled nfets, so it never loads a spine. A node behind a narrow input device responds less to the same load, so the trim unit grows from 1.6 um on A0 to 3.24 um on A7, which evens the step to -2.00 to -2.36 ps a code on the extracted core at tt (core bench at codes 0 and 7). The STOP side carries a fixed load of about 3.5 trim units, set per arbiter on the extracted core so that the untrimmed offsets sit half a step below the grid.
+The grading is carried by the input nfets (A0 4.60 and 1.91 um, A1 4.06 and 2.17 um, A2 3.55 and 2.47 um, A3 3.13 and 2.82 um, A4 to A7 mirrored). It was set on the extracted core: the drawn cells add 14 to 17 fF of wiring to each mutex node, which makes every offset about 1.5 times its schematic value, so the schematic alone grades the array too weakly. The core bench (`bench/core.spice`, the core alone driven through 150 Ohm) puts the extracted offsets at -30.8, -21.8, -14.7, -5.1, 4.1, 13.2, 20.4 and 29.3 ps at tt, with smallest steps of 7.6, 6.1 and 7.1 ps at tt, ss_cold and ff_hot (CI run of commit f111eca). The trim is a 3-bit binary bank of switches and 0.5 um long MOS loads on the START-side node between the input and cross-coupled nfets, so it never loads a spine. A node behind a narrow input device responds less to the same load, so the trim unit grows from 1.6 um on A0 to 3.24 um on A7, which evens the step to -2.00 to -2.36 ps a code on the extracted core at tt (core bench at codes 0 and 7). The STOP side carries a fixed load of about 3.5 trim units, set per arbiter on the extracted core so that the untrimmed offsets sit half a step below the grid.
 
 ## Reference pair
 
-REF1 takes START on input A, REF2 takes STOP on input A, and both carry the mid-code load on both sides, so each is symmetric by construction. Counting against REF1 and against REF2 and averaging cancels the pair's systematic asymmetry. The random part enters as (o1 - o2) / 2. A 30-sample mismatch run of the extracted core at three times the unit widths gave 0.96 and 1.12 ps sigma for the two references and 0.73 ps for their average, so the pair is now six times the unit widths (18 um input nfets, 48 um cross-coupled pfets). Both are switched off outside CAL by their footers, which are outside the edge path. In the layout REF2 is the mirror image of REF1, with identical taps on both inputs.
+REF1 takes START on input A, REF2 takes STOP on input A, and both carry the mid-code load on both sides, so each is symmetric by construction. Counting against REF1 and against REF2 and averaging cancels the pair's systematic asymmetry. The random part enters as (o1 - o2) / 2. The pair is three times the unit widths (9 um input nfets, 24 um cross-coupled pfets). A 30-sample mismatch run of the extracted core gave 0.96 and 1.12 ps sigma for the two references and 0.73 ps for their average, against 0.5 ps aimed for, and the same run at six times the widths gave 0.71 ps, so the pair went back to three times, which costs less power. Both are switched off outside CAL by their footers, which are outside the edge path. In the layout REF2 is the mirror image of REF1, with identical taps on both inputs.
 
 ## Sampler, REF and VALID
 
@@ -80,12 +80,12 @@ The transistor benches use M = 1 and four windows of 24 cycles that open at d = 
 | Offset step, untrimmed | 9 ps | 6.5 ps or more | 8 ps or more | 6 to 18 ps, stretch 8 ps fast |
 | Regeneration time constant | 36 ps | 52 ps | 35 ps | 50 ps aimed at ss_cold |
 | Trim step, range | -2.0 to -2.4 ps, about -6 to +8.5 ps | | | covers 3 sigma of mismatch (1.1 to 2.0 ps sigma per arbiter, extracted) |
-| Reference pair average, mismatch sigma | 0.5 ps or less | | | |
+| Reference pair average, mismatch sigma | 0.5 ps aimed, 0.73 ps measured (extracted, 30 samples) | | | |
 | Tree skew at the core feed | 0.5 ps systematic, 0.3 ps sigma | same | same | |
 | Calibration error in the benches (four windows) | quantisation 1.5 worst case (0.5 sigma), mode difference 0.2, tree skew 0.5, pair zero 0.2, margin 0.1 | same | same | 5 ps, 2.5 ps aimed extracted |
 | Calibration error of the model (256 sweeps, phase steps of T_D / 4) | quantisation 0.3, pair 0.5, tree skew 0.3, noise 0.1 ps RMS, total 0.7 ps | | | 2 ps RMS |
-| STOP to CODE valid at 4 ps from an offset | 0.6 ns | 1.2 ns | 0.5 ns | 2 ns slow |
-| Power-down current | | | counted device by device from the netlist | 100 nA |
+| STOP to CODE valid at 4 ps from an offset | 0.6 ns | 1.19 ns (CI run of commit f111eca); VALID follows about 0.55 ns later | 0.5 ns | 2 ns slow |
+| Power-down current | | | 10.5 nA (CI run of commit f111eca), 9.4 nA with the schematic core; not yet counted device by device | 100 nA |
 | Logic clock | 7 ns | 7 ns, ss_n40C_1v60 | 7 ns, ff_n40C_1v95 | no negative slack, 5 % derate |
 
 Every bench drives START, STOP and SCLK through 1 kOhm and 20 fF with 50 ps edges and loads each output with 10 fF.
