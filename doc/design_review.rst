@@ -279,7 +279,10 @@ last column, all of them kept in this project as make targets or benches.
        seeded from the same run's counts, two windows before and after trim,
        a merged extraction of the drawn core, and a hundredfold step in the
        power-down transient.
-     - Not met yet. The CI run of commit f111eca took 140 CPU minutes and
+     - Not met yet. ``make step-check`` (commit b7fb7ba) moved the count
+       offsets by nothing and the power-down current by 0.1 nA at half the
+       step, but a bisection offset by 0.75 ps, against 0.2 ps allowed.
+       The CI run of commit f111eca took 140 CPU minutes and
        27.5 minutes on 8 cores with five trim samples and one offsets bench
        ending early, so a complete run needs about 160, against 110 aimed
        for (README).

@@ -182,10 +182,12 @@ The project needs the `signoff` command of this machine, which judges every figu
 | `make layout`, `make extract` | draws the core (GDS in `build/layout/`) and extracts it for simulation (`build/extract/`) | 25 s |
 | `make calibrate` | offsets bench at tt: bisection offsets, count offsets and their differences, then the trim table written by `python/gigso_trim.py` from the counts | about 11 min |
 | `make crossings` | block benches, the core and the function bench at the corner crossings (`doc/crossings.md`) | about 12 min on 4 cores |
-| `make step-check` | offsets bench at tt and power-down bench at ff_hot at the benches' step and at half of it, with their differences | not run yet |
+| `make step-check` | offsets bench at tt and power-down bench at ff_hot at the benches' step and at half of it, with their differences | about 40 min |
 | `make release-check` | offsets bench at ss_cold with the oscillators high for 450 and for 350 ps, with the change of the count offsets | not run yet |
 | `python3 python/gigso_trim.py trim counts.txt --out trim.txt` | offsets and trim table of a tester count file | under 1 s |
 
 `.ci/run` installs what the checks use and runs `make test`.
+
+`make step-check` was run once on commit b7fb7ba (extracted core). At 20 ps against 40 ps the count offsets at tt did not move and the power-down current at ff_hot moved by 0.1 nA (10.53 and 10.42 nA), but the bisection offsets moved by up to 0.75 ps (A4, 5.13 and 4.38 ps; the others by 0.25 ps or less), against 0.2 ps allowed. The 40 ps step therefore does not meet its own check yet for the bisection in normal mode.
 
 The CI run of commit f111eca on this machine's 8 cores took 27.5 minutes of wall time and 140 CPU minutes (8,427 s of user and system time, measured with `/usr/bin/time`), with five trim samples and the ss_cold offsets bench ending early. The trim bench's eight samples take about half of it. A run in which every bench completes needs about 160 CPU minutes, against 110 aimed for, so CI does not yet fit a 2-core machine within its 120 minutes with the margin wanted.

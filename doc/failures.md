@@ -48,7 +48,7 @@ Magic's netlist of the drawn core listed every finger as its own transistor, 120
 
 ## A longer transient step moved the offsets
 
-Raising the largest transient step from 10 to 20 ps with the default truncation tolerance moved the core's offsets by up to 0.9 ps, because the 50 ps input ramps are smooth functions that give the simulator no breakpoints. With KLU and a truncation tolerance of 1, steps of 40 ps and 20 ps gave offsets within 0.125 ps of each other, and within 0.25 ps of a 5 ps run, in 60 % of the time of the 10 ps default.
+Raising the largest transient step from 10 to 20 ps with the default truncation tolerance moved the core's offsets by up to 0.9 ps, because the 50 ps input ramps are smooth functions that give the simulator no breakpoints. With KLU and a truncation tolerance of 1, steps of 40 ps and 20 ps gave the core bench's offsets within 0.125 ps of each other, and within 0.25 ps of a 5 ps run, in 60 % of the time of the 10 ps default. On the whole macro the same pair of steps still moved one bisection offset by 0.75 ps (`make step-check`), so the step is not settled yet.
 
 ## Calibration at 1 GHz reads the extracted arbiters with a memory
 
