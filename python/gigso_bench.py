@@ -44,34 +44,31 @@ def inline(path, netlist_text, seen=()):
 def specialise(lines, codes=None, windows=None, step_ps=None, seeds_ps=None, high_ps=None, tap_skew=None):
     """The deck's lines with its trim codes, window count, largest step, search seeds, oscillator high time,
     tap-skew runs and counter path set for this run."""
-    wanted = {".param code0=": codes is not None, ".param nwin=": windows is not None, ".csparam nwin=": windows is not None,
-              ".csparam tstep=": step_ps is not None, ".csparam seeded=": seeds_ps is not None, ".param thigh=": high_ps is not None,
-              ".csparam tapskew=": tap_skew is not None}
-    found = dict.fromkeys(wanted, False)
+    settings = {}
+    if codes is not None:
+        settings[".param code0="] = ".param " + " ".join(f"code{k}={code}" for k, code in enumerate(codes))
+    if windows is not None:
+        settings[".param nwin="] = f".param nwin={windows}"
+        settings[".csparam nwin="] = f".csparam nwin={windows}"
+    if step_ps is not None:
+        settings[".csparam tstep="] = f".csparam tstep={step_ps}p"
+    if seeds_ps is not None:
+        settings[".csparam seeded="] = ".csparam seeded=1 " + " ".join(f"seed{k}={seed:.3f}p" for k, seed in enumerate(seeds_ps))
+    if high_ps is not None:
+        settings[".param thigh="] = f".param thigh={high_ps}p"
+    if tap_skew is not None:
+        settings[".csparam tapskew="] = f".csparam tapskew={int(tap_skew)}"
+
+    found = set()
     out = []
     for line in lines:
         line = line.replace("$ROOT/build/cosim/gigso_count8.vvp", "./counters.vvp")
-        if codes is not None and line.startswith(".param code0="):
-            line = ".param " + " ".join(f"code{k}={code}" for k, code in enumerate(codes))
-            found[".param code0="] = True
-        for start in (".param nwin=", ".csparam nwin="):
-            if windows is not None and line.startswith(start):
-                line = f"{start}{windows}"
-                found[start] = True
-        if seeds_ps is not None and line.startswith(".csparam seeded="):
-            line = ".csparam seeded=1 " + " ".join(f"seed{k}={seed:.3f}p" for k, seed in enumerate(seeds_ps))
-            found[".csparam seeded="] = True
-        if tap_skew is not None and line.startswith(".csparam tapskew="):
-            line = f".csparam tapskew={int(tap_skew)}"
-            found[".csparam tapskew="] = True
-        if high_ps is not None and line.startswith(".param thigh="):
-            line = f".param thigh={high_ps}p"
-            found[".param thigh="] = True
-        if step_ps is not None and line.startswith(".csparam tstep="):
-            line = f".csparam tstep={step_ps}p"
-            found[".csparam tstep="] = True
+        for start, replacement in settings.items():
+            if line.startswith(start):
+                line = replacement
+                found.add(start)
         out.append(line)
-    if missing := [start for start, asked in wanted.items() if asked and not found[start]]:
+    if missing := [start for start in settings if start not in found]:
         raise BenchError(f"the deck has no line starting {missing[0]}")
     return out
 
