@@ -23,7 +23,7 @@ Each block bench in `bench/blocks/` is copied to `build/crossings/BENCH.CROSSING
 | refmux_tb | every edge through the selected mux within 100 ps, unselected rails and parking move no output by more than 10 %, parked ra low and rb high |
 | strobe_tb | no strobe in power-down, at the PD release or after CAL, one strobe per conversion and per SCLK cycle, eight VALID edges, every delay found, taps within 1 ps |
 
-Each row was made by `python3 mk/crossings.py block BENCH:CROSSING` (all of them by `make crossings`), with the schematics of commit 2b99cb9.
+Each row was made by `python3 mk/crossings.py block BENCH:CROSSING` (all of them by `make crossings`), with the schematics of commit 7a99341.
 
 ### gigso_arbiter (arbiter_tb)
 
@@ -77,34 +77,31 @@ Each row was made by `python3 mk/crossings.py block BENCH:CROSSING` (all of them
 
 ## Drawn core (extracted)
 
-The core bench (`bench/core.spice`, the core alone driven through 150 Ohm) runs on the extracted netlist at each crossing from `mk/crossings.toml`. Its row `crossing_core_step_min` asks for a smallest step of at least 6 ps. Each row was made by `signoff sim mk/crossings.toml core --corner CROSSING` (all four by `make crossings`), on the layout of commit 2b99cb9 (594.24 x 27.13 um) extracted by `make extract`.
+The core bench (`bench/core.spice`, the core alone driven through 150 Ohm) runs on the extracted netlist at each crossing from `mk/crossings.toml`. Its row `crossing_core_step_min` asks for a smallest step of at least 6 ps. Each row was made by `make crossings` on the layout of commit 7a99341 (265.65 x 50.53 um), extracted by `make extract`.
 
 | crossing | A0 (ps) | A7 (ps) | reference zero (ps) | smallest step (ps) | largest step (ps) | works |
 |---|---|---|---|---|---|---|
-| ss_1v62_hot | -62.2 | not found | -1.75 | none | none | no result |
-| ff_1v98_cold | -42.1 | 42.2 | -0.75 | 9.75 | 14.4 | yes |
-| ff_1v62_hot | -53.7 | 53.6 | -1.06 | 12.0 | 18.8 | yes |
-| ss_1v98_cold | -45.7 | 46.1 | -1.06 | 9.25 | 16.8 | yes |
+| ss_1v62_hot | -38.7 | 34.9 | 0.19 | 9.13 | 12.8 | yes |
+| ff_1v98_cold | -24.7 | 23.8 | 0.19 | 5.88 | 8.25 | no |
+| ff_1v62_hot | -32.4 | 30.1 | 0.25 | 6.88 | 10.9 | yes |
+| ss_1v98_cold | -27.4 | 24.6 | 0.25 | 6.63 | 8.5 | yes |
 
-At ss_1v62_hot the bench's coarse pass covers -60 to +60 ps and A7 sits above it, so the bench prints no step and the run fails. A copy of the deck with the coarse pass widened to -76 to +76 ps (`clo=-76p`, `nslot=20` in both `.param` and `.csparam`), run once by hand with `signoff sim` at ss_1v62_hot, found A7 at +63.8 ps, a smallest step of 12.1 ps and a largest of 23.6 ps (A4 to A5). The wide copy is not part of the project.
+At ff_1v98_cold the offsets shrink to -24.7 to +23.8 ps and the smallest step falls to 5.88 ps, below the 6 ps of the row. The sign-off corners give 7.63, 6.13 and 7.13 ps at tt, ss_cold and ff_hot, so the grading has no margin left at the fast cold crossing.
 
 ## Whole circuit (schematic blocks, extracted core)
 
-The function bench (`bench/function.spice`, 17 skews from -64 to +64 ps and a PD release with both pins high) runs at the two worst crossings, with the row `crossing_function` asking for no code errors. On the slow side ss_1v62_hot is clearly worse than ss_1v98_cold: every block is slower there and the arbiter regenerates with tau 51 ps against 33 ps. On the fast side ff_1v62_hot was chosen over ff_1v98_cold. At ff_1v98_cold every block is simply faster, while at ff_1v62_hot the arbiter needs 59 % of the strobe delay to resolve a 1 ps input (297 of 503 ps, against 45 % at ff_1v98_cold and 53 % at tt), leakage is highest (strobe 0.38 nA, reference mux 8.0 nA) and the parked REF output glitches to 0.28 V. Each row was made by `signoff sim mk/crossings.toml function --corner CROSSING`.
+The function bench (`bench/function.spice`, 17 skews from -64 to +64 ps and a PD release with both pins high) runs at the two worst crossings, with the row `crossing_function` asking for no code errors. On the slow side ss_1v62_hot is clearly worse than ss_1v98_cold: every block is slower there and the arbiter regenerates with tau 51 ps against 33 ps. On the fast side ff_1v62_hot was chosen over ff_1v98_cold. At ff_1v98_cold every block is simply faster, while at ff_1v62_hot the arbiter needs 59 % of the strobe delay to resolve a 1 ps input (297 of 503 ps, against 45 % at ff_1v98_cold and 53 % at tt), leakage is highest (strobe 0.38 nA, reference mux 8.0 nA) and the parked REF output glitches to 0.28 V. Each row was made by `make crossings` on commit 7a99341.
 
 | crossing | code errors | works |
 |---|---|---|
-| ss_1v62_hot | 2 | no |
+| ss_1v62_hot | 0 | yes |
 | ff_1v62_hot | 0 | yes |
-| ff_1v98_cold | 0 | yes |
-
-The ff_1v98_cold row comes from one extra run of the same command, made while the target was checked.
 
 ## Failures seen
 
-- **Conversion range wider than ±64 ps at ss_1v62_hot.** The function bench read code 1 at -64 ps and code 127 at +56 and +64 ps, which are its two errors. The core at this crossing spans -62.2 to +63.8 ps (the wide copy above), so the end skews of the sweep no longer lie outside the outermost offsets. The largest step there, 23.6 ps, and at ff_1v62_hot, 18.8 ps, are also above the 18 ps of the `step_max` row in `signoff/gigso.limits.toml`, although that row is judged on the offsets bench and was not run here.
-- **Sampler decides a tie late at 1.62 V.** With both rails low, as an undecided arbiter leaves them, the sampler at ss_1v62_hot still had q at 0.68 V at the end of the 0.5 ns strobe (`build/crossings/sampler_tb.ss_1v62_hot.log`, `part_end4_v`). A probe of that run showed q falling through half supply about 0.45 ns after the clock edge and reaching 0.09 V only at 0.6 ns, after the strobe had ended, with rdy rising at the same time. The latch still ends at 0. The same bench at ss_cold (ss, 1.62 V, -40 C) also misses this check with q at 0.30 V, so this is not new to the crossing.
-- **Core bench range.** At ss_1v62_hot the core bench cannot print its steps because A7 lies above its +60 ps coarse range, so `make crossings` fails there.
+- **Smallest step at ff_1v98_cold.** The core's smallest step is 5.88 ps there, below the 6 ps row.
+- **Sampler decides a tie late at 1.62 V.** With both rails low, as an undecided arbiter leaves them, the sampler at ss_1v62_hot still has q at 0.68 V at the end of the 0.5 ns strobe (`build/crossings/sampler_tb.ss_1v62_hot.log`, `part_end4_v`). In an earlier run q fell through half supply about 0.45 ns after the clock edge and reached 0.09 V only at 0.6 ns, after the strobe had ended, with rdy rising at the same time. The latch still ends at 0. A reset bleeder of 0.7 um mends this but moves the calibration thresholds (`doc/failures.md`), so the sampler keeps 0.5 um.
+- An earlier run on the layout of commit 2b99cb9 (594 x 27 um, the first grading) found the conversion range wider than ±64 ps at ss_1v62_hot, with two code errors; the current grading and layout no longer do.
 
 Not failures, but worth a look: at ff_1v62_hot the parked REF sampler's q rises to 0.28 V (17 % of VDDA) while it decides, against 0.07 V at tt, and at ff_1v98_cold, ff_1v62_hot and ss_1v98_cold rdy rises before q reaches 90 % (still after q passes 50 %).
 
