@@ -181,7 +181,7 @@ The project needs the `signoff` command of this machine, which judges every figu
 | `make test` | unit tests, the counting-logic testbench, the core layout and its extraction, then `signoff run` on `signoff/gigso_core.toml` and `signoff/gigso.toml` | see CI below |
 | `make layout`, `make extract` | draws the core (GDS in `build/layout/`) and extracts it for simulation (`build/extract/`) | 25 s |
 | `make calibrate` | offsets bench at tt: bisection offsets, count offsets and their differences, then the trim table written by `python/gigso_trim.py` from the counts | about 11 min |
-| `make crossings` | block benches, the core and the function bench at the corner crossings (`doc/crossings.md`) | about 12 min on 4 cores |
+| `make crossings` | block benches, the core and the function bench at the corner crossings (`doc/crossings.md`) | about 5 min on 4 cores (16 CPU min) |
 | `make step-check` | offsets bench at tt and power-down bench at ff_hot at the benches' step and at half of it, with their differences | about 40 min |
 | `make release-check` | offsets bench at ss_cold with the oscillators high for 450 and for 350 ps, with the change of the count offsets | not run yet |
 | `python3 python/gigso_trim.py trim counts.txt --out trim.txt` | offsets and trim table of a tester count file | under 1 s |
