@@ -144,11 +144,11 @@ def trim_bench(runner):
     text = runner.run("mid_code", runner.deck("windows.spice", windows=2))
     before = gigso_meas.count_offsets(text, windows=2)
     # A code the trim cannot reach is clamped, and the die is measured all the same.
-    codes = gigso_trim.trim_codes(before, TRIM_STEPS_PS, clamp=True)
     try:
-        gigso_trim.trim_codes(before, TRIM_STEPS_PS)
+        codes = gigso_trim.trim_codes(before, TRIM_STEPS_PS)
         print("clamped = 0")
     except gigso_trim.TrimRangeError as error:
+        codes = gigso_trim.trim_codes(before, TRIM_STEPS_PS, clamp=True)
         print(f"clamped = {str(error).count('needs code')}")
     grid = gigso_trim.target_grid(before)
     for k in range(8):

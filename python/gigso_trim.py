@@ -114,10 +114,9 @@ def trim_steps(step_ps):
     return steps
 
 
-def target_grid(offsets_ps, step_ps=TRIM_STEP_PS, target="fitted"):
+def target_grid(offsets_ps, target="fitted"):
     """Offsets the trim aims at (ps)."""
     offsets = offset_array(offsets_ps)
-    trim_steps(step_ps)
     if target == "fitted":
         return fitted_grid(offsets)
     if target == "nominal":
@@ -134,7 +133,7 @@ def trim_codes(offsets_ps, step_ps=TRIM_STEP_PS, target="fitted", clamp=False):
     """
     offsets = offset_array(offsets_ps)
     steps = trim_steps(step_ps)
-    goal = target_grid(offsets, steps, target)
+    goal = target_grid(offsets, target)
 
     # Python's round sends a correction of exactly half a step to the even
     # side, the same as the trim benches do.
