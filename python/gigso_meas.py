@@ -10,7 +10,6 @@ import numpy as np
 
 import gigso_trim
 
-STEP_PS = 4.0
 ARBITERS = 8
 WINDOWS = 4
 FULL_CODE = (1 << ARBITERS) - 1
@@ -103,7 +102,7 @@ def count_offsets(text, windows):
 
 def reference_average(counts):
     """Even windows count against REF1 and odd ones against REF2; the trim procedure averages them."""
-    return gigso_trim.offsets_from_counts(counts[0::2], counts[1::2], STEP_PS)
+    return gigso_trim.offsets_from_counts(counts[0::2], counts[1::2])
 
 
 def offsets(text, windows=WINDOWS):
