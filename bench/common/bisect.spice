@@ -25,8 +25,6 @@ else
   reset
   let tstop = tev + nslot*per
   tran $&tstep $&tstop 0 $&tstep
-  meas tran supply avg v(vdda) from=1n to=2n
-  let const.half = supply/2
   linearize v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
   let j = 0
   while j < nslot
