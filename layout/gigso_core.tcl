@@ -43,18 +43,17 @@ set stage {p 0 n1 0 n2 0 n3 2 n4 2}
 # Free margin at the outer edge of each half, and the narrowest slot. A slot
 # takes three verticals, with room for one from the row below to pass.
 set lanes 0.3
-set slot_min 3.0
+set slot_min 3.2
 
 # schematic
 set arbiter [read_subckt $root/spice/gigso_arbiter.spice gigso_arbiter]
 set core [read_subckt $root/spice/gigso_core.spice gigso_core]
 set core_ports [dict get $core ports]
 
-# Row order. Right-hand graded arbiters are drawn with side b on the left, so
-# that once flipped they take STOP from the inner track like their left-hand
-# twins. REF2 and the right dummy are flipped copies of REF1 and the left dummy.
+# Row order. The right half is a flipped copy of the left: A4 to A7, REF2 and
+# the right dummy take their A input from STOP, so each is drawn as its twin.
 set order {xdummy_l xa0 xa1 xa2 xa3 xr1 xr2 xa4 xa5 xa6 xa7 xdummy_r}
-set copies {xr2 xr1 xdummy_r xdummy_l}
+set copies {xr2 xr1 xa4 xa3 xa5 xa2 xa6 xa1 xa7 xa0 xdummy_r xdummy_l}
 set flipped {xr2 xa4 xa5 xa6 xa7 xdummy_r}
 
 # devices, generated once each
@@ -68,7 +67,6 @@ foreach name $order {
     dict set cells $name nets [bind [dict get $arbiter ports] [dict get $inst nets]]
     if {[dict exists $copies $name]} continue
     set params [dict merge [dict get $arbiter params] [dict get $inst params]]
-    dict set cells $name left [expr {$name in $flipped ? "b" : "a"}]
     foreach {dev info} [dict get $arbiter instances] {
         set w [spice_value [dict get $info params w] $params]
         set l [spice_value [dict get $info params l] $params]
@@ -182,7 +180,7 @@ foreach name $order {
             port_label $net $cx [expr {$height - 0.3}] metal4
             continue
         }
-        set inner [expr {$port eq [dict get $cells $drawn left]}]
+        set inner [expr {$port eq "a"}]
         set half [expr {$cx < $centre ? "left" : "right"}]
         set track [expr {$inner ? "inner" : "outer"}]
         set want [dict get {left,inner s left,outer p right,inner p right,outer s} $half,$track]

@@ -360,11 +360,10 @@ proc wire_device {d ox oy sign sx0 sx1 netlist {inner_drain 0}} {
 
 # One arbiter: rows of devices with track channels between them, metal3
 # verticals from the devices to the tracks, and its pins on metal4.
-# The half on the left holds side $left; the other half is its mirror image.
+# The half on the left holds side a; the other half is its mirror image.
 proc draw_arbiter {name} {
     global cells rows devices channels track_y row_y tap_y height nwell_top core_ports arbiter stage lanes
     set info [dict get $cells $name]
-    set left [dict get $info left]
     set nets [dict get $info nets]
     load gigso_arb_[string range $name 1 end]
 
@@ -395,10 +394,10 @@ proc draw_arbiter {name} {
         set used 0.15
         foreach pair $pairs {
             set sw [dict get $slot_width $row $pair]
-            foreach dev [expr {$left eq "a" ? $pair : [lreverse $pair]}] {
+            foreach dev $pair {
                 set side [expr {$dev eq [lindex $pair 0] ? "a" : "b"}]
                 set d [dict get $devices [dict get $info dev $dev]]
-                set flip [expr {$side ne $left}]
+                set flip [expr {$side ne "a"}]
                 set sx0 [expr {$flip ? $half + $used : $half - $used - $sw}]
                 set sx1 [expr {$sx0 + $sw}]
                 set mid [expr {([dict get $d x0] + [dict get $d x1]) / 2.0}]
@@ -435,8 +434,7 @@ proc draw_arbiter {name} {
     }
 
     # Tracks each net may use: height and x range. A pair's first net runs in
-    # the left half; the names are swapped in cells drawn with side b on the
-    # left, so that a graded arbiter and its flipped twin share every height.
+    # the left half.
     set tracks {}
     foreach {part slots} $channels {
         foreach slot $slots ty [dict get $track_y $part] {
@@ -446,13 +444,7 @@ proc draw_arbiter {name} {
             }
         }
     }
-    set swap {}
-    if {$left eq "b"} {
-        set swap {a b b a qa qb qb qa na nb nb na fa fb fb fa ya yb yb ya c0 d0 d0 c0 c1 d1 d1 c1 c2 d2 d2 c2}
-    }
-    set track_of [list apply {{tracks swap net} {
-        dict get $tracks [expr {[dict exists $swap $net] ? [dict get $swap $net] : $net}]
-    }} $tracks $swap]
+    set track_of [list apply {{tracks net} {dict get $tracks $net}} $tracks]
 
     # Cell pins on metal4: spine inputs leave at the bottom before the bank is
     # wired, the rest at the top once their tracks are known.

@@ -1,11 +1,15 @@
 * gigso_arbiter: graded NAND mutex with START-side trim and metastability filter
-.subckt gigso_arbiter a b ya yb en t0 t1 t2 vdda vssa wa=2 wb=2 wt=2 wd=6.95 wx=5 wf=20 wpa=2.5 wpb=2.5 wq=8 wfp=3 wfn=0.5
+.subckt gigso_arbiter a b ya yb en t0 t1 t2 vdda vssa wa=2 wb=2 wt=2 wd=6.95 wx=5 wf=20 wpa=6 wpb=6 wq=8 wfp=3 wfn=0.5
 
 * side A pull-up
+* The input pfets bring a mutex node back to the rail within the 0.35 ns
+* that calibration at 1 GHz leaves between races at ss_cold. With 2.5 um the
+* node that had won was still 0.3 V low at the next race, which then leaned
+* toward the last winner by up to 15 ps.
+xpa1 qa a vdda vdda sky130_fd_pr__pfet_01v8 w={wpa} l=0.15 as={wpa*0.29} ad={wpa*0.29} ps={2*(wpa+0.29)} pd={2*(wpa+0.29)}
 * The cross-coupled pfets are low Vt. Below 1.8 V and at -40 C a standard pfet
 * is too weak at mid-rail, the metastable point sinks to 0.6 V and regeneration
 * slows to 230 ps. All their terminals sit at vdda in power-down, so they leak nothing.
-xpa1 qa a vdda vdda sky130_fd_pr__pfet_01v8 w={wpa} l=0.15 as={wpa*0.29} ad={wpa*0.29} ps={2*(wpa+0.29)} pd={2*(wpa+0.29)}
 xpa2 qa qb vdda vdda sky130_fd_pr__pfet_01v8_lvt w={wq} l=0.35 as={wq*0.29} ad={wq*0.29} ps={2*(wq+0.29)} pd={2*(wq+0.29)}
 
 * side A pull-down

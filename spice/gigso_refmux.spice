@@ -31,16 +31,18 @@ xi2_n sel2 sel2b vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 as=0.2436 ad=0.
 * reference pair sees the same load in both selections.
 
 * REF1 straight
-xref1_a_n qa1 sel1 ra vssa sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78 $ falling rail in about 30 ps
-xref1_a_p qa1 sel1b ra vdda sky130_fd_pr__pfet_01v8_hvt w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78
-xref1_b_n qb1 sel1 rb vssa sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78
-xref1_b_p qb1 sel1b rb vdda sky130_fd_pr__pfet_01v8_hvt w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78
+* At 0.6 um a decided reference reached its sampler too late for the
+* calibration read at ss_cold, so the passes are 2 um.
+xref1_a_n qa1 sel1 ra vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xref1_a_p qa1 sel1b ra vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xref1_b_n qb1 sel1 rb vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xref1_b_p qb1 sel1b rb vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * REF2 swapped
-xref2_b_n qb2 sel2 ra vssa sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78
-xref2_b_p qb2 sel2b ra vdda sky130_fd_pr__pfet_01v8_hvt w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78
-xref2_a_n qa2 sel2 rb vssa sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78
-xref2_a_p qa2 sel2b rb vdda sky130_fd_pr__pfet_01v8_hvt w=0.6 l=0.15 as=0.174 ad=0.174 ps=1.78 pd=1.78
+xref2_b_n qb2 sel2 ra vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xref2_b_p qb2 sel2b ra vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xref2_a_n qa2 sel2 rb vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xref2_a_p qa2 sel2b rb vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * parking outside CAL
 * With CAL low both reference arbiters idle and their filters read neither side,
