@@ -14,10 +14,6 @@ import gigso_trim  # noqa: E402
 
 COUNTERS = ROOT / "build" / "cosim" / "gigso_count8.vvp"
 
-# offset change per trim code, A0 to A7, from the core bench of the extracted core
-# at tt with every trim at code 0 and at code 7
-TRIM_STEPS_PS = [-2.29, -2.23, -2.36, -2.30, -2.13, -2.16, -2.14, -2.00]
-
 
 class BenchError(Exception):
     pass
@@ -112,12 +108,23 @@ class Runner:
         return text
 
     def offsets(self, codes=None, tag="", windows=None):
-        """Windows, then the offset search seeded from their counts. Returns the figures, and the bisection offsets and tap skews as printed."""
+        """Windows, then the offset search seeded from their counts. Returns the figures, and the bisection offsets and tap skews as printed.
+
+        In the offsets bench a calibration that gives no counts leaves the count figures out, so that
+        their rows fail, and the search runs unseeded for the step figures."""
         counted = self.run(f"windows{tag}", self.deck("windows.spice", codes, windows))
-        seeds = gigso_meas.count_offsets(counted, windows or gigso_meas.WINDOWS)
+        try:
+            seeds = gigso_meas.count_offsets(counted, windows or gigso_meas.WINDOWS)
+        except gigso_meas.MeasurementError as error:
+            if windows is not None:
+                raise
+            print(f"calibration failed: {error}")
+            seeds = None
         tap_skew = None if windows is None else False
         text = counted + "\n" + self.run(f"search{tag}", self.deck("search.spice", codes, seeds=seeds, tap_skew=tap_skew))
         extra = re.findall(r"(?m)^(bisect\d|tap_skew_code\d) = (\S+)$", text)
+        if seeds is None:
+            return gigso_meas.bisection_steps(text), extra
         return gigso_meas.offsets(text, windows or gigso_meas.WINDOWS), extra
 
 
@@ -133,7 +140,9 @@ def offsets_bench(runner):
     # offset figures above still stand.
     counts = [value for name, value in figures if re.fullmatch(r"count\d_ps", name)]
     try:
-        table = gigso_trim.trim_table_text(gigso_trim.trim_codes(counts, TRIM_STEPS_PS), 0, "fitted", "offsets bench, four windows")
+        if not counts:
+            raise gigso_trim.TrimRangeError("the calibration windows gave no counts")
+        table = gigso_trim.trim_table_text(gigso_trim.trim_codes(counts, gigso_trim.TRIM_STEPS_PS), 0, "fitted", "offsets bench, four windows")
     except gigso_trim.TrimRangeError as error:
         table = f"no trim table: {error}\n"
     (runner.folder / "trim_table.txt").write_text(table)
@@ -145,10 +154,10 @@ def trim_bench(runner):
     before = gigso_meas.count_offsets(text, windows=2)
     # A code the trim cannot reach is clamped, and the die is measured all the same.
     try:
-        codes = gigso_trim.trim_codes(before, TRIM_STEPS_PS)
+        codes = gigso_trim.trim_codes(before, gigso_trim.TRIM_STEPS_PS)
         print("clamped = 0")
     except gigso_trim.TrimRangeError as error:
-        codes = gigso_trim.trim_codes(before, TRIM_STEPS_PS, clamp=True)
+        codes = gigso_trim.trim_codes(before, gigso_trim.TRIM_STEPS_PS, clamp=True)
         print(f"clamped = {str(error).count('needs code')}")
     grid = gigso_trim.target_grid(before)
     for k in range(8):

@@ -125,6 +125,14 @@ def offsets(text, windows=WINDOWS):
     return figures
 
 
+def bisection_steps(text):
+    """Steps between the bisection offsets alone, for a run whose windows gave no counts."""
+    found = read_lines(text, OFFSET_NAMES)
+    check_names(found, WINDOWS)
+    steps = np.diff([as_real(found, f"bisect{k}") for k in range(ARBITERS)])
+    return [("step_min_ps", steps.min()), ("step_max_ps", steps.max())]
+
+
 # codes
 
 def is_thermometer(code):

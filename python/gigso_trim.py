@@ -17,7 +17,8 @@ MID_CODE = 4
 TOP_CODE = 7
 CODE_BITS = 3
 NOMINAL_PS = -31.5 + 9.0 * np.arange(ARBITERS)
-TRIM_STEP_PS = -2.4
+FIRST_MIRRORED = 4
+TRIM_STEPS_PS = (-2.34, -2.29, -2.29, -2.32, 2.32, 2.27, 2.21, 2.25)
 SAMPLE_STEP_PS = 4.0
 SPAN_MIN_PS = 35.0
 NEAR_REFERENCE = 2
@@ -104,9 +105,15 @@ def fitted_grid(offsets_ps):
 
 
 def trim_steps(step_ps):
+    """Offset change per code (ps) of A0..A7 from one value or eight.
+
+    A4..A7 are drawn mirrored, with their trim on the STOP side, so a higher code
+    raises their offset. One value is the step of A0..A3, and A4..A7 take it with
+    the opposite sign. Eight values are taken as given, each with its own sign.
+    """
     steps = np.asarray(step_ps, dtype=float)
     if steps.ndim == 0:
-        steps = np.full(ARBITERS, float(steps))
+        steps = np.where(np.arange(ARBITERS) < FIRST_MIRRORED, 1.0, -1.0) * float(steps)
     if steps.shape != (ARBITERS,):
         raise ValueError(f"give one trim step or {ARBITERS}, not {np.size(step_ps)}")
     if not np.all(np.isfinite(steps)) or np.any(steps == 0):
@@ -124,12 +131,13 @@ def target_grid(offsets_ps, target="fitted"):
     raise ValueError(f"target must be one of {', '.join(TARGETS)}, not {target!r}")
 
 
-def trim_codes(offsets_ps, step_ps=TRIM_STEP_PS, target="fitted", clamp=False):
+def trim_codes(offsets_ps, step_ps=TRIM_STEPS_PS, target="fitted", clamp=False):
     """Trim code per arbiter that moves its offset onto the target grid.
 
-    step_ps is the offset change per code, negative because a higher code lowers
-    the offset. Raises TrimRangeError when a code falls outside 0 to 7, or with
-    clamp limits it to that range, for a bench that measures such a die anyway.
+    step_ps is the offset change per code, as read by trim_steps. It is negative
+    on A0..A3, where a higher code lowers the offset, and positive on the mirrored
+    A4..A7. Raises TrimRangeError when a code falls outside 0 to 7, or with clamp
+    limits it to that range, for a bench that measures such a die anyway.
     """
     offsets = offset_array(offsets_ps)
     steps = trim_steps(step_ps)
@@ -394,8 +402,10 @@ def main(argv=None):
     trim = modes.add_parser("trim", help="write the trim table of an untrimmed count file")
     trim.add_argument("file")
     trim.add_argument("--out", required=True, help="trim table to write")
-    trim.add_argument("--step", type=float, nargs="+", default=[TRIM_STEP_PS],
-                      help=f"offset change per code in ps, one value or {ARBITERS} (default {TRIM_STEP_PS})")
+    trim.add_argument("--step", type=float, nargs="+", default=list(TRIM_STEPS_PS),
+                      help=f"offset change per code in ps, either one value for A0..A3 that A4..A7 take with "
+                           f"the opposite sign, or {ARBITERS} values for A0..A7 taken as given "
+                           f"(default {' '.join(f'{step:+g}' for step in TRIM_STEPS_PS)}, from the core bench at tt)")
     trim.add_argument("--target", choices=TARGETS, default="fitted")
     trim.set_defaults(run=run_trim)
 

@@ -141,14 +141,16 @@ def count_text(die):
 
 
 def trimmed(offsets_ps, codes, step_ps=-2.4):
-    return [offset + step_ps * (code - 4) for offset, code in zip(offsets_ps, codes)]
+    """Offsets with the codes applied, step_ps being the step of A0..A3 and A4..A7 taking the opposite sign."""
+    steps = [step_ps] * 4 + [-step_ps] * 4
+    return [offset + step * (code - 4) for offset, step, code in zip(offsets_ps, steps, codes)]
 
 
 # cases
 
 TYPICAL = [nominal + error for nominal, error in zip(NOMINAL_PS, MISMATCH_PS)]
 CROSSED = [offset + {3: 5.0, 4: -5.0}.get(k, 0.0) for k, offset in enumerate(NOMINAL_PS)]
-CROSSED_CODES = [4, 4, 4, 6, 2, 4, 4, 4]
+CROSSED_CODES = [4, 4, 4, 6, 6, 4, 4, 4]
 SCALED = [1.5 * offset for offset in NOMINAL_PS]
 SLOW = [1.23 * offset for offset in NOMINAL_PS]
 STEP5 = [nominal - 1.5 * error for nominal, error in zip(NOMINAL_PS, MISMATCH_PS)]
@@ -159,7 +161,7 @@ def dies():
         "typical.txt": Die(TYPICAL, notes=["typical die with a few ps of mismatch"]),
         "crossed.txt": Die(CROSSED, seed=2, notes=["A3 5 ps high and A4 5 ps low, crossed before trim"]),
         "crossed_trimmed.txt": Die(trimmed(CROSSED, CROSSED_CODES), seed=3,
-                                   notes=["the crossed die with codes 4 4 4 6 2 4 4 4 applied"]),
+                                   notes=["the crossed die with codes 4 4 4 6 6 4 4 4 applied"]),
         "crossed_trim_lost.txt": Die(CROSSED, seed=4,
                                      notes=["the crossed die measured as trimmed while its codes had no effect"]),
         "scaled.txt": Die(SCALED, corner="ss_cold", seed=5, notes=["every offset 1.5 times nominal"]),

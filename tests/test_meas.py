@@ -65,6 +65,23 @@ def test_offsets_known_answer(tmp_path):
     assert figures["step_max_ps"] == pytest.approx(9.8, abs=1e-3)
 
 
+def test_bisection_steps_without_counts():
+    # a window that never saw an arbiter switch leaves only the bisection
+    seen = [[1] * 8 for _ in COUNTS]
+    seen[0][7] = 0
+    text = offsets_log(seen=seen)
+    with pytest.raises(gigso_meas.MeasurementError, match="arbiter 7"):
+        gigso_meas.count_offsets(text, 4)
+    figures = dict(gigso_meas.bisection_steps(text))
+    assert figures == {"step_min_ps": pytest.approx(8.3), "step_max_ps": pytest.approx(9.8)}
+
+
+def test_bisection_steps_need_every_offset():
+    text = offsets_log(bisect=BISECT[:7], counts=[])
+    with pytest.raises(gigso_meas.MeasurementError, match="bisect7 is missing"):
+        gigso_meas.bisection_steps(text)
+
+
 def test_offsets_progress_line_glued_on(tmp_path):
     # ngspice ends its progress lines with a bare carriage return
     text = offsets_log().replace("w0_count0", " Reference value :  3.70850e-08\rw0_count0")

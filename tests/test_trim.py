@@ -28,12 +28,14 @@ SPACING = [3, 2, 2, 1, 1, 0, 0, -1]
 KNOWN_PS = [-32.0, -20.0, -8.0, 0.0, 8.0, 20.0, 28.0, 40.0]
 
 # Offsets -26, -24, -14, 2, -2, 16, 18, 32 ps, with A3 and A4 crossed. Against
-# the nominal grid they are 5.5, -1.5, -0.5, 6.5, -6.5, 2.5, -4.5 and 0.5 ps off,
-# which is 2, -1, 0, 3, -3, 1, -2 and 0 steps of 2.4 ps.
+# the nominal grid they are 5.5, -1.5, -0.5, 6.5, -6.5, 2.5, -4.5 and 0.5 ps off.
+# With the default steps that rounds to 2, -1, 0, 3, 3, -1, 2 and 0 codes, because
+# A4..A7 step the other way.
 TABLE_REF1 = [-8, -7, -5, -1, -2, 3, 3, 6]
 TABLE_REF2 = [-5, -5, -2, 2, 1, 5, 6, 10]
 TABLE_PS = [-26.0, -24.0, -14.0, 2.0, -2.0, 16.0, 18.0, 32.0]
-TABLE_CODES = [6, 3, 4, 7, 1, 5, 2, 4]
+TABLE_CODES = [6, 3, 4, 7, 7, 3, 6, 4]
+MIRRORED_STEPS = [-2.4] * 4 + [2.4] * 4
 
 
 def sweep_rows(ref1=REF1, ref2=REF2, spacing=SPACING):
@@ -172,7 +174,7 @@ def test_code_moves_against_the_error():
     offsets[3] += 5.0
     offsets[4] -= 5.0
     for target in ("fitted", "nominal"):
-        assert gigso_trim.trim_codes(offsets, -2.4, target) == [4, 4, 4, 6, 2, 4, 4, 4]
+        assert gigso_trim.trim_codes(offsets, -2.4, target) == [4, 4, 4, 6, 6, 4, 4, 4]
 
 
 def test_target_grid():
@@ -186,10 +188,10 @@ def test_target_grid():
 def test_step_per_arbiter():
     offsets = list(NOMINAL)
     offsets[6] += 6.0
-    steps = [-2.4] * 8
-    assert gigso_trim.trim_codes(offsets, steps, "nominal")[6] == 6
-    steps[6] = -2.0
-    assert gigso_trim.trim_codes(offsets, steps, "nominal") == [4, 4, 4, 4, 4, 4, 7, 4]
+    steps = list(MIRRORED_STEPS)
+    assert gigso_trim.trim_codes(offsets, steps, "nominal")[6] == 2
+    steps[6] = 2.0
+    assert gigso_trim.trim_codes(offsets, steps, "nominal") == [4, 4, 4, 4, 4, 4, 1, 4]
     with pytest.raises(ValueError):
         gigso_trim.trim_codes(offsets, [-2.4] * 3)
     with pytest.raises(ValueError):
@@ -198,14 +200,45 @@ def test_step_per_arbiter():
 
 def test_step_per_arbiter_out_of_range():
     offsets = list(NOMINAL)
-    offsets[6] += 6.0
-    steps = [-2.4] * 8
-    steps[6] = -1.5
+    offsets[6] -= 6.0
+    steps = list(MIRRORED_STEPS)
+    steps[6] = 1.5
     with pytest.raises(gigso_trim.TrimRangeError, match="arbiter 6 needs code 8"):
         gigso_trim.trim_codes(offsets, steps, "nominal")
 
 
-@pytest.mark.parametrize("arbiter, shift, code", [(0, 20.0, 12), (7, -20.0, -4), (0, -20.0, -4), (7, 20.0, 12)])
+def test_single_step_is_mirrored(tmp_path, capsys):
+    assert gigso_trim.trim_steps(-2.4) == pytest.approx(MIRRORED_STEPS)
+    assert gigso_trim.trim_steps(2.0) == pytest.approx([2.0] * 4 + [-2.0] * 4)
+    assert np.sign(gigso_trim.TRIM_STEPS_PS).tolist() == [-1] * 4 + [1] * 4
+
+    offsets = list(NOMINAL)
+    offsets[1] += 4.8
+    offsets[5] += 4.8
+    assert gigso_trim.trim_codes(offsets, -2.4, "nominal") == [4, 6, 4, 4, 4, 2, 4, 4]
+    assert gigso_trim.trim_codes(offsets, MIRRORED_STEPS, "nominal") == [4, 6, 4, 4, 4, 2, 4, 4]
+
+    # on the command line
+    counts = tmp_path / "counts.txt"
+    counts.write_text(count_text(sweep_rows(TABLE_REF1, TABLE_REF2)))
+    table = tmp_path / "table.txt"
+    code, _, err = run(capsys, "trim", counts, "--out", table, "--target", "nominal", "--step", "-2.4")
+    assert (code, err) == (0, "")
+    assert read_table(table)[2] == TABLE_CODES
+
+
+def test_eight_steps_are_taken_as_given():
+    steps = [-2.4] * 8
+    assert gigso_trim.trim_steps(steps) == pytest.approx(steps)
+    assert gigso_trim.trim_steps(MIRRORED_STEPS) == pytest.approx(MIRRORED_STEPS)
+
+    offsets = list(NOMINAL)
+    offsets[1] += 4.8
+    offsets[5] += 4.8
+    assert gigso_trim.trim_codes(offsets, steps, "nominal") == [4, 6, 4, 4, 4, 6, 4, 4]
+
+
+@pytest.mark.parametrize("arbiter, shift, code", [(0, 20.0, 13), (7, -20.0, 13), (0, -20.0, -5), (7, 20.0, -5)])
 def test_unreachable_code_either_end(arbiter, shift, code):
     offsets = list(NOMINAL)
     offsets[arbiter] += shift
@@ -218,7 +251,7 @@ def test_clamp_limits_unreachable_codes():
     offsets = list(NOMINAL)
     offsets[0] += 20.0
     offsets[7] -= 20.0
-    assert gigso_trim.trim_codes(offsets, target="nominal", clamp=True) == [7, 4, 4, 4, 4, 4, 4, 0]
+    assert gigso_trim.trim_codes(offsets, target="nominal", clamp=True) == [7, 4, 4, 4, 4, 4, 4, 7]
     assert gigso_trim.trim_codes(NOMINAL, target="nominal", clamp=True) == [4] * 8
 
 
@@ -226,7 +259,7 @@ def test_unreachable_codes_are_all_named():
     offsets = list(NOMINAL)
     offsets[0] += 20.0
     offsets[7] -= 20.0
-    with pytest.raises(gigso_trim.TrimRangeError, match="arbiter 0 needs code 12 and arbiter 7 needs code -4"):
+    with pytest.raises(gigso_trim.TrimRangeError, match="arbiter 0 needs code 13 and arbiter 7 needs code 13"):
         gigso_trim.trim_codes(offsets, target="nominal")
 
 
@@ -297,9 +330,9 @@ def test_trim_table(tmp_path, capsys):
 
     instance, target, codes, word = read_table(table)
     assert (instance, target, codes) == ("instance = 1", "target = nominal", TABLE_CODES)
-    # codes A7 down to A0 read as octal 42517436
-    assert word == 0o42517436 == 0x8A9F1E
-    assert figures(out)["TRIM"] == "0x8A9F1E"
+    # codes A7 down to A0 read as octal 46377436
+    assert word == 0o46377436 == 0x99FF1E
+    assert figures(out)["TRIM"] == "0x99FF1E"
     assert [figures(out)[f"code{k}"] for k in range(8)] == [str(code) for code in TABLE_CODES]
     assert sorted(p.name for p in tmp_path.iterdir()) == ["counts.txt", "table.txt"]
 
@@ -308,7 +341,7 @@ def test_trim_table_eight_steps(tmp_path, capsys):
     counts = tmp_path / "counts.txt"
     counts.write_text(count_text(sweep_rows(TABLE_REF1, TABLE_REF2)))
     table = tmp_path / "table.txt"
-    steps = ["-5.0"] + ["-2.4"] * 7
+    steps = ["-5.0"] + ["-2.4"] * 3 + ["2.4"] * 4
     code, _, err = run(capsys, "trim", counts, "--out", table, "--target", "nominal", "--step", *steps)
     assert (code, err) == (0, "")
     assert read_table(table)[2] == [5, *TABLE_CODES[1:]]
@@ -395,7 +428,7 @@ def test_scaled_case_on_both_grids(tmp_path, capsys):
 
     table.unlink()
     code, out, err = run(capsys, "trim", CASES / "scaled.txt", "--out", table, "--target", "nominal")
-    assert code == 1 and out == "" and "arbiter 0 needs code -3" in err and "arbiter 7 needs code 11" in err
+    assert code == 1 and out == "" and "arbiter 0 needs code -3" in err and "arbiter 7 needs code -3" in err
     assert not table.exists()
 
 

@@ -135,7 +135,7 @@ Other header keys (a lot or wafer name, for example) are allowed and ignored. A 
 
 The reversed flag is ignored on a sweep whose spacing is 2 counts or less, because an arbiter within two steps of its reference can come out reversed on a good die. Swapped oscillators on a slow die need not flag any sweep, and the A0 to A7 rule catches them.
 
-The trim target is the fitted grid. We fit one gain and one shift of the nominal grid (-31.5 + 9k ps) to the eight measured offsets by least squares, so a die whose offsets all scale with its corner still trims. A higher trim code lowers the offset by the trim step (given as one value, `--step -2.4` by default, or as eight values; the extracted core's own steps are -2.00 to -2.36 ps, in `python/gigso_bench.py`), and code_k = 4 + round((target_k - t_k) / step_k), with a tie going to the even code. A code outside 0 to 7 rejects the die. The offsets need not rise before trim, because about 4 % of good dies have two neighbours crossed, which the trim mends. The `after` command reads the count file of the die measured with its trim applied and rejects it unless the offsets rise strictly.
+The trim target is the fitted grid. We fit one gain and one shift of the nominal grid (-31.5 + 9k ps) to the eight measured offsets by least squares, so a die whose offsets all scale with its corner still trims. A4 to A7 are drawn as mirror images of A3 to A0, with their trim bank loading the STOP side, so a higher code lowers the offset of A0 to A3 and raises the offset of A4 to A7. The default steps were measured with the core bench on the extracted core at tt, with every code at 0 and then at 7, and are -2.34, -2.29, -2.29 and -2.32 ps per code for A0 to A3 and +2.32, +2.27, +2.21 and +2.25 ps for A4 to A7. `--step` takes either eight steps, each with its own sign, or one step for A0 to A3 that A4 to A7 take with the opposite sign (`--step -2.4` gives +2.4 ps on A4 to A7). The code is code_k = 4 + round((target_k - t_k) / step_k), with a tie going to the even code. A code outside 0 to 7 rejects the die. The offsets need not rise before trim, because about 4 % of good dies have two neighbours crossed, which the trim mends. The `after` command reads the count file of the die measured with its trim applied and rejects it unless the offsets rise strictly.
 
 The trim table is written whole to a temporary file and then renamed, so a rejected die leaves no table and an older table is kept. For the typical die of `tests/cases/` it reads:
 
@@ -149,10 +149,10 @@ arbiter code
 2 4
 3 4
 4 4
-5 4
-6 4
+5 3
+6 5
 7 4
-TRIM = 0x92491C
+TRIM = 0x95C91C
 ```
 
 | Line | Value |
