@@ -17,10 +17,10 @@ vrefsel refsel_src 0 0
 .control
 set num_threads=1
 
-* offset search, 12 ps down to 0.375 ps, or from a seeded 16 ps down to 0.25 ps
+* offset search, 12 ps down to 0.375 ps, or from a seeded 32 ps down to 0.25 ps
 set nsteps = 5
 if seeded = 1
-  set nsteps = 6
+  set nsteps = 7
 end
 .include common/bisect.spice
 * An arbiter that was not found prints no offset, so the figures that need it fail.

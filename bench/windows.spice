@@ -11,19 +11,20 @@ GIGSO calibration windows: cycle counts of all eight arbiters against REF1 and R
 * REF1 and odd ones against REF2, so four windows take start phases 0, 1, 2
 * and 3 ps and two windows (before trim) take 0 and 2 ps. SCLK (M = 1) rises
 * tsclk after oscA, and both oscillators stay high for thigh.
-.param tw=6n wlen=29n ncyc=24 dstart=46p tsclk=290p
+.param tw=6n wlen=37n ncyc=32 dstart=62p tsclk=360p
 .param thigh=450p
 .param nwin=4
 .csparam nwin=4
-.csparam wlen=29n tw=6n
+.csparam wlen=37n tw=6n
 
 .func edge(x) = max(0, min(1, x/50p))
 .func pulse(x, ton, tlen) = min(edge(x - ton), 1 - edge(x - ton - tlen))
 .func train(x, t0, period, n) = ((x >= t0) && (x < t0 + n*period))*pulse(x - t0 - floor((x - t0)/period)*period, 0, thigh)
 .func each(x, off, len) = pulse(x, tw + off, len) + (nwin > 1)*pulse(x, tw + wlen + off, len) + (nwin > 2)*pulse(x, tw + 2*wlen + off, len) + (nwin > 3)*pulse(x, tw + 3*wlen + off, len)
 .func start(w) = tw + w*wlen
-.func osca(x) = train(x, start(0), 1n, ncyc) + train(x, start(1), 1n, ncyc) + train(x, start(2), 1n, ncyc) + train(x, start(3), 1n, ncyc)
-.func oscb(x) = train(x, start(0) + dstart, 996p, ncyc) + train(x, start(1) + dstart + 4p/nwin, 996p, ncyc) + train(x, start(2) + dstart + 8p/nwin, 996p, ncyc) + train(x, start(3) + dstart + 12p/nwin, 996p, ncyc)
+.func race(x, t0, d, period) = train(x, t0 - 2.2n - tsclk + d, 1n, 1) + train(x, t0 + d, period, ncyc)
+.func osca(x) = race(x, start(0), 0, 1n) + race(x, start(1), 0, 1n) + race(x, start(2), 0, 1n) + race(x, start(3), 0, 1n)
+.func oscb(x) = race(x, start(0), dstart, 996p) + race(x, start(1), dstart + 4p/nwin, 996p) + race(x, start(2), dstart + 8p/nwin, 996p) + race(x, start(3), dstart + 12p/nwin, 996p)
 .func sclkwin(x, t0) = train(x, t0 - 2.2n, 1n, 1) + train(x, t0 + tsclk, 1n, ncyc)
 .func sclk(x) = sclkwin(x, start(0)) + sclkwin(x, start(1)) + sclkwin(x, start(2)) + sclkwin(x, start(3))
 
@@ -38,7 +39,9 @@ brefsel refsel_src 0 v = {vdd} * (pulse(time, start(1) - 3n, wlen) + pulse(time,
 * Eight gigso_count copies, one per arbiter, capture CODE and REF on VALID.
 * Each window is preceded by a restart and followed by a report, which
 * prints the running counts. The restart is synchronous, so one SCLK pulse
-* falls inside it.
+* falls inside it, on a race of both oscillators. On idle arbiters a sampler
+* with mismatch could take longer than the SCLK pulse to decide, and the
+* window then added to the last one.
 vrstn rstn 0 pwl 0 0 3n 0 3.05n {vdd}
 brestart restart 0 v = {vdd} * each(time, -2.6n, 2n)
 breport report 0 v = {vdd} * each(time, ncyc*1n + 1n, 1n)

@@ -2,7 +2,7 @@
 * Leaves each arbiter's bracket in const.low and const.high (seconds) and
 * const.found, after a coarse pass and nsteps halvings of the 12 ps bracket.
 * With seeded = 1 the coarse pass is left out and arbiter k starts from
-* seed<k> +/- 8 ps, its offset from the same run's counts. An offset that ends
+* seed<k> +/- 16 ps, its offset from the same run's counts. An offset that ends
 * on the edge of its seeded bracket is not found.
 setplot const
 let low = vector(8)*0
@@ -13,8 +13,8 @@ let half = vdd_value/2
 if seeded = 1
   let k = 0
   while k < 8
-    let low[k] = seed$&k - 8p
-    let high[k] = seed$&k + 8p
+    let low[k] = seed$&k - 16p
+    let high[k] = seed$&k + 16p
     let found[k] = 1
     let k = k + 1
   end
