@@ -208,18 +208,21 @@ last column, all of them kept in this project as make targets or benches.
      - Calibration read the arbiters about 70 ps before the release race, so
        undecided arbiters were tipped by the sign of d.
      - eats the cal_error margin
-     - SCLK rises 290 ps after oscA. The samplers then read 0.41, 0.49 and
-       0.39 ns after the later spine edge (tt, ss_cold, ff_hot), when an
-       imbalance of 1 ps has long been resolved, and 117, 85 and 129 ps
-       before the earlier spine falls at d = 0. The normal-mode strobe reads
-       0.45, 0.74 and 0.36 ns after the later edge. Decided arbiters give the
-       same reading anywhere in that window.
-     - Open. On the extracted core the calibration windows read the
-       arbiters with a memory of the last race (see ``doc/failures.md``): at
-       ss_cold the reference switched at d = -14 ps and at tt A7 counted
-       about 8 ps above its bisection, so the offsets bench fails at ss_cold.
-       ``make release-check`` (offsets bench at ss_cold with the oscillators
-       high for 450 and 350 ps, bound 0.5 ps) is built but was not run; the
+     - SCLK rises 360 ps after oscA, which at ss_cold reads 0.44 to 0.49 ns
+       after the later spine edge, inside the spines' 0.55 ns high time.
+       Input pfets of 6 um bring a node that has just won back to the rail
+       before the next race, so the calibration reads the arbiters without a
+       memory of the last race. A4 to A7 are mirror images of A3 to A0, so no
+       arbiter carries its trim bank on its narrow input, which had kept A7
+       from deciding for START by the read at ss_cold.
+     - Met at tt and ff_hot, open at ss_cold. The offsets bench puts the
+       count offsets within 1.9 ps of the bisection at tt and ff_hot. At
+       ss_cold every arbiter is seen in every window, but the graded
+       arbiters are still settling at the read and their count offsets sit
+       up to about 7 ps nearer the reference than the bisection, so cal_error
+       at ss_cold stands in ``signoff/pending`` (see ``doc/failures.md``).
+       ``make release-check`` (oscillators high 350 ps against 450 ps) was not
+       run; at ss_cold the spines would then fall before the read. The
        bisection with the normal-mode strobe moved by 50 ps has no target.
    * - D3
      - The samplers' 0.2 V bias toward 0 raised every normal-mode threshold
@@ -237,7 +240,7 @@ last column, all of them kept in this project as make targets or benches.
        bench resolved a 2 ps grid.
      - eats the cal_error margin
      - Four windows at start phases 0 and 2 ps (REF1) and 1 and 3 ps (REF2),
-       each 24 cycles from d = +46 ps.
+       each 32 cycles from d = +62 ps.
      - ``bench/windows.spice``. The error of that grid still reaches 1.48 ps
        worst case (0.5 ps sigma), which the budget in
        ``doc/architecture.md`` now carries.
@@ -257,9 +260,10 @@ last column, all of them kept in this project as make targets or benches.
      - eats the trim_error margin
      - Before trim the trim bench counts two windows at phases 0 and 2 ps.
        The STOP side of each arbiter carries a fixed load that puts its code-4
-       offset about half a step below the nominal grid, and the trim unit is
-       scaled per arbiter so that every step is -2.0 to -2.36 ps. The trim
-       codes come from ``python/gigso_trim.py``.
+       offset about half a step inside the nominal grid, and the trim unit is
+       scaled per arbiter so that every step is 2.2 to 2.35 ps in size,
+       lowering the offsets of A0 to A3 and raising those of their mirror
+       images A4 to A7. The trim codes come from ``python/gigso_trim.py``.
      - The trim bench prints every offset before trim, its code, the counts
        and bisection after trim and their distance from the grid.
    * - D7

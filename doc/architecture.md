@@ -25,8 +25,8 @@ Skew is d = t(STOP) - t(START) at the macro pins, at 50 % of VDDA. CODE[k] is 1 
 | Block | Source | Contents |
 |---|---|---|
 | Buffer tree | spice/gigso_tree.spice | PD gate, taper, and the spine driver. START and STOP use two identical instances, each feeding its spine at the centre of the core. |
-| Arbiter | spice/gigso_arbiter.spice | NAND mutex with graded input nfets, low-Vt cross-coupled pfets, a 3-bit trim on the START-side internal node, a fixed load on the STOP side, and a metastability filter. |
-| Arbiter core | spice/gigso_core.spice, layout/gigso_core.tcl | A0 to A7 with antisymmetric grading, the reference pair at the centre, a dummy at each end, and the START/STOP spine pair. This is the drawn block. |
+| Arbiter | spice/gigso_arbiter.spice | NAND mutex with graded input nfets, 6 um input pfets, low-Vt cross-coupled pfets, a 3-bit trim on the A-side internal node, a fixed load on the B side, and a metastability filter. |
+| Arbiter core | spice/gigso_core.spice, layout/gigso_core.tcl | A0 to A3 with START on input A, A4 to A7 their mirror images with STOP on input A, the reference pair at the centre, a dummy at each end, and the START/STOP spine pair. This is the drawn block. |
 | Reference mux | spice/gigso_refmux.spice | CAL and REFSEL select REF1 straight or REF2 rail-swapped, so REF means "START won" for both. Outside CAL it parks the REF sampler's inputs apart, so REF reads 0. |
 | Sampler | spice/gigso_sampler.spice | StrongARM latch on the filtered arbiter outputs, NAND SR latch, output driver, ready detect. Nine instances. |
 | Ready | spice/gigso_ready.spice | AND of the nine samplers' ready outputs, the source of VALID. |
@@ -45,7 +45,9 @@ After both inputs rise, each mutex node falls to the metastable level and the cr
 
 The output stage is a metastability filter. Each output pfet takes its source from the other mutex node, so ya rises only once qb stands a pfet threshold above qa, and an undecided mutex reads neither side (both outputs low). The filter pfets are standard Vt at L = 0.25 um, which leak a few pA in power-down where they hold VDDA across them, and whose lower threshold lets a decided arbiter show itself sooner than an hvt filter would.
 
-The grading is carried by the input nfets (A0 4.60 and 1.91 um, A1 4.06 and 2.17 um, A2 3.55 and 2.47 um, A3 3.13 and 2.82 um, A4 to A7 mirrored). It was set on the extracted core: the drawn cells add 14 to 17 fF of wiring to each mutex node, which makes every offset about 1.5 times its schematic value, so the schematic alone grades the array too weakly. The core bench (`bench/core.spice`, the core alone driven through 150 Ohm) puts the extracted offsets at -30.8, -21.8, -14.7, -5.1, 4.1, 13.2, 20.4 and 29.3 ps at tt, with smallest steps of 7.6, 6.1 and 7.1 ps at tt, ss_cold and ff_hot (CI run of commit f111eca). The trim is a 3-bit binary bank of switches and 0.5 um long MOS loads on the START-side node between the input and cross-coupled nfets, so it never loads a spine. A node behind a narrow input device responds less to the same load, so the trim unit grows from 1.6 um on A0 to 3.24 um on A7, which evens the step to -2.00 to -2.36 ps a code on the extracted core at tt (core bench at codes 0 and 7). The STOP side carries a fixed load of about 3.5 trim units, set per arbiter on the extracted core so that the untrimmed offsets sit half a step below the grid.
+The grading is carried by the input nfets (A0 4.60 and 1.91 um, A1 4.06 and 2.17 um, A2 3.55 and 2.47 um, A3 3.13 and 2.82 um on inputs A and B). A4 to A7 are A3 to A0 with START and STOP exchanged, outputs included, so each arbiter keeps its wide input on side A. The grading was set on the extracted core: the drawn cells add 14 to 17 fF of wiring to each mutex node, which makes every offset about 1.5 times its schematic value, so the schematic alone grades the array too weakly. The core bench (`bench/core.spice`, the core alone driven through 150 Ohm) puts the extracted offsets at -35.2, -25.1, -16.3, -5.2, 4.9, 16.2, 24.9 and 35.4 ps at tt, with smallest steps of 8.75, 8.5 and 7.9 ps at tt, ss_cold and ff_hot, and the reference pair's zero at 0 (`signoff run signoff/gigso_core.toml` on the mirrored layout, before CI). The trim is a 3-bit binary bank of switches and 0.5 um long MOS loads on the side-A node between the input and cross-coupled nfets, so it never loads a spine. A node behind a narrow input device responds less to the same load, so the trim unit grows from 1.6 um on A0 to 2.15 um on A3. A higher code lowers the offset of A0 to A3 and raises that of A4 to A7, by -2.34, -2.29, -2.29, -2.32, +2.32, +2.27, +2.21 and +2.25 ps a code on the extracted core at tt (core bench at codes 0 and 7). Side B carries a fixed load of about 3.5 trim units, set per arbiter on the extracted core so that the untrimmed offsets sit half a step inside the grid.
+
+The input pfets are the only pull-up of a mutex node that has just won. In calibration at 1 GHz the next race comes about 0.45 ns after the release at ss_cold, and with 2.5 um input pfets a drawn node was back only to about 1.4 V by then, so the race leaned toward the last winner by up to 17 ps (`doc/failures.md`). They are 6 um on every arbiter and 18 um on the reference pair. Their gates add about 60 fF to each spine, which costs about 0.4 uW at 1 MS/s.
 
 ## Reference pair
 
@@ -67,11 +69,13 @@ START and STOP rise within about 50 ps of each other and stay high for at least 
 
 The tester drives START from oscA (T_A = 1 ns) and STOP from oscB (T_B = 996 ps), both high for about 450 ps, so d falls by T_D = 4 ps every cycle and its phase repeats after Q = T_B / T_D = 249 samples. Arbiter k switches from 1 to 0 when d falls below t_k, and the selected reference does so at t_ref. The signed count c_k = n_ref - n_k gives t_k - t_ref = c_k T_D, and the offset estimate is t_k = T_D (c_k(REF1) + c_k(REF2)) / 2. The START-to-STOP skew of the trees at the core's feed is not cancelled and shifts every calibrated offset, so the trees are identical and equally loaded.
 
-In calibration the samplers fire on SCLK = oscA / M (M = 7 in silicon, M = 1 in the transistor benches). The tester places SCLK 290 ps after oscA at the pins. The samplers then read the arbiters 0.41 ns after the later spine edge at tt, 0.49 ns at ss_cold and 0.39 ns at ff_hot, and the earlier spine falls 117, 85 and 129 ps after that at d = 0 (less by |d| elsewhere). On the schematic both modes read decided arbiters: at every corner the arbiter has resolved an imbalance of 1 ps before the read, and the threshold shift left by a neither-side read is the width that is still undecided at the read, about 0.03 ps at tt and 0.2 ps at ss_cold. On the extracted core this does not hold yet. The drawn cells add 14 to 17 fF to each mutex node, and at ss_cold the trees stretch the spines' high time to about 650 ps, so an arbiter's nodes do not recover between two calibration cycles and the next race leans toward the last winner. The calibration then reads the reference about 14 ps off at ss_cold and A7 about 8 ps off at tt (`doc/failures.md`). A faster falling spine edge (a 16 um gate pull-up and a 14 um spine nfet in the tree) makes the schematic read right at ss_cold and tt but not the extracted core, so the node capacitance of the drawn cells has to come down as well.
+In calibration the samplers fire on SCLK = oscA / M (M = 7 in silicon, M = 1 in the transistor benches). The tester places SCLK 360 ps after oscA at the pins. The read must come after the arbiters have decided and before the earlier spine falls, which at ss_cold leaves little room: the drawn arbiters need about 0.45 ns after the later spine edge to decide an input 10 ps from their offset, and the trees hold the spines high about 0.55 ns for oscillators high 0.45 ns, less |d| for the earlier one. At ss_cold the read comes 0.44 to 0.49 ns after the later spine edge (probe of a window on the extracted core, SCLK 350 ps after oscA). A mutex node that has just won must be back at the rail by the next race, 0.45 ns after the release at ss_cold, which sets the 6 um input pfets.
+
+At tt and ff_hot the count offsets agree with the bisection within 1.9 ps. At ss_cold they do not yet. The graded arbiters are still settling at the read, so their calibration thresholds are pulled toward the reference by up to 7 ps against the normal-mode strobe, which reads 0.74 ns after the later edge, and cal_error at ss_cold is open (`doc/failures.md`).
 
 gigso_count (rtl/gigso_count.sv) holds one signed 12-bit counter, clocked by VALID. After reset, or a step to another arbiter or REFSEL, a sweep opens at the first sample in which REF and the selected arbiter both read 1 and lasts exactly Q samples. It records the 0-to-1 spacing too and flags reversed sweeps. The Python procedure (python/gigso_trim.py) averages the counts into offsets and writes the trim table, code_k = 4 + round((target_k - t_k) / step), with the target a grid of one gain and one shift fitted to the eight offsets.
 
-The transistor benches use M = 1 and four windows of 24 cycles that open at d = +46 ps (both outputs 1): REF1 at start phases 0 and 2 ps, REF2 at 1 and 3 ps. Eight copies of gigso_count, one per arbiter, count in one d_cosim instance.
+The transistor benches use M = 1 and four windows of 32 cycles that open at d = +62 ps (both outputs 1): REF1 at start phases 0 and 2 ps, REF2 at 1 and 3 ps. Eight copies of gigso_count, one per arbiter, count in one d_cosim instance.
 
 ## Budgets
 
@@ -79,9 +83,9 @@ The transistor benches use M = 1 and four windows of 24 cycles that open at d = 
 |---|---|---|---|---|
 | Offset step, untrimmed | 9 ps | 6.5 ps or more | 8 ps or more | 6 to 18 ps, stretch 8 ps fast |
 | Regeneration time constant | 36 ps | 52 ps | 35 ps | 50 ps aimed at ss_cold |
-| Trim step, range | -2.0 to -2.4 ps, about -6 to +8.5 ps | | | covers 3 sigma of mismatch (1.1 to 2.0 ps sigma per arbiter, extracted) |
+| Trim step, range | 2.2 to 2.35 ps a code, about -7 to +9 ps from code 4 (A0 to A3 down with the code, A4 to A7 up) | | | covers 3 sigma of mismatch (1.1 to 2.0 ps sigma per arbiter, extracted) |
 | Reference pair average, mismatch sigma | 0.5 ps aimed, 0.73 ps measured (extracted, 30 samples) | | | |
-| Tree skew at the core feed | 0.5 ps systematic, 0.3 ps sigma | same | same | |
+| Tree skew at the core feed | under 0.01 ps systematic (offsets bench, extracted, mirrored core), 0.3 ps sigma | same | same | |
 | Calibration error in the benches (four windows) | quantisation 1.5 worst case (0.5 sigma), mode difference 0.2, tree skew 0.5, pair zero 0.2, margin 0.1 | same | same | 5 ps, 2.5 ps aimed extracted |
 | Calibration error of the model (256 sweeps, phase steps of T_D / 4) | quantisation 0.3, pair 0.5, tree skew 0.3, noise 0.1 ps RMS, total 0.7 ps | | | 2 ps RMS |
 | STOP to CODE valid at 4 ps from an offset | 0.6 ns | 1.19 ns (CI run of commit f111eca); VALID follows about 0.55 ns later | 0.5 ns | 2 ns slow |

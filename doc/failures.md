@@ -52,7 +52,21 @@ Raising the largest transient step from 10 to 20 ps with the default truncation 
 
 ## Calibration at 1 GHz reads the extracted arbiters with a memory
 
-On the extracted core the calibration windows go wrong, worst at ss_cold. In a window at ss_cold the selected reference read START as the winner down to d = -14 ps, where the same core bisected alone (core bench, one event every 2 ns) puts it at 0. At tt the references were right but A7 counted about 8 ps above its bisection. Probes of the whole circuit show why. At ss_cold the trees stretch the spines' high time from the pins' 450 ps to about 650 ps, because the falling edge waits for the hvt pull-up of the gate stage, so the arbiter inputs are low for only about 350 ps of each 1 ns cycle. The node of the arbiter that won the last race recovers only to 1.2 V in that time, and the losing side's internal node keeps part of its charge, so the next race starts tilted toward the last winner. The schematic arbiter loses part of its lead the same way but reads right; the drawn cells add 14 to 17 fF of wiring to each node and tip it over. A tree with a wider gate pull-up (16 um) and spine nfet (14 um) brings the falling edge 75 ps earlier, but the release race then comes within 35 ps of the calibration read. Not mended yet: the calibration needs either an arbiter whose nodes recover within about 350 ps at ss_cold, a tree whose spine keeps the pins' duty cycle, or both, with the read placed between the decision and the release at every corner.
+On the extracted core the calibration windows went wrong, worst at ss_cold. In a window at ss_cold the selected reference read START as the winner down to d = -14 ps, where the same core bisected alone (core bench, one event every 2 ns) puts it at 0. At tt the references were right but A7 counted about 8 ps above its bisection. Probes of the whole circuit showed why. The 2.5 um input pfets are the only pull-up of a mutex node that has just won, and against the 60 to 70 fF of the drawn node (14 to 17 fF of it wiring) they brought it back only to about 1.4 V in the 0.45 ns between release and the next race at ss_cold. The next race then started tilted toward the last winner. A one-arbiter bench with the drawn node load (16 fF a node, A0's sizes, ss_cold, 1 GHz races with d falling 4 ps a cycle, read 0.45 ns after the later edge) put the threshold 17.5 ps below that of a single race. With 6 um input pfets on every arbiter (18 um on the reference pair) the same bench gives 0.7 ps, and the windows at ss_cold put the reference at its bisected zero.
+
+Two other repairs were tried first and dropped. A series pfet pair that shorts the two mutex nodes while both inputs are low removed the tilt between the nodes, but the internal nodes below them still carried charge from the last race, and the arbiter decided more slowly. A tree with a symmetric falling edge (a standard-Vt gate pull-up) gave the arbiters more time to recover, but then released them before the calibration read at ss_cold.
+
+## The calibration read and the release at ss_cold
+
+At ss_cold the drawn arbiters need about 0.45 ns after the later spine edge to decide an input 10 ps from their offset, and the trees hold the spines high about 0.55 ns when the oscillators are high for 0.45 ns. So the read has about 0.1 ns to land in, less the skew of the earlier edge. Two trees that hold the spines high about 0.1 ns longer at ss_cold were tried. One with a weaker gate pull-up left the gate node short of the rail at the next race, and in a window the tree of the leading input ran 8 ps faster than in a single event, which compressed every count. One with a delayed copy of the pin in its gate left only 0.29 ns low, and the counts at ss_cold collapsed toward the reference again. The tree is unchanged. SCLK is placed 360 ps after oscA, and the windows open at d = +62 ps so that every arbiter reads 1 at the start at every corner. The reference mux passes went from 0.6 to 2 um, because a decided reference reached its sampler too late for the read at ss_cold.
+
+## A7 decided for START too slowly
+
+With its trim bank on the START side, A7 carried the bank (13 um of switch and load at code 4) on its narrow 1.91 um input. At ss_cold its filter output rose only to 0.29 V by the calibration read for d = 54 ps, 20 ps above its offset, and A7 never read 1 in any window, so the offsets bench failed. A4 to A7 are now A3 to A0 with START and STOP swapped, so every arbiter carries its bank on its wide input and the two halves of the core are mirror images. A higher code now raises the offset of A4 to A7, and the trim procedure takes that sign.
+
+## One trim sample missed by a shift of its calibration zero
+
+Over three runs of the trim bench the worst of eight mismatch samples stayed above 5 ps. In the first, five samples had no figure, because their counts carried the memory of the last race and the search seeded from them missed its +/-4 ps bracket; the bracket is now +/-16 ps. In the second, after the input pfets and the mirror, one sample counted twice as many cycles against REF2: its samplers did not all decide on idle arbiters within the SCLK pulse of the restart, so no VALID came, the restart was missed and the window added to the last. The restart now falls on a race of both oscillators. In the third, seven samples end within 1.4 to 4.9 ps, and one (seed 7 of the bench, sample 5) within 5.9 ps. That die's trimmed count offsets sit 1.9 to 5.9 ps above its bisection at every arbiter, so its calibration zero, the reference pair read through the mux and the REF sampler, is about 3.5 ps off its zero at the pins. The pair's average alone has 0.7 ps sigma, so the rest comes from the calibration path, and it is not found yet.
 
 ## A strong sampler tie-break moved the calibration thresholds
 
