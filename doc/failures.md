@@ -66,7 +66,7 @@ With its trim bank on the START side, A7 carried the bank (13 um of switch and l
 
 ## One trim sample missed by a shift of its calibration zero
 
-Over three runs of the trim bench the worst of eight mismatch samples stayed above 5 ps. In the first, five samples had no figure, because their counts carried the memory of the last race and the search seeded from them missed its +/-4 ps bracket; the bracket is now +/-16 ps. In the second, after the input pfets and the mirror, one sample counted twice as many cycles against REF2: its samplers did not all decide on idle arbiters within the SCLK pulse of the restart, so no VALID came, the restart was missed and the window added to the last. The restart now falls on a race of both oscillators. In the third, seven samples end within 1.4 to 4.9 ps, and one (seed 7 of the bench, sample 5) within 5.9 ps. That die's trimmed count offsets sit 1.9 to 5.9 ps above its bisection at every arbiter, so its calibration zero, the reference pair read through the mux and the REF sampler, is about 3.5 ps off its zero at the pins. The pair's average alone has 0.7 ps sigma, so the rest comes from the calibration path, and it is not found yet.
+Over three runs of the trim bench the worst of eight mismatch samples stayed above 5 ps. In the first, five samples had no figure, because their counts carried the memory of the last race and the search seeded from them missed its +/-4 ps bracket; the bracket is now +/-16 ps. In the second, after the input pfets and the mirror, one sample counted twice as many cycles against REF2: its samplers did not all decide on idle arbiters within the SCLK pulse of the restart, so no VALID came, the restart was missed and the window added to the last. The restart now falls on a race of both oscillators. In the third, seven samples end within 1.4 to 4.9 ps, and one (sample 5, mismatch seed 5) within 5.9 ps. That die's trimmed count offsets sit 1.9 to 5.9 ps above its bisection at every arbiter, so its calibration zero, the reference pair read through the mux and the REF sampler, is about 3.5 ps off its zero at the pins. The pair's average alone has 0.7 ps sigma, so the rest comes from the calibration path, and it is not found yet.
 
 ## A strong sampler tie-break moved the calibration thresholds
 
