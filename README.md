@@ -81,7 +81,7 @@ The average of the reference pair, the zero of every calibrated offset, is at 0.
 | PD | in | power-down, active high, gates START, STOP and SCLK at their first stage |
 | CAL | in | calibration mode, powers the reference pair, strobes the samplers from SCLK and connects the reference mux |
 | REFSEL | in | 0 selects REF1, 1 selects REF2 |
-| SCLK | in | calibration sample clock, M periods of oscA, rising 290 ps after oscA |
+| SCLK | in | calibration sample clock, M periods of oscA, rising 360 ps after oscA |
 | TRIM[23:0] | in | TRIM[3k+2:3k] for arbiter k, code 4 is nominal, static |
 | CODE[7:0], REF | out | sampled outputs, held until the next strobe; REF reads 0 outside CAL |
 | VALID | out | rises once all nine samplers have decided, the data clock of the calibration logic; take CODE and REF on its rising edge only |
