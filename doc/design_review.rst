@@ -218,9 +218,10 @@ last column, all of them kept in this project as make targets or benches.
      - Met at tt and ff_hot, open at ss_cold. The offsets bench puts the
        count offsets within 1.9 ps of the bisection at tt and ff_hot. At
        ss_cold every arbiter is seen in every window, but the graded
-       arbiters are still settling at the read and their count offsets sit
-       up to about 7 ps nearer the reference than the bisection, so cal_error
-       at ss_cold stands in ``signoff/pending`` (see ``doc/failures.md``).
+       arbiters are still settling at the read and their count offsets differ
+       from the bisection by up to 8.4 ps (CI run of commit 1f83110), so
+       cal_error at ss_cold stands in ``signoff/pending`` (see
+       ``doc/failures.md``).
        ``make release-check`` (oscillators high 350 ps against 450 ps) was not
        run; at ss_cold the spines would then fall before the read. The
        bisection with the normal-mode strobe moved by 50 ps has no target.

@@ -58,7 +58,7 @@ Two other repairs were tried first and dropped. A series pfet pair that shorts t
 
 ## The calibration read and the release at ss_cold
 
-At ss_cold the drawn arbiters need about 0.45 ns after the later spine edge to decide an input 10 ps from their offset, and the trees hold the spines high about 0.55 ns when the oscillators are high for 0.45 ns. So the read has about 0.1 ns to land in, less the skew of the earlier edge. Two trees that hold the spines high about 0.1 ns longer at ss_cold were tried. One with a weaker gate pull-up left the gate node short of the rail at the next race, and in a window the tree of the leading input ran 8 ps faster than in a single event, which compressed every count. One with a delayed copy of the pin in its gate left only 0.29 ns low, and the counts at ss_cold collapsed toward the reference again. The tree is unchanged. SCLK is placed 360 ps after oscA, and the windows open at d = +62 ps so that every arbiter reads 1 at the start at every corner. The reference mux passes went from 0.6 to 2 um, because a decided reference reached its sampler too late for the read at ss_cold.
+At ss_cold the drawn arbiters need about 0.45 ns after the later spine edge to decide an input 10 ps from their offset, and the trees hold the spines high about 0.55 ns when the oscillators are high for 0.45 ns. So the read has about 0.1 ns to land in, less the skew of the earlier edge. Two trees that hold the spines high about 0.1 ns longer at ss_cold were tried. One with a weaker gate pull-up left the gate node short of the rail at the next race, and in a window the tree of the leading input ran 8 ps faster than in a single event, which compressed every count. One with a delayed copy of the pin in its gate left only 0.29 ns low, and the counts at ss_cold collapsed toward the reference again. The tree is unchanged. SCLK is placed 360 ps after oscA, and the windows open at d = +62 ps so that every arbiter reads 1 at the start at every corner. The reference mux passes went from 0.6 to 2 um, because a decided reference reached its sampler too late for the read at ss_cold. With these and the mirrored core below, every arbiter is counted at ss_cold, but the count offsets still differ from the bisection by up to 8.4 ps there (CI run of commit 1f83110), because the graded arbiters are still settling at the read. Not mended yet: the arbiters need to decide faster at ss_cold, or the read to come later without a release before it.
 
 ## A7 decided for START too slowly
 
@@ -66,7 +66,7 @@ With its trim bank on the START side, A7 carried the bank (13 um of switch and l
 
 ## Trim samples missed, and runs that do not repeat
 
-Over three runs of the trim bench the worst of eight mismatch samples stayed above 5 ps. In the first, five samples had no figure, because their counts carried the memory of the last race and the search seeded from them missed its +/-4 ps bracket; the bracket is now +/-16 ps. In the second, after the input pfets and the mirror, one sample counted twice as many cycles against REF2: its samplers did not all decide on idle arbiters within the SCLK pulse of the restart, so no VALID came, the restart was missed and the window added to the last. The restart now falls on a race of both oscillators. In the third, seven samples ended within 1.4 to 4.9 ps and one (sample 5, mismatch seed 5) at 5.9 ps, its trimmed count offsets 1.9 to 5.9 ps above its bisection at every arbiter. The CI run that followed gave that sample 4.1 ps and the worst sample 4.9 ps, with the same trim codes and bisection: the second window after trim (REF2) counted A6 and A7 one cycle apart between the two runs of the same deck. Runs of the windows deck do not repeat exactly, and the cause is not found. The row is met in CI, with 0.1 ps to spare.
+Over three runs of the trim bench the worst of eight mismatch samples stayed above 5 ps. In the first, five samples had no figure, because their counts carried the memory of the last race and the search seeded from them missed its +/-4 ps bracket; the bracket is now +/-16 ps. In the second, after the input pfets and the mirror, one sample counted twice as many cycles against REF2: its samplers did not all decide on idle arbiters within the SCLK pulse of the restart, so no VALID came, the restart was missed and the window added to the last. The restart now falls on a race of both oscillators. In the third, seven samples ended within 1.4 to 4.9 ps and one (sample 5, mismatch seed 5) at 5.9 ps, its trimmed count offsets 1.9 to 5.9 ps above its bisection at every arbiter. A CI run then gave that sample 4.1 ps, with the same trim codes and bisection: the second window after trim (REF2) counted A6 and A7 one cycle apart between the two runs of the same deck, and the next CI run gave it 6.1 ps. Runs of the windows deck do not repeat exactly, and the cause is not found. Not mended: the shift of that die's calibration zero, about 3.5 ps, against 0.7 ps sigma for the reference pair's average, and the runs that do not repeat.
 
 ## A strong sampler tie-break moved the calibration thresholds
 
