@@ -219,7 +219,7 @@ last column, all of them kept in this project as make targets or benches.
        count offsets within 1.9 ps of the bisection at tt and ff_hot. At
        ss_cold every arbiter is seen in every window, but the graded
        arbiters are still settling at the read and their count offsets differ
-       from the bisection by up to 8.4 ps (CI run of commit 1f83110), so
+       from the bisection by up to 8.6 ps (CI run of commit 1f83110), so
        cal_error at ss_cold stands in ``signoff/pending`` (see
        ``doc/failures.md``).
        ``make release-check`` (oscillators high 350 ps against 450 ps) was not
@@ -287,10 +287,9 @@ last column, all of them kept in this project as make targets or benches.
      - Not met yet. ``make step-check`` (commit b7fb7ba) moved the count
        offsets by nothing and the power-down current by 0.1 nA at half the
        step, but a bisection offset by 0.75 ps, against 0.2 ps allowed.
-       The CI run of commit f111eca took 140 CPU minutes and
-       27.5 minutes on 8 cores with five trim samples and one offsets bench
-       ending early, so a complete run needs about 160, against 110 aimed
-       for (README).
+       The CI run of commit 1895a2a took 181 CPU minutes and
+       33.4 minutes on 8 cores with every bench complete, against 110 aimed
+       for; the trim bench takes about 120 of them (README).
    * - D9
      - The extracted core's offsets were 1.5 times the schematic's (A0 at
        -50 ps against -33 ps), because the drawn cells add 14 to 17 fF of

@@ -20,27 +20,27 @@ The circuit is hand-written SPICE on the kit's 1.8 V devices, one block a file i
 
 ## Results
 
-The figures below come from the CI run (`.ci/run` on a clean clone with an empty HOME) of commit 1f83110, except where a row says otherwise. Every run of the whole macro uses the drawn core's extracted netlist with the other blocks as schematics; the core's own rows use the extracted core alone. That run ended SIGNOFF PASS for `signoff/gigso_core.toml` and SIGNOFF OPEN for `signoff/gigso.toml`: every row that fails stands in `signoff/pending`, which holds cal_error at ss_cold and the rows of the parts not built yet, so the macro is not signed off.
+The figures below come from the CI run (`.ci/run` on a clean clone with an empty HOME) of commit 1f83110, except where a row says otherwise. Every run of the whole macro uses the drawn core's extracted netlist with the other blocks as schematics; the core's own rows use the extracted core alone. That run ended SIGNOFF PASS for `signoff/gigso_core.toml` and SIGNOFF FAIL for `signoff/gigso.toml` on trim_error alone, which then went into `signoff/pending`. The CI run of commit 1895a2a, with the same circuit and benches, ended SIGNOFF PASS and SIGNOFF OPEN (exit 0): every row that fails stands in `signoff/pending`, which holds cal_error at ss_cold (9.88 ps in that run), trim_error (6.13 ps) and the rows of the parts not built yet, so the macro is not signed off.
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Limit | Unit |
 |---|---|---|---|---|---|---|
-| Smallest offset step (step_min) | trim code 4, whole macro | 9.0 | 9.75 | 7.75 | at least 6 | ps |
+| Smallest offset step (step_min) | trim code 4, whole macro | 9.0 | 9.75 | 7.5 | at least 6 | ps |
 | Largest offset step (step_max) | trim code 4, whole macro | 11.25 | 12.75 | 11.75 | at most 18 | ps |
-| Count offset against bisection (cal_error) | four windows at M = 1 | 1.88 | 8.38, open | 1.88 | at most 5 | ps |
-| Same after trim (trim_error) | 8 mismatch samples | 1.88 to 4.88 | | | at most 5 | ps |
+| Count offset against bisection (cal_error) | four windows at M = 1 | 1.88 | 8.63, open | 1.88 | at most 5 | ps |
+| Same after trim (trim_error) | 8 mismatch samples | 1.88 to 6.13, open | | | at most 5 | ps |
 | Code errors, 17 skews and a PD release (function) | | 0 | 0 | 0 | 0 | |
 | Code errors, 61 skews (function_tt) | | 0 | | | 0 | |
 | STOP to a settled code, 4 ps from an offset (valid_time) | | | 1.23 | | at most 2 | ns |
 | Supply power at 1 MS/s (power) | every output toggling | 7.81 | | | at most 8 | uW |
 | Power-down current (powerdown) | PD high, transient | | | 10.7 | at most 100 | nA |
-| Smallest step, stretch (step_fast) | | | | 7.75 | at least 8 | ps |
+| Smallest step, stretch (step_fast) | | | | 7.5 | at least 8 | ps |
 | Core alone, smallest step (core_step_min) | driven through 150 Ohm | 8.75 | 8.5 | 7.88 | at least 6 | ps |
 | Core alone, reference zero (core_ref_zero) | (REF1 + REF2) / 2 | 0 | 0 | 0 | -0.5 to 0.5 | ps |
 | Core area | drawn, 277.9 x 50.5 um | 14023 | | | reported | um2 |
 
 At tt the core alone bisects to -35.2, -25.1, -16.3, -5.2, 4.9, 16.2, 24.9 and 35.4 ps, and the whole macro to -36.4, -25.1, -15.1, -4.6, 6.4, 17.6, 26.6 and 37.1 ps, with its count offsets within 1.9 ps of these at tt and ff_hot. A4 to A7 are mirror images of A3 to A0, so the reference pair's zero on the core alone is 0 and the trees' START-to-STOP skew at the core's feed is under 0.01 ps.
 
-At ss_cold the calibration is not yet accurate enough. Every arbiter is counted in every window, but the graded arbiters are still settling when SCLK reads them, and their count offsets sit up to 8.4 ps from the bisection (A7 49 ps counted against 40.6 ps bisected), so cal_error at ss_cold stands in `signoff/pending` (`doc/failures.md`). The trim row is met with 0.1 ps to spare, and an earlier run of the same bench ended one sample at 5.9 ps, because runs of the windows deck do not repeat exactly. The stretch row is not met. The model, the calibration sequencer and its flow are not built and stand in `signoff/pending`.
+At ss_cold the calibration is not yet accurate enough. Every arbiter is counted in every window, but the graded arbiters are still settling when SCLK reads them, and their count offsets sit up to 8.6 ps from the bisection (A7 49 ps counted against 40.4 ps bisected), so cal_error at ss_cold stands in `signoff/pending` (`doc/failures.md`). After trim one of the eight mismatch samples ends at 6.1 ps, its count offsets 2 to 6 ps above its bisection at every arbiter, and three runs of the same decks gave it 5.9, 4.1 and 6.1 ps, because the windows deck does not repeat exactly. trim_error stands in `signoff/pending` with it. The stretch row is not met. The model, the calibration sequencer and its flow are not built and stand in `signoff/pending`.
 
 ## Arbiter and reference pair
 
@@ -190,4 +190,4 @@ The project needs the `signoff` command of this machine, which judges every figu
 
 `make step-check` was run once on commit b7fb7ba (extracted core). At 20 ps against 40 ps the count offsets at tt did not move and the power-down current at ff_hot moved by 0.1 nA (10.53 and 10.42 nA), but the bisection offsets moved by up to 0.75 ps (A4, 5.13 and 4.38 ps; the others by 0.25 ps or less), against 0.2 ps allowed. The 40 ps step therefore does not meet its own check yet for the bisection in normal mode.
 
-The CI run of commit f111eca on this machine's 8 cores took 27.5 minutes of wall time and 140 CPU minutes (8,427 s of user and system time, measured with `/usr/bin/time`), with five trim samples and the ss_cold offsets bench ending early. The trim bench's eight samples take about half of it. A run in which every bench completes needs about 160 CPU minutes, against 110 aimed for, so CI does not yet fit a 2-core machine within its 120 minutes with the margin wanted.
+The CI run of commit 1895a2a on this machine's 8 cores took 33.4 minutes of wall time and 181 CPU minutes (10,861 s of user and system time, measured with `/usr/bin/time`), with every bench and both planted faults complete. The trim bench's eight samples take about 120 of them, because each sample runs four calibration windows of 32 cycles and a seeded search of seven halvings. That is over the 100 CPU minutes allowed, so CI does not yet fit a 2-core machine within its 120 minutes with the margin wanted.

@@ -77,7 +77,7 @@ Each row was made by `python3 mk/crossings.py block BENCH:CROSSING` (all of them
 
 ## Drawn core (extracted)
 
-The core bench (`bench/core.spice`, the core alone driven through 150 Ohm) runs on the extracted netlist at each crossing from `mk/crossings.toml`. Its row `crossing_core_step_min` asks for a smallest step of at least 6 ps. Each row was made by `make crossings` on the layout of commit 7a99341 (265.65 x 50.53 um), extracted by `make extract`.
+The core bench (`bench/core.spice`, the core alone driven through 150 Ohm) runs on the extracted netlist at each crossing from `mk/crossings.toml`. Its row `crossing_core_step_min` asks for a smallest step of at least 6 ps. Each row was made by `make crossings` on the layout of commit 7a99341 (265.65 x 50.53 um), extracted by `make extract`. The core has changed since (commit 4a8a77f: 6 um input pfets and A4 to A7 drawn as mirror images of A3 to A0), and `make crossings` was not rerun on it.
 
 | crossing | A0 (ps) | A7 (ps) | reference zero (ps) | smallest step (ps) | largest step (ps) | works |
 |---|---|---|---|---|---|---|

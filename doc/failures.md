@@ -58,7 +58,7 @@ Two other repairs were tried first and dropped. A series pfet pair that shorts t
 
 ## The calibration read and the release at ss_cold
 
-At ss_cold the drawn arbiters need about 0.45 ns after the later spine edge to decide an input 10 ps from their offset, and the trees hold the spines high about 0.55 ns when the oscillators are high for 0.45 ns. So the read has about 0.1 ns to land in, less the skew of the earlier edge. Two trees that hold the spines high about 0.1 ns longer at ss_cold were tried. One with a weaker gate pull-up left the gate node short of the rail at the next race, and in a window the tree of the leading input ran 8 ps faster than in a single event, which compressed every count. One with a delayed copy of the pin in its gate left only 0.29 ns low, and the counts at ss_cold collapsed toward the reference again. The tree is unchanged. SCLK is placed 360 ps after oscA, and the windows open at d = +62 ps so that every arbiter reads 1 at the start at every corner. The reference mux passes went from 0.6 to 2 um, because a decided reference reached its sampler too late for the read at ss_cold. With these and the mirrored core below, every arbiter is counted at ss_cold, but the count offsets still differ from the bisection by up to 8.4 ps there (CI run of commit 1f83110), because the graded arbiters are still settling at the read. Not mended yet: the arbiters need to decide faster at ss_cold, or the read to come later without a release before it.
+At ss_cold the drawn arbiters need about 0.45 ns after the later spine edge to decide an input 10 ps from their offset, and the trees hold the spines high about 0.55 ns when the oscillators are high for 0.45 ns. So the read has about 0.1 ns to land in, less the skew of the earlier edge. Two trees that hold the spines high about 0.1 ns longer at ss_cold were tried. One with a weaker gate pull-up left the gate node short of the rail at the next race, and in a window the tree of the leading input ran 8 ps faster than in a single event, which compressed every count. One with a delayed copy of the pin in its gate left only 0.29 ns low, and the counts at ss_cold collapsed toward the reference again. The tree is unchanged. SCLK is placed 360 ps after oscA, and the windows open at d = +62 ps so that every arbiter reads 1 at the start at every corner. The reference mux passes went from 0.6 to 2 um, because a decided reference reached its sampler too late for the read at ss_cold. With these and the mirrored core below, every arbiter is counted at ss_cold, but the count offsets still differ from the bisection by up to 8.6 ps there (CI run of commit 1f83110), because the graded arbiters are still settling at the read. Not mended yet: the arbiters need to decide faster at ss_cold, or the read to come later without a release before it.
 
 ## A7 decided for START too slowly
 
