@@ -113,24 +113,25 @@ def offsets(text, windows=WINDOWS):
 
     count_ps = reference_average(counts)
     difference = count_ps - bisect
-    steps = np.diff(bisect)
 
     figures = []
     for k in range(ARBITERS):
         figures.append((f"count{k}_ps", count_ps[k]))
         figures.append((f"diff{k}_ps", difference[k]))
     figures.append(("cal_error_max_ps", np.abs(difference).max()))
-    figures.append(("step_min_ps", steps.min()))
-    figures.append(("step_max_ps", steps.max()))
-    return figures
+    return figures + step_figures(bisect)
+
+
+def step_figures(bisect):
+    steps = np.diff(bisect)
+    return [("step_min_ps", steps.min()), ("step_max_ps", steps.max())]
 
 
 def bisection_steps(text):
     """Steps between the bisection offsets alone, for a run whose windows gave no counts."""
     found = read_lines(text, OFFSET_NAMES)
     check_names(found, WINDOWS)
-    steps = np.diff([as_real(found, f"bisect{k}") for k in range(ARBITERS)])
-    return [("step_min_ps", steps.min()), ("step_max_ps", steps.max())]
+    return step_figures([as_real(found, f"bisect{k}") for k in range(ARBITERS)])
 
 
 # codes
