@@ -17,10 +17,11 @@ vrefsel refsel_src 0 0
 .control
 set num_threads=1
 
-* offset search, 12 ps down to 0.375 ps, or from a seeded 32 ps down to 0.25 ps
+* offset search, 12 ps down to 0.375 ps, or from a seeded bracket down to 0.25 ps
 set nsteps = 5
 if seeded = 1
-  set nsteps = 7
+  let steps = seedsteps
+  set nsteps = "$&steps"
 end
 .include common/bisect.spice
 * An arbiter that was not found prints no offset, so the figures that need it fail.
@@ -38,16 +39,14 @@ end
 * leaves it out (tapskew 0).
 if tapskew = 1
   foreach trimcode 0 4 7
-    alterparam code0=$trimcode
-    alterparam code1=$trimcode
-    alterparam code2=$trimcode
-    alterparam code3=$trimcode
-    alterparam code4=$trimcode
-    alterparam code5=$trimcode
-    alterparam code6=$trimcode
-    alterparam code7=$trimcode
-    alterparam e0=0
-    reset
+    let bit = 0
+    while bit < 24
+      let weight = 2^(bit - 3*floor(bit/3))
+      let level = vdd_value*(floor($trimcode/weight) - 2*floor($trimcode/weight/2))
+      alter vtrim$&bit = $&level
+      let bit = bit + 1
+    end
+    alter vskew0 = 0
     tran $&tstep 6n 0 $&tstep
     meas tran tap_start when v(xdut.spine_s)=$&half rise=1
     meas tran tap_stop when v(xdut.spine_p)=$&half rise=1

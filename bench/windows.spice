@@ -11,11 +11,13 @@ GIGSO calibration windows: cycle counts of all eight arbiters against REF1 and R
 * REF1 and odd ones against REF2, so four windows take start phases 0, 1, 2
 * and 3 ps and two windows (before trim) take 0 and 2 ps. SCLK (M = 1) rises
 * tsclk after oscA, and both oscillators stay high for thigh.
-.param tw=6n wlen=37n ncyc=32 dstart=62p tsclk=360p
+.param tw=6n tsclk=360p
+.param wlen=37n ncyc=32 dstart=62p
 .param thigh=450p
 .param nwin=4
 .csparam nwin=4
-.csparam wlen=37n tw=6n
+.csparam tw=6n
+.csparam wlen=37n
 
 .func edge(x) = max(0, min(1, x/50p))
 .func pulse(x, ton, tlen) = min(edge(x - ton), 1 - edge(x - ton - tlen))

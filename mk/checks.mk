@@ -3,25 +3,49 @@
 CHECKS := build/checks
 OFFSETS_LOG = spec/offsets/$(1)/command.log
 
-.PHONY: step-check release-check
+.PHONY: step-check release-check strobe-check
+
+# Each pair of runs goes in parallel. A run that misses a row of the
+# specification still counts here, so signoff's exit status is left aside and
+# a missing figure fails the comparison instead.
+COMPARE = $(PYTHON) mk/compare_runs.py $(1) $(2) $(3) > $(4); status=$$?; cat $(4); exit $$status
 
 # offsets at tt and power-down at ff_hot, at the benches' step and at half of it
 step-check: rtl extract
 	@mkdir -p $(CHECKS)
-	$(SIGNOFF) sim signoff/gigso.toml offsets --corner tt --out build/signoff/step_full > $(CHECKS)/step_full.txt
-	GIGSO_STEP_PS=20 $(SIGNOFF) sim signoff/gigso.toml offsets --corner tt --out build/signoff/step_half > $(CHECKS)/step_half.txt
-	$(PYTHON) mk/compare_runs.py build/signoff/step_full/$(call OFFSETS_LOG,tt) build/signoff/step_half/$(call OFFSETS_LOG,tt) --bound 0.2 > $(CHECKS)/step_offsets.txt; \
-		status=$$?; cat $(CHECKS)/step_offsets.txt; exit $$status
-	$(SIGNOFF) sim signoff/gigso.toml powerdown --corner ff_hot --out build/signoff/step_pd > $(CHECKS)/step_pd.txt
+	$(SIGNOFF) sim signoff/gigso.toml offsets --corner tt --out build/signoff/step_full > $(CHECKS)/step_full.txt & \
+	GIGSO_STEP_PS=20 $(SIGNOFF) sim signoff/gigso.toml offsets --corner tt --out build/signoff/step_half > $(CHECKS)/step_half.txt & \
+	$(SIGNOFF) sim signoff/gigso.toml powerdown --corner ff_hot --out build/signoff/step_pd > $(CHECKS)/step_pd_run.txt & \
+	wait
 	cd build/signoff/step_pd/spec/powerdown/ff_hot && sed 's/^\.csparam tstep=40p/.csparam tstep=20p/' run.sp > half.sp \
 		&& SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/step_pd/spice ngspice -b half.sp > half.log 2>&1
-	$(PYTHON) mk/compare_runs.py build/signoff/step_pd/spec/powerdown/ff_hot/run.log build/signoff/step_pd/spec/powerdown/ff_hot/half.log --names supply_na --bound 1 > $(CHECKS)/step_pd.txt; \
-		status=$$?; cat $(CHECKS)/step_pd.txt; exit $$status
+	($(call COMPARE,build/signoff/step_full/$(call OFFSETS_LOG,tt),build/signoff/step_half/$(call OFFSETS_LOG,tt),--bound 0.2,$(CHECKS)/step_offsets.txt)); \
+		offsets=$$?; \
+	($(call COMPARE,build/signoff/step_pd/spec/powerdown/ff_hot/run.log,build/signoff/step_pd/spec/powerdown/ff_hot/half.log,--names supply_na --bound 1,$(CHECKS)/step_pd.txt)); \
+		test $$? = 0 -a $$offsets = 0
 
 # calibration at ss_cold with the oscillators high for 450 ps and for 350 ps
 release-check: rtl extract
 	@mkdir -p $(CHECKS)
-	$(SIGNOFF) sim signoff/gigso.toml offsets --corner ss_cold --out build/signoff/release_450 > $(CHECKS)/release_450.txt
-	GIGSO_HIGH_PS=350 $(SIGNOFF) sim signoff/gigso.toml offsets --corner ss_cold --out build/signoff/release_350 > $(CHECKS)/release_350.txt
-	$(PYTHON) mk/compare_runs.py build/signoff/release_450/$(call OFFSETS_LOG,ss_cold) build/signoff/release_350/$(call OFFSETS_LOG,ss_cold) --names 'count\d_ps' --bound 0.5 > $(CHECKS)/release.txt; \
-		status=$$?; cat $(CHECKS)/release.txt; exit $$status
+	$(SIGNOFF) sim signoff/gigso.toml offsets --corner ss_cold --out build/signoff/release_450 > $(CHECKS)/release_450.txt & \
+	GIGSO_HIGH_PS=350 $(SIGNOFF) sim signoff/gigso.toml offsets --corner ss_cold --out build/signoff/release_350 > $(CHECKS)/release_350.txt & \
+	wait
+	$(call COMPARE,build/signoff/release_450/$(call OFFSETS_LOG,ss_cold),build/signoff/release_350/$(call OFFSETS_LOG,ss_cold),--names 'count\d_ps' --bound 0.5,$(CHECKS)/release.txt)
+
+# bisection at tt with the normal-mode strobe moved about 50 ps each way
+# At tt a 4.1 fF load on the second delay node moves the strobe 50 ps later, and a
+# 0.42 um pfet beside that stage's pull-up 53 ps earlier, from 606 ps after the
+# later spine.
+STROBE_LATE := cshift both_d2 vssa 4.1f
+STROBE_EARLY := xfast2 both_d2 both_d1 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.25
+
+strobe-check: rtl extract
+	@mkdir -p $(CHECKS)
+	$(SIGNOFF) sim signoff/gigso.toml offsets --corner tt --out build/signoff/strobe_nominal > $(CHECKS)/strobe_nominal.txt & \
+	GIGSO_STROBE_EDIT='$(STROBE_LATE)' $(SIGNOFF) sim signoff/gigso.toml offsets --corner tt --out build/signoff/strobe_late > $(CHECKS)/strobe_late.txt & \
+	GIGSO_STROBE_EDIT='$(STROBE_EARLY)' $(SIGNOFF) sim signoff/gigso.toml offsets --corner tt --out build/signoff/strobe_early > $(CHECKS)/strobe_early.txt & \
+	wait
+	($(call COMPARE,build/signoff/strobe_nominal/$(call OFFSETS_LOG,tt),build/signoff/strobe_late/$(call OFFSETS_LOG,tt),--names 'bisect\d_ps' --bound 0.5,$(CHECKS)/strobe_late_offsets.txt)); \
+		late=$$?; \
+	($(call COMPARE,build/signoff/strobe_nominal/$(call OFFSETS_LOG,tt),build/signoff/strobe_early/$(call OFFSETS_LOG,tt),--names 'bisect\d_ps' --bound 0.5,$(CHECKS)/strobe_early_offsets.txt)); \
+		test $$? = 0 -a $$late = 0

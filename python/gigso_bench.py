@@ -37,9 +37,28 @@ def inline(path, netlist_text, seen=()):
     return lines
 
 
-def specialise(lines, codes=None, windows=None, step_ps=None, seeds_ps=None, high_ps=None, tap_skew=None):
+# Calibration windows and seeded search brackets by process. The slow
+# corner spreads the offsets most and counts them furthest from the
+# bisection, so it gets the widest window and bracket.
+class Span:
+    def __init__(self, dstart_ps, cycles, bracket_ps, halvings):
+        self.dstart_ps = dstart_ps
+        self.cycles = cycles
+        self.bracket_ps = bracket_ps
+        self.halvings = halvings
+
+
+SPANS = {"ss": Span(62, 32, 16, 7)}
+DEFAULT_SPAN = Span(50, 26, 8, 6)
+
+
+def span_for(process):
+    return SPANS.get(process, DEFAULT_SPAN)
+
+
+def specialise(lines, codes=None, windows=None, step_ps=None, seeds_ps=None, high_ps=None, tap_skew=None, span=None):
     """The deck's lines with its trim codes, window count, largest step, search seeds, oscillator high time,
-    tap-skew runs and counter path set for this run."""
+    tap-skew runs, window span and counter path set for this run."""
     settings = {}
     if codes is not None:
         settings[".param code0="] = ".param " + " ".join(f"code{k}={code}" for k, code in enumerate(codes))
@@ -49,11 +68,17 @@ def specialise(lines, codes=None, windows=None, step_ps=None, seeds_ps=None, hig
     if step_ps is not None:
         settings[".csparam tstep="] = f".csparam tstep={step_ps}p"
     if seeds_ps is not None:
-        settings[".csparam seeded="] = ".csparam seeded=1 " + " ".join(f"seed{k}={seed:.3f}p" for k, seed in enumerate(seeds_ps))
+        bracket = span or DEFAULT_SPAN
+        settings[".csparam seeded="] = (f".csparam seeded=1 bracket={bracket.bracket_ps}p seedsteps={bracket.halvings} "
+                                        + " ".join(f"seed{k}={seed:.3f}p" for k, seed in enumerate(seeds_ps)))
     if high_ps is not None:
         settings[".param thigh="] = f".param thigh={high_ps}p"
     if tap_skew is not None:
         settings[".csparam tapskew="] = f".csparam tapskew={int(tap_skew)}"
+    if span is not None and any(line.startswith(".param wlen=") for line in lines):
+        length = span.cycles + 5
+        settings[".param wlen="] = f".param wlen={length}n ncyc={span.cycles} dstart={span.dstart_ps}p"
+        settings[".csparam wlen="] = f".csparam wlen={length}n"
 
     found = set()
     out = []
@@ -67,6 +92,16 @@ def specialise(lines, codes=None, windows=None, step_ps=None, seeds_ps=None, hig
     if missing := [start for start in settings if start not in found]:
         raise BenchError(f"the deck has no line starting {missing[0]}")
     return out
+
+
+def edit_cell(netlist_text, cell, lines):
+    """The netlist with lines added at the end of one subcircuit."""
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b", netlist_text)
+    if not match:
+        raise BenchError(f"the netlist has no subcircuit {cell}")
+    body = match[0]
+    edited = body[:body.rfind("\n") + 1] + "".join(line.strip() + "\n" for line in lines) + body[body.rfind("\n") + 1:]
+    return netlist_text[:match.start()] + edited + netlist_text[match.end():]
 
 
 class Runner:
@@ -91,8 +126,14 @@ class Runner:
         # GIGSO_HIGH_PS the oscillators' high time in the windows (make release-check).
         step = os.environ.get("GIGSO_STEP_PS")
         high = os.environ.get("GIGSO_HIGH_PS") if bench == "windows.spice" else None
+        span = span_for(os.environ.get("SIGNOFF_PROCESS", ""))
         lines = specialise(inline(ROOT / "bench" / bench, self.netlist_text), codes, windows, step and float(step), seeds,
-                           high and float(high), tap_skew)
+                           high and float(high), tap_skew, span)
+
+        # GIGSO_STROBE_EDIT adds devices to the deck's copy of the strobe, which
+        # moves the normal-mode strobe for make strobe-check.
+        if edit := os.environ.get("GIGSO_STROBE_EDIT"):
+            lines = edit_cell("\n".join(lines), "gigso_strobe", edit.split(";")).split("\n")
         return [lines[0], f".include {self.header}", f".include {self.netlist}", *lines[1:]]
 
     def run(self, name, lines):

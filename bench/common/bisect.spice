@@ -2,8 +2,8 @@
 * Leaves each arbiter's bracket in const.low and const.high (seconds) and
 * const.found, after a coarse pass and nsteps halvings of the 12 ps bracket.
 * With seeded = 1 the coarse pass is left out and arbiter k starts from
-* seed<k> +/- 16 ps, its offset from the same run's counts. An offset that ends
-* on the edge of its seeded bracket is not found.
+* seed<k> +/- bracket, its offset from the same run's counts, for seedsteps
+* halvings. An offset that ends on the edge of its seeded bracket is not found.
 setplot const
 let low = vector(8)*0
 let high = vector(8)*0
@@ -13,16 +13,15 @@ let half = vdd_value/2
 if seeded = 1
   let k = 0
   while k < 8
-    let low[k] = seed$&k - 16p
-    let high[k] = seed$&k + 16p
+    let low[k] = seed$&k - bracket
+    let high[k] = seed$&k + bracket
     let found[k] = 1
     let k = k + 1
   end
 else
   * coarse pass
   * Arbiter k's bracket is the first slot that reads 1 and the slot below it.
-  alterparam fine=0
-  reset
+  alter vfine = 0
   let tstop = tev + nslot*per
   tran $&tstep $&tstop 0 $&tstep
   linearize v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
@@ -46,12 +45,11 @@ end
 repeat $nsteps
   let k = 0
   while k < 8
-    let middle = (low[k] + high[k])/2
-    alterparam e$&k = $&middle
+    let middle = (low[k] + high[k])/2/1p
+    alter vskew$&k = $&middle
     let k = k + 1
   end
-  alterparam fine=1
-  reset
+  alter vfine = 1
   let tstop = tev + 8*per
   tran $&tstep $&tstop 0 $&tstep
   linearize v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
@@ -72,7 +70,7 @@ end
 if seeded = 1
   let k = 0
   while k < 8
-    if (low[k] = seed$&k - 8p) | (high[k] = seed$&k + 8p)
+    if (low[k] = seed$&k - bracket) | (high[k] = seed$&k + bracket)
       let found[k] = 0
     end
     let k = k + 1
