@@ -43,10 +43,10 @@ xep1 e1 cal vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.18 as=0.2436 ad=0.2
 xep2 enable armed_n e1 vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
 * strobe delay
-* Four slow inverters move the strobe to about 0.5 ns after the later spine at tt,
-* close to the instant at which SCLK samples in calibration. Sampled earlier, an
-* arbiter within a few ps of its offset is still resolving and the two modes see
-* different thresholds.
+* Four slow inverters and a gate load on the second put the strobe about 0.6 ns
+* after the later spine at tt (1.05 ns at ss_cold). With the strobe at 0.45 ns an
+* arbiter within about 2 ps of its offset was still resolving, and a strobe 56 ps
+* earlier moved every threshold by 1 to 2 ps.
 xdn1 both_d1 both vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xdp1 both_d1 both vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.2 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xdn2 both_d2 both_d1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -55,6 +55,7 @@ xdn3 both_d3 both_d2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 as=0.1218 ad
 xdp3 both_d3 both_d2 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.2 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xdn4 both_late both_d3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xdp4 both_late both_d3 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.2 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xdc2 vssa both_d2 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * fire gate
 xfn1 fire_n both_late f1 vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58

@@ -1,0 +1,55 @@
+#!/usr/bin/env python3
+"""Sigmas of the core bench's offsets over the mismatch samples of one signoff run."""
+
+import argparse
+import re
+import statistics
+import sys
+from pathlib import Path
+
+FIGURES = [f"bisect{k}" for k in range(8)] + ["ref1_ps", "ref2_ps", "ref_zero_ps"]
+FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$", re.M | re.I)
+
+
+def fail(message):
+    print(f"mismatch: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def read_sample(log):
+    if not log.exists():
+        fail(f"no log {log}")
+    found = {name: value for name, value in FIGURE.findall(log.read_text(errors="replace"))}
+    values = {}
+    for name in FIGURES:
+        try:
+            values[name] = float(found[name])
+        except (KeyError, ValueError):
+            fail(f"{log}: no number for {name}")
+    return values
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("run", type=Path, help="the --out folder of signoff sim")
+    parser.add_argument("--samples", type=int, default=30)
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args()
+
+    folders = sorted((args.run / "spec/core").glob(f"{args.corner}_sample_*"))
+    if len(folders) != args.samples:
+        fail(f"{len(folders)} sample folders in {args.run}, expected {args.samples}")
+    samples = [read_sample(folder / "run.log") for folder in folders]
+
+    print(f"{'figure':12} {'mean':>8} {'sigma':>7}")
+    sigmas = {}
+    for name in FIGURES:
+        values = [sample[name] for sample in samples]
+        sigmas[name] = statistics.stdev(values)
+        print(f"{name:12} {statistics.mean(values):8.3f} {sigmas[name]:7.3f}")
+
+    print(f"ref_zero_sigma_ps = {sigmas['ref_zero_ps']:.3f}")
+
+
+if __name__ == "__main__":
+    main()
