@@ -11,6 +11,8 @@ include mk/rtl.mk
 include mk/layout.mk
 include mk/crossings.mk
 include mk/checks.mk
+include mk/sweeps.mk
+include mk/mismatch.mk
 
 # unit tests of the measurement and bench code
 pytest:

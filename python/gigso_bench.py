@@ -80,10 +80,15 @@ def specialise(lines, codes=None, windows=None, step_ps=None, seeds_ps=None, hig
         settings[".param wlen="] = f".param wlen={length}n ncyc={span.cycles} dstart={span.dstart_ps}p"
         settings[".csparam wlen="] = f".csparam wlen={length}n"
 
+    lines = [line.replace("$ROOT/build/cosim/gigso_count8.vvp", "./counters.vvp") for line in lines]
+    return replace_lines(lines, settings)
+
+
+def replace_lines(lines, settings):
+    """The lines with each one that starts with a key of settings replaced by its value; every key must be found."""
     found = set()
     out = []
     for line in lines:
-        line = line.replace("$ROOT/build/cosim/gigso_count8.vvp", "./counters.vvp")
         for start, replacement in settings.items():
             if line.startswith(start):
                 line = replacement

@@ -40,15 +40,38 @@ module gigso_count8 (
     wire counter_rst_n = (boot == 2'd0) ? rst_n : (boot == 2'd1);
 
     logic signed [11:0] running [8];
+    logic signed [11:0] count [8];
+    logic signed [11:0] spacing [8];
+    wire [7:0] done, reversed, overflow;
 
     for (genvar k = 0; k < 8; k++) begin : g_count
         gigso_count counter (
             .valid(valid), .rst_n(counter_rst_n), .restart(restart),
             .arbiter_in(code[k]), .ref_in(ref_bit),
-            .count(), .spacing(), .done(), .reversed(), .overflow(),
+            .count(count[k]), .spacing(spacing[k]), .done(done[k]),
+            .reversed(reversed[k]), .overflow(overflow[k]),
             .running_count(running[k]), .seen(seen_flag[k]), .sweeping()
         );
     end
+
+    // samples and sweeps ended since the last restart
+    // done can't rise on a restart edge, because the counters clear it there.
+    integer samples = 0;
+    integer ended [8];
+
+    initial for (int k = 0; k < 8; k++) ended[k] = 0;
+
+    for (genvar k = 0; k < 8; k++) begin : g_ended
+        always @(posedge done[k]) ended[k] = ended[k] + 1;
+    end
+
+    always @(posedge valid or negedge counter_rst_n)
+        if (!counter_rst_n || restart) begin
+            samples = 0;
+            for (int k = 0; k < 8; k++) ended[k] = 0;
+        end else begin
+            samples = samples + 1;
+        end
 
     // window report
     // ngspice ends its progress lines with a bare carriage return, so we start
@@ -61,6 +84,16 @@ module gigso_count8 (
             $display("w%0d_count%0d = %0d", window, k, running[k]);
             $display("w%0d_seen%0d = %0d", window, k, seen_flag[k]);
         end
+
+        // the last full sweep, for the sweep bench
+        for (int k = 0; k < 8; k++) begin
+            $display("w%0d_sweeps%0d = %0d", window, k, ended[k]);
+            $display("w%0d_sweep_count%0d = %0d", window, k, count[k]);
+            $display("w%0d_sweep_spacing%0d = %0d", window, k, spacing[k]);
+            $display("w%0d_sweep_reversed%0d = %0d", window, k, reversed[k]);
+            $display("w%0d_sweep_overflow%0d = %0d", window, k, overflow[k]);
+        end
+        $display("w%0d_samples = %0d", window, samples);
         $fflush();
         window = window + 1;
     end
