@@ -76,10 +76,11 @@ First review
    * - R7
      - Calibration observes the arbiters earlier than normal mode does.
      - eats the cal_error margin
-     - The normal-mode strobe fires 0.45 ns after the later spine edge at tt
-       and the calibration read comes 0.41 ns after it. Since the repairs of
-       D1 to D3 both modes read decided arbiters (a first cut at 0.28 ns read
-       every offset 6 ps high).
+     - The normal-mode strobe fires 0.61 ns after the later spine edge at tt
+       and the calibration read comes about 0.45 ns after it. Since the
+       repairs of D1 to D3 both modes read decided arbiters (a first cut at
+       0.28 ns read every offset 6 ps high), and the normal-mode threshold no
+       longer depends on the strobe instant (D2).
      - cal_error at every corner compares the two modes.
    * - R8
      - The power-down budget used leakage figures that were too low.
@@ -222,9 +223,15 @@ last column, all of them kept in this project as make targets or benches.
        from the bisection by up to 8.6 ps (CI run of commit 1f83110), so
        cal_error at ss_cold stands in ``signoff/pending`` (see
        ``doc/failures.md``).
-       ``make release-check`` (oscillators high 350 ps against 450 ps) was not
-       run; at ss_cold the spines would then fall before the read. The
-       bisection with the normal-mode strobe moved by 50 ps has no target.
+       ``make release-check`` (benches of commit e7becec, strobe of
+       a6701b8, reference pair as drawn) fails: with the oscillators high
+       350 ps at ss_cold no window counts every arbiter, because the spines
+       fall before the read, while at 450 ps cal_error there is 10.4 ps.
+       ``make strobe-check`` (same tree) moves the normal-mode strobe by
+       +50 and -53 ps at tt and no bisection offset by more than 0.25 ps,
+       one bisection step, against 0.5 ps allowed. With the strobe at
+       0.45 ns the same check had moved them by up to 2.0 ps, which the
+       strobe's 0.6 ns mends (``doc/failures.md``).
    * - D3
      - The samplers' 0.2 V bias toward 0 raised every normal-mode threshold
        but cancelled from the counts.
@@ -249,12 +256,18 @@ last column, all of them kept in this project as make targets or benches.
      - REF1 and REF2 are separate devices, so their random offsets enter
        every count offset as (o1 - o2) / 2.
      - blocks model_rms
-     - The pair was sized from mismatch runs of the extracted core.
-     - ``signoff sim signoff/gigso_core.toml core --samples 30`` at tt: the
-       sigma of the pair's average was 0.73 ps at three times the unit widths
-       and 0.71 ps at six times, against 0.5 ps aimed. Not met: the sigma did
-       not fall with area, and the device that carries it is not found yet.
-       The trees' random skew at the core's feed has no new run.
+     - The pair was sized from mismatch runs of the extracted core (9 um
+       input nfets, 18 um input pfets, 24 um cross-coupled pfets). The
+       extraction passes mult = N with every device merged from N fingers,
+       because the kit scales the mismatch by the area of one finger, and
+       without it the pair's 4- to 6-finger devices simulated with the
+       mismatch of a single finger, so the sigma had not fallen with area.
+     - ``make ref-mismatch`` (30 samples at tt, extracted core): 0.71 and
+       0.78 ps sigma for REF1 and REF2 and 0.51 ps for their average,
+       against 0.5 ps. Not met by 0.01 ps. A pair 1.5 times wider gave
+       0.39 ps but stopped A7 from being counted at ss_cold; widening only
+       its cross-coupled devices gave 0.67 ps. The trees' random skew at the
+       core's feed has no new run.
    * - D6
      - Trim from two windows at one phase put codes one off, and the code-4
        offsets sat above the grid, so the trim reached further up than down.
@@ -283,13 +296,17 @@ last column, all of them kept in this project as make targets or benches.
        against 20 and 5 ps on the core bench), 3 ns event slots, searches
        seeded from the same run's counts, two windows before and after trim,
        a merged extraction of the drawn core, and a hundredfold step in the
-       power-down transient.
-     - Not met yet. ``make step-check`` (commit b7fb7ba) moved the count
-       offsets by nothing and the power-down current by 0.1 nA at half the
-       step, but a bisection offset by 0.75 ps, against 0.2 ps allowed.
-       The CI run of commit 1895a2a took 181 CPU minutes and
-       33.4 minutes on 8 cores with every bench complete, against 110 aimed
-       for; the trim bench takes about 120 of them (README).
+       power-down transient. Since commit e7becec also device bypass, search
+       skews set by alter with no netlist expansion between halvings, seeded
+       brackets of +/-8 ps (six halvings) outside ss, and windows of 26
+       cycles outside ss.
+     - Not met yet. ``make step-check`` (benches of commit e7becec, strobe of
+       a6701b8, reference pair as drawn) moved the power-down current
+       by 0.18 nA, the bisection offsets by at most one bisection step
+       (0.25 ps) and one count offset by one cycle of one window (1 ps, A3),
+       against 0.2 ps allowed, a bound below the resolution of either
+       figure. With the strobe at 0.45 ns it had moved A3 and A4 by 0.75 ps.
+       CI time: see the README (CI run of the closing commit).
    * - D9
      - The extracted core's offsets were 1.5 times the schematic's (A0 at
        -50 ps against -33 ps), because the drawn cells add 14 to 17 fF of

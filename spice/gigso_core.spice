@@ -20,11 +20,12 @@ xa7 p s yb7 ya7 vdda trim21 trim22 trim23 vdda vssa gigso_arbiter wa=4.6 wb=1.91
 * reference pair
 * REF2 takes STOP on its A input. Both are symmetric, held at the mid trim
 * code and switched off outside CAL by their footers, which are outside the
-* edge path. The random zero of the pair's average is 0.39 ps sigma at these
-* widths (30 mismatch samples of the extracted core at tt) and was 0.51 ps at
-* two thirds of them.
-xr1 s p ya_r1 yb_r1 cal vssa vssa vdda vdda vssa gigso_arbiter wa=13.5 wb=13.5 wpa=27 wpb=27 wq=36 wx=22.5 wf=90 wt=9 wd=36 wfp=13.5 wfn=2.25
-xr2 p s ya_r2 yb_r2 cal vssa vssa vdda vdda vssa gigso_arbiter wa=13.5 wb=13.5 wpa=27 wpb=27 wq=36 wx=22.5 wf=90 wt=9 wd=36 wfp=13.5 wfn=2.25
+* edge path. The random zero of the pair's average is 0.51 ps sigma (30
+* mismatch samples of the extracted core at tt). Half as wide again it was
+* 0.39 ps, but the wider inputs slowed the spines so much that A7 no longer
+* decided for START by the calibration read at ss_cold.
+xr1 s p ya_r1 yb_r1 cal vssa vssa vdda vdda vssa gigso_arbiter wa=9 wb=9 wpa=18 wpb=18 wq=24 wx=15 wf=60 wt=6 wd=24 wfp=9 wfn=1.5
+xr2 p s ya_r2 yb_r2 cal vssa vssa vdda vdda vssa gigso_arbiter wa=9 wb=9 wpa=18 wpb=18 wq=24 wx=15 wf=60 wt=6 wd=24 wfp=9 wfn=1.5
 
 * end dummies
 * Inputs and footer at ground, so both mutex nodes idle high and draw nothing.

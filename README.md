@@ -51,13 +51,13 @@ The arbiter's regeneration time constant comes from its block bench (`bench/bloc
 | Time constant (ps) | 36 | 52 | 35 | 51 | 27 | 42 | 33 |
 | Metastable level (V) | 0.91 | 0.80 | 0.98 | 0.83 | | | |
 
-A mismatch run of the drawn core (`signoff sim signoff/gigso_core.toml core --corner tt --samples 30`, extracted, 30 fixed seeds, commit edc612d) gives these sigmas for the offsets bisected on the core alone:
+`make ref-mismatch` runs the core bench on the extracted core at tt over 30 mismatch samples (`signoff/gigso_core_mismatch.toml`, seeds 1 to 30), and its row fails when the sigma of the reference pair's average is above 0.5 ps. Magic merges the fingers of a device into one instance with M = N, and the kit scales each instance's random threshold by 1/sqrt(W L mult) with W the width of one finger, so the extraction passes mult = N as well (`layout/gigso_ports.py`). Without it every device drawn in several fingers simulated with the mismatch of a single finger, which is why earlier runs saw no gain from a wider pair. The sigmas (ps) of the offsets bisected on the core alone, with the pair at 9 um input nfets, 18 um input pfets and 24 um cross-coupled pfets (sources of commit db39992, the reference pair as drawn now):
 
 | Offset | A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7 | REF1 | REF2 | (REF1 + REF2) / 2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| Sigma (ps) | 1.50 | 1.52 | 1.48 | 1.68 | 1.39 | 1.37 | 2.44 | 2.33 | 1.36 | 1.11 | 0.71 |
+| Sigma (ps) | 1.58 | 1.55 | 1.44 | 1.34 | 1.16 | 1.61 | 1.39 | 2.08 | 0.71 | 0.78 | 0.51 |
 
-The average of the reference pair, the zero of every calibrated offset, is at 0.71 ps sigma against the 0.5 ps aimed for. The same run with the pair at three times the unit widths gave 0.73 ps, so the larger pair did not help, and the cause is still open.
+The pair's average is at 0.51 ps sigma, 0.01 ps over the 0.5 ps aimed for, which a 30-sample sigma cannot tell apart (about 13 % uncertainty). Two wider pairs were tried. With every width 1.5 times larger the average came to 0.39 ps (sources of commit a6701b8), but the wider inputs loaded the spines so much that A7 no longer read 1 in any calibration window at ss_cold. With only the cross-coupled devices and footers 1.5 times wider it came to 0.67 ps (the same run on a copy of commit 072a66a with those widths, not committed), so the input devices carry most of the mismatch. The pair keeps its widths.
 
 ## Views
 
@@ -181,13 +181,20 @@ The project needs the `signoff` command of this machine, which judges every figu
 | `make test` | unit tests, the counting-logic testbench, the core layout and its extraction, then `signoff run` on `signoff/gigso_core.toml` and `signoff/gigso.toml` | see CI below |
 | `make layout`, `make extract` | draws the core (GDS in `build/layout/`) and extracts it for simulation (`build/extract/`) | 25 s |
 | `make calibrate` | offsets bench at tt: bisection offsets, count offsets and their differences, then the trim table written by `python/gigso_trim.py` from the counts | about 11 min |
-| `make crossings` | block benches, the core and the function bench at the corner crossings (`doc/crossings.md`) | about 5 min on 4 cores (16 CPU min) |
-| `make step-check` | offsets bench at tt and power-down bench at ff_hot at the benches' step and at half of it, with their differences | about 40 min |
-| `make release-check` | offsets bench at ss_cold with the oscillators high for 450 and for 350 ps, with the change of the count offsets | not run yet |
+| `make crossings` | block benches, the core and the function bench at the corner crossings (`doc/crossings.md`) | about 8 min on 4 cores (21 CPU min) |
+| `make ref-mismatch` | core bench on the extracted core at tt over 30 mismatch samples, with the sigma of every offset and of the reference pair's average, whose row asks for 0.5 ps or less | about 10 min on 4 cores (34 CPU min) |
+| `make step-check` | offsets bench at tt and power-down bench at ff_hot at the benches' step and at half of it, with their differences (bound 0.2 ps and 1 nA) | about 12 min on 3 cores (23 CPU min) |
+| `make strobe-check` | offsets bench at tt with the normal-mode strobe as drawn, 50 ps later and 53 ps earlier, with the change of the bisection offsets (bound 0.5 ps) | about 13 min on 3 cores (31 CPU min) |
+| `make release-check` | offsets bench at ss_cold with the oscillators high for 450 and for 350 ps, with the change of the count offsets (bound 0.5 ps) | about 14 min on 2 cores (22 CPU min) |
+| `make sweeps` | one full sweep (Q = 249, M = 1) of every arbiter against REF1 and against REF2 on the whole macro at tt, with the oscillators as specified and swapped, written to `tests/cases/sweep_tt.txt` and `tests/cases/sweep_tt_swapped.txt` and read by `python/gigso_trim.py` | about 28 min on 2 cores (52 CPU min) |
 | `python3 python/gigso_trim.py trim counts.txt --out trim.txt` | offsets and trim table of a tester count file | under 1 s |
 
 `.ci/run` installs what the checks use and runs `make test`.
 
-`make step-check` was run once on commit b7fb7ba (extracted core). At 20 ps against 40 ps the count offsets at tt did not move and the power-down current at ff_hot moved by 0.1 nA (10.53 and 10.42 nA), but the bisection offsets moved by up to 0.75 ps (A4, 5.13 and 4.38 ps; the others by 0.25 ps or less), against 0.2 ps allowed. The 40 ps step therefore does not meet its own check yet for the bisection in normal mode.
+`make crossings` was run on commit c8bd7ff (extracted core, schematic blocks), before the strobe was delayed, and was not rerun after that change. Every core and function row was met, the smallest core step being 6.5 ps at ff_1v98_cold against 6 ps, and the sampler at ss_1v62_hot still misses its own check on a tie, as before (Corner crossings, section Failures seen).
+
+The three checks were run on the design as it stands (the benches of commit e7becec, the strobe of commit a6701b8 and the reference pair as drawn). `make strobe-check` passes: moving the strobe 50 ps later or 53 ps earlier moves no bisection offset by more than 0.25 ps, one bisection step. `make step-check` fails its 0.2 ps bound, which lies below the resolution of both figures: at 20 ps against 40 ps the bisection offsets moved by at most one step of 0.25 ps, one count offset (A3) by one cycle of one window (1 ps), and the power-down current by 0.18 nA (10.18 and 10.36 nA). `make release-check` fails: with the oscillators high for 350 ps at ss_cold no window counts every arbiter, because the spines fall before the read (cal_error at ss_cold is open, see Results).
+
+`make sweeps` was run once on the design of commit a6701b8 (extracted core, tt, runs `build/signoff/sweeps_tt` and `build/signoff/sweeps_tt_swapped`). The trim procedure rejects both count files, so a die with its oscillators connected as specified is rejected too. Its counts stand for offsets of -40, -28, -18, -6, 8, 20, 30 and 40 ps, but on the release race the reference pair reads 1 again 12 to 24 samples before the arbiters, so `gigso_count` flags all 16 sweeps reversed and the procedure stops at the first one (A0 against REF1). The swapped file is rejected on the same flag, and its spacings (-10 to +10 counts against a count of -7 on every arbiter) would meet the A0 to A7 rule as well. At M = 1 VALID can come after the next SCLK where the arbiters release, which lost up to 5 samples of a window.
 
 The CI run of commit 1895a2a on this machine's 8 cores took 33.4 minutes of wall time and 181 CPU minutes (10,861 s of user and system time, measured with `/usr/bin/time`), with every bench and both planted faults complete. The trim bench's eight samples take about 120 of them, because each sample runs four calibration windows of 32 cycles and a seeded search of seven halvings. That is over the 100 CPU minutes allowed, so CI does not yet fit a 2-core machine within its 120 minutes with the margin wanted.

@@ -51,7 +51,7 @@ The input pfets are the only pull-up of a mutex node that has just won. In calib
 
 ## Reference pair
 
-REF1 takes START on input A, REF2 takes STOP on input A, and both carry the mid-code load on both sides, so each is symmetric by construction. Counting against REF1 and against REF2 and averaging cancels the pair's systematic asymmetry. The random part enters as (o1 - o2) / 2. The pair is three times the unit widths (9 um input nfets, 24 um cross-coupled pfets). A 30-sample mismatch run of the extracted core gave 0.96 and 1.12 ps sigma for the two references and 0.73 ps for their average, against 0.5 ps aimed for, and the same run at six times the widths gave 0.71 ps, so the pair went back to three times, which costs less power. Both are switched off outside CAL by their footers, which are outside the edge path. In the layout REF2 is the mirror image of REF1, with identical taps on both inputs.
+REF1 takes START on input A, REF2 takes STOP on input A, and both carry the mid-code load on both sides, so each is symmetric by construction. Counting against REF1 and against REF2 and averaging cancels the pair's systematic asymmetry. The random part enters as (o1 - o2) / 2. Each reference has 9 um input nfets, 18 um input pfets and 24 um cross-coupled pfets, drawn in fingers of at most 4 um. A 30-sample mismatch run of the extracted core at tt (`make ref-mismatch`) gives 0.71 and 0.78 ps sigma for the two references and 0.51 ps for their average, against 0.5 ps. Earlier runs saw no gain from a wider pair, because the extracted netlist merged the fingers of each device (M = N) and the kit scaled the mismatch by the area of one finger; the extraction now passes mult = N as well. With every width of the pair 1.5 times larger the average came to 0.39 ps, but its inputs loaded the spines so much that A7 no longer decided for START by the calibration read at ss_cold. Widening only the cross-coupled devices and footers gave 0.67 ps, so the input devices carry most of the pair's mismatch. The pair stays as it was, and the 0.5 ps is missed by 0.01 ps. Both are switched off outside CAL by their footers, which are outside the edge path. In the layout REF2 is the mirror image of REF1, with identical taps on both inputs.
 
 ## Sampler, REF and VALID
 
@@ -63,7 +63,7 @@ VALID rises once all nine samplers have decided: each sampler's ready output goe
 
 ## Normal operation
 
-START and STOP rise within about 50 ps of each other and stay high for at least 2 ns. The trees deliver both edges to every arbiter. The self-timed strobe fires the samplers after the later spine edge through four slow inverters (0.45 ns at tt, 0.74 ns at ss_cold, 0.36 ns at ff_hot), each StrongARM reads its arbiter and the SR latch holds the bit. The reference pair is unpowered and REF reads 0.
+START and STOP rise within about 50 ps of each other and stay high for at least 2 ns. The trees deliver both edges to every arbiter. The self-timed strobe fires the samplers after the later spine edge through four slow inverters, the second of them loaded by a 2 um x 1 um gate (0.61 ns at tt, 1.05 ns at ss_cold, 0.45 ns at ff_hot, one event on the whole circuit with the extracted core), each StrongARM reads its arbiter and the SR latch holds the bit. At 0.45 ns at tt an arbiter within about 2 ps of its offset was still resolving, and a strobe 56 ps earlier moved every bisection offset by 1 to 2 ps (`make strobe-check`), so the strobe now waits until the threshold no longer depends on it. The reference pair is unpowered and REF reads 0.
 
 ## Calibration
 
@@ -71,11 +71,11 @@ The tester drives START from oscA (T_A = 1 ns) and STOP from oscB (T_B = 996 ps)
 
 In calibration the samplers fire on SCLK = oscA / M (M = 7 in silicon, M = 1 in the transistor benches). The tester places SCLK 360 ps after oscA at the pins. The read must come after the arbiters have decided and before the earlier spine falls, which at ss_cold leaves little room: the drawn arbiters need about 0.45 ns after the later spine edge to decide an input 10 ps from their offset, and the trees hold the spines high about 0.55 ns for oscillators high 0.45 ns, less |d| for the earlier one. At ss_cold the read comes 0.44 to 0.49 ns after the later spine edge (probe of a window on the extracted core, SCLK 350 ps after oscA). A mutex node that has just won must be back at the rail by the next race, 0.45 ns after the release at ss_cold, which sets the 6 um input pfets.
 
-At tt and ff_hot the count offsets agree with the bisection within 1.9 ps (CI run of commit 1f83110). At ss_cold they do not yet. The graded arbiters are still settling at the read, while the normal-mode strobe reads them 0.74 ns after the later edge, so their count offsets differ from the bisection by up to 8.6 ps, and by how much and in which direction changed with small changes of the bench (the restart race moved A7 from 2.4 ps below its bisection to 8.6 ps above). cal_error at ss_cold is open (`doc/failures.md`).
+At tt and ff_hot the count offsets agree with the bisection within 1.9 ps (CI run of commit 1f83110). At ss_cold they do not yet. The graded arbiters are still settling at the read, while the normal-mode strobe reads them 1.05 ns after the later edge, so their count offsets differ from the bisection by up to 8.6 ps, and by how much and in which direction changed with small changes of the bench (the restart race moved A7 from 2.4 ps below its bisection to 8.6 ps above). cal_error at ss_cold is open (`doc/failures.md`).
 
 gigso_count (rtl/gigso_count.sv) holds one signed 12-bit counter, clocked by VALID. After reset, or a step to another arbiter or REFSEL, a sweep opens at the first sample in which REF and the selected arbiter both read 1 and lasts exactly Q samples. It records the 0-to-1 spacing too and flags reversed sweeps. The Python procedure (python/gigso_trim.py) averages the counts into offsets and writes the trim table, code_k = 4 + round((target_k - t_k) / step), with the target a grid of one gain and one shift fitted to the eight offsets.
 
-The transistor benches use M = 1 and four windows of 32 cycles that open at d = +62 ps (both outputs 1): REF1 at start phases 0 and 2 ps, REF2 at 1 and 3 ps. Eight copies of gigso_count, one per arbiter, count in one d_cosim instance.
+The transistor benches use M = 1 and four windows: REF1 at start phases 0 and 2 ps, REF2 at 1 and 3 ps. At the slow corner, where the offsets spread widest, each window opens at d = +62 ps and runs 32 cycles; elsewhere it opens at +50 ps and runs 26 cycles, so it ends as far below zero as it started above. Every arbiter must read 1 at the start of a window and 0 at its end, or the bench fails. Eight copies of gigso_count, one per arbiter, count in one d_cosim instance. The bisection that follows starts from the same run's counts, +/-16 ps at the slow corner and +/-8 ps elsewhere, and halves down to 0.25 ps, with one normal-mode event (both pins high 2.05 ns) every 3 ns.
 
 ## Budgets
 
@@ -84,7 +84,7 @@ The transistor benches use M = 1 and four windows of 32 cycles that open at d = 
 | Offset step, untrimmed | 9 ps | 6.5 ps or more | 8 ps or more | 6 to 18 ps, stretch 8 ps fast |
 | Regeneration time constant | 36 ps | 52 ps | 35 ps | 50 ps aimed at ss_cold |
 | Trim step, range | 2.2 to 2.35 ps a code, about -7 to +9 ps from code 4 (A0 to A3 down with the code, A4 to A7 up) | | | covers 3 sigma of mismatch (1.1 to 2.0 ps sigma per arbiter, extracted) |
-| Reference pair average, mismatch sigma | 0.5 ps aimed, 0.73 ps measured (extracted, 30 samples) | | | |
+| Reference pair average, mismatch sigma | 0.51 ps (extracted, 30 samples, `make ref-mismatch`) | | | 0.5 ps |
 | Tree skew at the core feed | under 0.01 ps systematic (offsets bench, extracted, mirrored core), 0.3 ps sigma | same | same | |
 | Calibration error in the benches (four windows) | quantisation 1.5 worst case (0.5 sigma), mode difference 0.2, tree skew 0.5, pair zero 0.2, margin 0.1 | same | same | 5 ps, 2.5 ps aimed extracted |
 | Calibration error of the model (256 sweeps, phase steps of T_D / 4) | quantisation 0.3, pair 0.5, tree skew 0.3, noise 0.1 ps RMS, total 0.7 ps | | | 2 ps RMS |

@@ -1,6 +1,6 @@
 # Corner crossings
 
-GIGSO is signed off at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C). Those corners pair slow devices with a low and cold supply and fast devices with a high and hot one. The ranges also allow the crossings, where temperature and supply work against the process, and we run them once by hand before the corners count as closed. These runs are outside CI. `make crossings` repeats all of them in about 12 minutes on 4 cores and fails when a run cannot run or a figure is missing. A block that runs and misses its own checks is recorded in the tables below.
+GIGSO is signed off at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C). Those corners pair slow devices with a low and cold supply and fast devices with a high and hot one. The ranges also allow the crossings, where temperature and supply work against the process, and we run them once by hand before the corners count as closed. These runs are outside CI. `make crossings` repeats all of them in about 8 minutes on 4 cores (21 CPU minutes on commit c8bd7ff) and fails when a run cannot run or a figure is missing. A block that runs and misses its own checks is recorded in the tables below.
 
 | crossing | devices | VDDA | temperature | wiring (core) |
 |---|---|---|---|---|
@@ -23,7 +23,7 @@ Each block bench in `bench/blocks/` is copied to `build/crossings/BENCH.CROSSING
 | refmux_tb | every edge through the selected mux within 100 ps, unselected rails and parking move no output by more than 10 %, parked ra low and rb high |
 | strobe_tb | no strobe in power-down, at the PD release or after CAL, one strobe per conversion and per SCLK cycle, eight VALID edges, every delay found, taps within 1 ps |
 
-Each row was made by `python3 mk/crossings.py block BENCH:CROSSING` (all of them by `make crossings`), with the schematics of commit 7a99341.
+Each row was made by `python3 mk/crossings.py block BENCH:CROSSING` (all of them by one `make crossings` run), with the schematics of commit c8bd7ff. Against the previous run (commit 7a99341) only the reference mux moved, because its pass devices are 2 um wide since commit 4a8a77f.
 
 ### gigso_arbiter (arbiter_tb)
 
@@ -59,11 +59,11 @@ Each row was made by `python3 mk/crossings.py block BENCH:CROSSING` (all of them
 
 | crossing | slowest edge (ps) | REF1 to REF2 skew (ps) | lowest held output (V) | parked ra max (V) | parked rb min (V) | idle current (nA) | failed checks | works |
 |---|---|---|---|---|---|---|---|---|
-| tt | 29.9 | 0.000 | 1.797 | 0.000 | 1.80 | 5.12 | 0 | yes |
-| ss_1v62_hot | 41.6 | 0.001 | 1.615 | 0.000 | 1.62 | 7.02 | 0 | yes |
-| ff_1v98_cold | 22.3 | 0.000 | 1.977 | 0.000 | 1.98 | 3.61 | 0 | yes |
-| ff_1v62_hot | 29.0 | 0.000 | 1.617 | 0.000 | 1.62 | 8.00 | 0 | yes |
-| ss_1v98_cold | 30.3 | 0.000 | 1.976 | 0.000 | 1.98 | 4.67 | 0 | yes |
+| tt | 22.2 | 0.001 | 1.787 | 0.001 | 1.80 | 5.15 | 0 | yes |
+| ss_1v62_hot | 28.9 | 0.002 | 1.607 | 0.001 | 1.62 | 7.07 | 0 | yes |
+| ff_1v98_cold | 17.1 | 0.000 | 1.968 | 0.001 | 1.98 | 3.62 | 0 | yes |
+| ff_1v62_hot | 22.8 | 0.001 | 1.607 | 0.001 | 1.62 | 8.02 | 0 | yes |
+| ss_1v98_cold | 21.6 | 0.001 | 1.968 | 0.001 | 1.98 | 4.69 | 0 | yes |
 
 ### gigso_strobe with gigso_ready (strobe_tb)
 
@@ -77,20 +77,20 @@ Each row was made by `python3 mk/crossings.py block BENCH:CROSSING` (all of them
 
 ## Drawn core (extracted)
 
-The core bench (`bench/core.spice`, the core alone driven through 150 Ohm) runs on the extracted netlist at each crossing from `mk/crossings.toml`. Its row `crossing_core_step_min` asks for a smallest step of at least 6 ps. Each row was made by `make crossings` on the layout of commit 7a99341 (265.65 x 50.53 um), extracted by `make extract`. The core has changed since (commit 4a8a77f: 6 um input pfets and A4 to A7 drawn as mirror images of A3 to A0), and `make crossings` was not rerun on it.
+The core bench (`bench/core.spice`, the core alone driven through 150 Ohm) runs on the extracted netlist at each crossing from `mk/crossings.toml`. Its row `crossing_core_step_min` asks for a smallest step of at least 6 ps. Each row was made by `make crossings` on commit c8bd7ff, with the layout last changed in commit 4a8a77f (6 um input pfets, A4 to A7 drawn as mirror images of A3 to A0, 277.88 x 50.46 um) and extracted by `make extract`.
 
 | crossing | A0 (ps) | A7 (ps) | reference zero (ps) | smallest step (ps) | largest step (ps) | works |
 |---|---|---|---|---|---|---|
-| ss_1v62_hot | -38.7 | 34.9 | 0.19 | 9.13 | 12.8 | yes |
-| ff_1v98_cold | -24.7 | 23.8 | 0.19 | 5.88 | 8.25 | no |
-| ff_1v62_hot | -32.4 | 30.1 | 0.25 | 6.88 | 10.9 | yes |
-| ss_1v98_cold | -27.4 | 24.6 | 0.25 | 6.63 | 8.5 | yes |
+| ss_1v62_hot | -44.8 | 44.9 | 0.00 | 10.9 | 14.0 | yes |
+| ff_1v98_cold | -28.9 | 28.8 | 0.00 | 6.5 | 10.4 | yes |
+| ff_1v62_hot | -38.1 | 37.4 | 0.06 | 8.13 | 12.6 | yes |
+| ss_1v98_cold | -32.1 | 32.1 | 0.00 | 8.38 | 9.75 | yes |
 
-At ff_1v98_cold the offsets shrink to -24.7 to +23.8 ps and the smallest step falls to 5.88 ps, below the 6 ps of the row. The sign-off corners give 7.63, 6.13 and 7.13 ps at tt, ss_cold and ff_hot, so the grading has no margin left at the fast cold crossing.
+Every crossing meets the row. The fast cold crossing is still the tightest: the offsets shrink to -28.9 to +28.8 ps there and the smallest step, between A1 and A2, is 6.5 ps, 0.5 ps above the row (A5 to A6 is 6.75 ps). The previous layout (commit 7a99341) gave 5.88 ps there. The sign-off corners give 8.75, 8.5 and 7.88 ps at tt, ss_cold and ff_hot (CI run of commit 1f83110, same layout). Because the mirrored core is symmetric, the reference zero stays within one bisection step (0.06 ps) of 0 at every crossing.
 
 ## Whole circuit (schematic blocks, extracted core)
 
-The function bench (`bench/function.spice`, 17 skews from -64 to +64 ps and a PD release with both pins high) runs at the two worst crossings, with the row `crossing_function` asking for no code errors. On the slow side ss_1v62_hot is clearly worse than ss_1v98_cold: every block is slower there and the arbiter regenerates with tau 51 ps against 33 ps. On the fast side ff_1v62_hot was chosen over ff_1v98_cold. At ff_1v98_cold every block is simply faster, while at ff_1v62_hot the arbiter needs 59 % of the strobe delay to resolve a 1 ps input (297 of 503 ps, against 45 % at ff_1v98_cold and 53 % at tt), leakage is highest (strobe 0.38 nA, reference mux 8.0 nA) and the parked REF output glitches to 0.28 V. Each row was made by `make crossings` on commit 7a99341.
+The function bench (`bench/function.spice`, 17 skews from -64 to +64 ps and a PD release with both pins high) runs at the two worst crossings, with the row `crossing_function` asking for no code errors. On the slow side ss_1v62_hot is clearly worse than ss_1v98_cold: every block is slower there and the arbiter regenerates with tau 51 ps against 33 ps. On the fast side ff_1v62_hot was chosen over ff_1v98_cold. At ff_1v98_cold every block is simply faster, while at ff_1v62_hot the arbiter needs 59 % of the strobe delay to resolve a 1 ps input (297 of 503 ps, against 45 % at ff_1v98_cold and 53 % at tt), leakage is highest (strobe 0.38 nA, reference mux 8.0 nA) and the parked REF output glitches to 0.28 V. Each row was made by `make crossings` on commit c8bd7ff, with the core extracted as above.
 
 | crossing | code errors | works |
 |---|---|---|
@@ -99,8 +99,8 @@ The function bench (`bench/function.spice`, 17 skews from -64 to +64 ps and a PD
 
 ## Failures seen
 
-- **Smallest step at ff_1v98_cold.** The core's smallest step is 5.88 ps there, below the 6 ps row.
 - **Sampler decides a tie late at 1.62 V.** With both rails low, as an undecided arbiter leaves them, the sampler at ss_1v62_hot still has q at 0.68 V at the end of the 0.5 ns strobe (`build/crossings/sampler_tb.ss_1v62_hot.log`, `part_end4_v`). In an earlier run q fell through half supply about 0.45 ns after the clock edge and reached 0.09 V only at 0.6 ns, after the strobe had ended, with rdy rising at the same time. The latch still ends at 0. A reset bleeder of 0.7 um mends this but moves the calibration thresholds (`doc/failures.md`), so the sampler keeps 0.5 um.
+- The run on the layout of commit 7a99341 found the core's smallest step at ff_1v98_cold at 5.88 ps, below the 6 ps row. The mirrored layout gives 6.5 ps.
 - An earlier run on the layout of commit 2b99cb9 (594 x 27 um, the first grading) found the conversion range wider than ±64 ps at ss_1v62_hot, with two code errors; the current grading and layout no longer do.
 
 Not failures, but worth a look: at ff_1v62_hot the parked REF sampler's q rises to 0.28 V (17 % of VDDA) while it decides, against 0.07 V at tt, and at ff_1v98_cold, ff_1v62_hot and ss_1v98_cold rdy rises before q reaches 90 % (still after q passes 50 %).

@@ -60,14 +60,24 @@ Two other repairs were tried first and dropped. A series pfet pair that shorts t
 
 At ss_cold the drawn arbiters need about 0.45 ns after the later spine edge to decide an input 10 ps from their offset, and the trees hold the spines high about 0.55 ns when the oscillators are high for 0.45 ns. So the read has about 0.1 ns to land in, less the skew of the earlier edge. Two trees that hold the spines high about 0.1 ns longer at ss_cold were tried. One with a weaker gate pull-up left the gate node short of the rail at the next race, and in a window the tree of the leading input ran 8 ps faster than in a single event, which compressed every count. One with a delayed copy of the pin in its gate left only 0.29 ns low, and the counts at ss_cold collapsed toward the reference again. The tree is unchanged. SCLK is placed 360 ps after oscA, and the windows open at d = +62 ps so that every arbiter reads 1 at the start at every corner. The reference mux passes went from 0.6 to 2 um, because a decided reference reached its sampler too late for the read at ss_cold. With these and the mirrored core below, every arbiter is counted at ss_cold, but the count offsets still differ from the bisection by up to 8.6 ps there (CI run of commit 1f83110), because the graded arbiters are still settling at the read. Not mended yet: the arbiters need to decide faster at ss_cold, or the read to come later without a release before it.
 
+A filter with low-Vt pfets was tried next, on one arbiter with A0's sizes in a block bench at ss_cold (200 Ohm and 30 fF drive, read when the outputs stand 0.8 V apart). It brought the decision for an input 10 ps above the offset forward from 274 to 211 ps after the later input, because the outputs no longer wait for the losing node to stand a standard-Vt threshold above the winner. The filter pfets hold the whole supply in power-down, though, and a low-Vt pfet of 1 um at L = 0.35 um leaks 0.41 uA there at ff, 85 C and 1.98 V (against 4 pA for the standard-Vt device), so the 84 um of filter pfets in the core would draw about 34 uA against the 100 nA allowed. Dropped. At ss_cold one calibration cycle must hold a decision of about 0.45 ns after the later spine edge and a recovery of the winning node of about 0.4 ns, which together fill the 1 ns period of oscA, so cal_error there needs an arbiter that is faster at both.
+
 ## A7 decided for START too slowly
 
 With its trim bank on the START side, A7 carried the bank (13 um of switch and load at code 4) on its narrow 1.91 um input. At ss_cold its filter output rose only to 0.29 V by the calibration read for d = 54 ps, 20 ps above its offset, and A7 never read 1 in any window, so the offsets bench failed. A4 to A7 are now A3 to A0 with START and STOP swapped, so every arbiter carries its bank on its wide input and the two halves of the core are mirror images. A higher code now raises the offset of A4 to A7, and the trim procedure takes that sign.
 
 ## Trim samples missed, and runs that do not repeat
 
-Over three runs of the trim bench the worst of eight mismatch samples stayed above 5 ps. In the first, five samples had no figure, because their counts carried the memory of the last race and the search seeded from them missed its +/-4 ps bracket; the bracket is now +/-16 ps. In the second, after the input pfets and the mirror, one sample counted twice as many cycles against REF2: its samplers did not all decide on idle arbiters within the SCLK pulse of the restart, so no VALID came, the restart was missed and the window added to the last. The restart now falls on a race of both oscillators. In the third, seven samples ended within 1.4 to 4.9 ps and one (sample 5, mismatch seed 5) at 5.9 ps, its trimmed count offsets 1.9 to 5.9 ps above its bisection at every arbiter. A CI run then gave that sample 4.1 ps, with the same trim codes and bisection: the second window after trim (REF2) counted A6 and A7 one cycle apart between the two runs of the same deck, and the next CI run gave it 6.1 ps. Runs of the windows deck do not repeat exactly, and the cause is not found. Not mended: the shift of that die's calibration zero, about 3.5 ps, against 0.7 ps sigma for the reference pair's average, and the runs that do not repeat.
+Over three runs of the trim bench the worst of eight mismatch samples stayed above 5 ps. In the first, five samples had no figure, because their counts carried the memory of the last race and the search seeded from them missed its +/-4 ps bracket; the bracket is now +/-16 ps. In the second, after the input pfets and the mirror, one sample counted twice as many cycles against REF2: its samplers did not all decide on idle arbiters within the SCLK pulse of the restart, so no VALID came, the restart was missed and the window added to the last. The restart now falls on a race of both oscillators. In the third, seven samples ended within 1.4 to 4.9 ps and one (sample 5, mismatch seed 5) at 5.9 ps, its trimmed count offsets 1.9 to 5.9 ps above its bisection at every arbiter. A CI run then gave that sample 4.1 ps, with the same trim codes and bisection: the second window after trim (REF2) counted A6 and A7 one cycle apart between the two runs of the same deck, and the next CI run gave it 6.1 ps. The cause of the runs that did not repeat was the extraction, not the simulator. Two runs of one deck on one netlist give the same waveforms bit for bit, but every `make extract` in a fresh clone wrote the same 1694 coupling capacitors in another order. The matrix sums then round differently, and that is enough to flip an arbiter that a sample catches within a hair of its offset, so a count moves by one cycle. The extraction now lists its capacitors sorted by node and value (`layout/gigso_ports.py`), and two clean builds give the same file. Not mended: the shift of that die's calibration zero, about 3.5 ps, against 0.7 ps sigma for the reference pair's average.
 
 ## A strong sampler tie-break moved the calibration thresholds
 
 With the reset bleeder at 0.7 um, a sampler whose arbiter had only partly decided read 0, and A7 never read 1 in a tt calibration window that started 16 ps above its offset. With 0.42 or 0.5 um the same window put A7, A6, REF and A0 where the bisection puts them. The bleeder is 0.5 um again.
+
+## Normal-mode thresholds followed the strobe instant
+
+With the self-timed strobe 447 ps after the later spine at tt, `make strobe-check` moved the strobe 56 ps earlier and 49 ps later on the whole circuit with the extracted core. Every bisection offset rose by 1.0 to 2.0 ps with the early strobe and fell by up to 0.75 ps with the late one, against 0.5 ps allowed. An arbiter within about 2 ps of its offset had not resolved by the strobe, and its sampler read the undecided filter as 0. The same arbiters made the bisection sensitive to the transient step (`make step-check` moved A3 and A4 by 0.75 ps at half the step). A 2 um x 1 um gate on the second delay node now puts the strobe 606 ps after the later spine at tt, 1.05 ns at ss_cold and 452 ps at ff_hot, and the same check moves no offset by more than 0.25 ps, one bisection step, either way. STOP to a settled code at ss_cold grows by about 0.3 ns, inside the 2 ns of valid_time.
+
+## Reference pair zero above its target
+
+The first mismatch runs of the extracted core put the random zero of the reference pair's average at 0.71 to 1.03 ps sigma, and a wider pair did not lower it. Magic merges the fingers of a device into one instance with M = N, and the kit scales each instance's random threshold by 1/sqrt(W L mult) with W the width of one finger, so every device drawn in fingers simulated with the mismatch of a single finger. With mult = N passed as well the pair's average comes to 0.51 ps against 0.5 ps (`make ref-mismatch`, 30 samples at tt). Two wider pairs were tried. With every width 1.5 times larger the average came to 0.39 ps, but the wider inputs loaded both spines, and at ss_cold A7 no longer read 1 in any calibration window, so no count offset came out there at all. With only the cross-coupled devices and footers 1.5 times wider it came to 0.67 ps, so the input devices carry most of the mismatch. The pair keeps its widths until the arbiters decide faster at ss_cold.
