@@ -20,27 +20,27 @@ The circuit is hand-written SPICE on the kit's 1.8 V devices, one block a file i
 
 ## Results
 
-The figures below come from the CI run (`.ci/run` on a clean clone with an empty HOME) of commit 1f83110, except where a row says otherwise. Every run of the whole macro uses the drawn core's extracted netlist with the other blocks as schematics; the core's own rows use the extracted core alone. That run ended SIGNOFF PASS for `signoff/gigso_core.toml` and SIGNOFF FAIL for `signoff/gigso.toml` on trim_error alone, which then went into `signoff/pending`. The CI run of commit 1895a2a, with the same circuit and benches, ended SIGNOFF PASS and SIGNOFF OPEN (exit 0): every row that fails stands in `signoff/pending`, which holds cal_error at ss_cold (9.88 ps in that run), trim_error (6.13 ps) and the rows of the parts not built yet, so the macro is not signed off.
+The figures below come from the CI run (`.ci/run` on a clean clone with an empty HOME) of commit ad884e2, except where a row says otherwise; later commits change only text and `signoff/pending`. Every run of the whole macro uses the drawn core's extracted netlist with the other blocks as schematics; the core's own rows use the extracted core alone. That run ended SIGNOFF PASS for `signoff/gigso_core.toml` and SIGNOFF OPEN for `signoff/gigso.toml` (exit 0): every row that fails stands in `signoff/pending`, which holds cal_error at ss_cold, trim_error and the rows of the parts not built yet, so the macro is not signed off.
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Limit | Unit |
 |---|---|---|---|---|---|---|
-| Smallest offset step (step_min) | trim code 4, whole macro | 9.0 | 9.75 | 7.5 | at least 6 | ps |
-| Largest offset step (step_max) | trim code 4, whole macro | 11.25 | 12.75 | 11.75 | at most 18 | ps |
-| Count offset against bisection (cal_error) | four windows at M = 1 | 1.88 | 8.63, open | 1.88 | at most 5 | ps |
-| Same after trim (trim_error) | 8 mismatch samples | 1.88 to 6.13, open | | | at most 5 | ps |
+| Smallest offset step (step_min) | trim code 4, whole macro | 8.75 | 9.75 | 8.0 | at least 6 | ps |
+| Largest offset step (step_max) | trim code 4, whole macro | 11.25 | 13.0 | 11.75 | at most 18 | ps |
+| Count offset against bisection (cal_error) | four windows at M = 1 | 2.63 | 10.38, open | 0.88 | at most 5 | ps |
+| Same after trim (trim_error) | 8 mismatch samples | 1.38 to 6.63, open | | | at most 5 | ps |
 | Code errors, 17 skews and a PD release (function) | | 0 | 0 | 0 | 0 | |
 | Code errors, 61 skews (function_tt) | | 0 | | | 0 | |
-| STOP to a settled code, 4 ps from an offset (valid_time) | | | 1.23 | | at most 2 | ns |
-| Supply power at 1 MS/s (power) | every output toggling | 7.81 | | | at most 8 | uW |
-| Power-down current (powerdown) | PD high, transient | | | 10.7 | at most 100 | nA |
-| Smallest step, stretch (step_fast) | | | | 7.5 | at least 8 | ps |
-| Core alone, smallest step (core_step_min) | driven through 150 Ohm | 8.75 | 8.5 | 7.88 | at least 6 | ps |
+| STOP to a settled code, 4 ps from an offset (valid_time) | | | 1.55 | | at most 2 | ns |
+| Supply power at 1 MS/s (power) | every output toggling | 7.85 | | | at most 8 | uW |
+| Power-down current (powerdown) | PD high, transient | | | 10.2 | at most 100 | nA |
+| Smallest step, stretch (step_fast) | | | | 8.0 | at least 8 | ps |
+| Core alone, smallest step (core_step_min) | driven through 150 Ohm | 8.75 | 8.75 | 8.0 | at least 6 | ps |
 | Core alone, reference zero (core_ref_zero) | (REF1 + REF2) / 2 | 0 | 0 | 0 | -0.5 to 0.5 | ps |
 | Core area | drawn, 277.9 x 50.5 um | 14023 | | | reported | um2 |
 
-At tt the core alone bisects to -35.2, -25.1, -16.3, -5.2, 4.9, 16.2, 24.9 and 35.4 ps, and the whole macro to -36.4, -25.1, -15.1, -4.6, 6.4, 17.6, 26.6 and 37.1 ps, with its count offsets within 1.9 ps of these at tt and ff_hot. A4 to A7 are mirror images of A3 to A0, so the reference pair's zero on the core alone is 0 and the trees' START-to-STOP skew at the core's feed is under 0.01 ps.
+At tt the whole macro bisects to -36.6, -25.4, -16.6, -5.4, 5.4, 16.4, 25.4 and 36.6 ps, and its count offsets sit within 2.6 ps of these; at ff_hot they sit within 0.9 ps. A4 to A7 are mirror images of A3 to A0, so the reference pair's zero on the core alone is 0 and the trees' START-to-STOP skew at the core's feed is under 0.01 ps. The strobe now waits 0.61 ns at tt, which put STOP to a settled code at ss_cold at 1.55 ns (1.23 ns before). The stretch row step_fast is met at 8.0 ps in this run (7.5 ps in the CI run of commit 1895a2a).
 
-At ss_cold the calibration is not yet accurate enough. Every arbiter is counted in every window, but the graded arbiters are still settling when SCLK reads them, and their count offsets sit up to 8.6 ps from the bisection (A7 49 ps counted against 40.4 ps bisected), so cal_error at ss_cold stands in `signoff/pending` (`doc/failures.md`). After trim one of the eight mismatch samples ends at 6.1 ps, its count offsets 2 to 6 ps above its bisection at every arbiter, and three runs of the same decks gave it 5.9, 4.1 and 6.1 ps, because the windows deck does not repeat exactly. trim_error stands in `signoff/pending` with it. The stretch row is not met. The model, the calibration sequencer and its flow are not built and stand in `signoff/pending`.
+At ss_cold the calibration is not yet accurate enough. Every arbiter is counted in every window, but the graded arbiters are still settling when SCLK reads them, so the count offsets are squeezed toward the reference (A0 counted at -30 ps against -40.4 ps bisected) and cal_error at ss_cold stands in `signoff/pending` (`doc/failures.md`). After trim one of the eight mismatch samples (sample 5) ends at 6.63 ps, with every count offset 2.9 to 6.6 ps above its bisection, so that die's calibration zero sits about 4.7 ps below the zero of its pins. The reference pair alone has 0.51 ps of random zero, so the shift comes from elsewhere on the calibration path (the reference mux, the REF sampler or the trees), which is not found yet; trim_error stands in `signoff/pending` with it. The model, the calibration sequencer and its flow are not built and stand in `signoff/pending`.
 
 ## Arbiter and reference pair
 
@@ -197,4 +197,4 @@ The three checks were run on the design as it stands (the benches of commit e7be
 
 `make sweeps` was run once on the design of commit a6701b8 (extracted core, tt, runs `build/signoff/sweeps_tt` and `build/signoff/sweeps_tt_swapped`). The trim procedure rejects both count files, so a die with its oscillators connected as specified is rejected too. Its counts stand for offsets of -40, -28, -18, -6, 8, 20, 30 and 40 ps, but on the release race the reference pair reads 1 again 12 to 24 samples before the arbiters, so `gigso_count` flags all 16 sweeps reversed and the procedure stops at the first one (A0 against REF1). The swapped file is rejected on the same flag, and its spacings (-10 to +10 counts against a count of -7 on every arbiter) would meet the A0 to A7 rule as well. At M = 1 VALID can come after the next SCLK where the arbiters release, which lost up to 5 samples of a window.
 
-The CI run of commit 1895a2a on this machine's 8 cores took 33.4 minutes of wall time and 181 CPU minutes (10,861 s of user and system time, measured with `/usr/bin/time`), with every bench and both planted faults complete. The trim bench's eight samples take about 120 of them, because each sample runs four calibration windows of 32 cycles and a seeded search of seven halvings. That is over the 100 CPU minutes allowed, so CI does not yet fit a 2-core machine within its 120 minutes with the margin wanted.
+The CI run of commit ad884e2 on this machine's 8 cores took 24.2 minutes of wall time and 136 CPU minutes (8,136 s of user and system time, measured with `/usr/bin/time`), with every bench and both planted faults complete, against 181 CPU minutes for commit 1895a2a. Of these, the trim bench's eight samples take about 80 (10 minutes each: two windows before and two after trim and six halvings of the search), and the offsets bench about 11 at each corner. That is still over the 100 CPU minutes allowed, so CI would take about 70 minutes on a 2-core machine (estimated from the CPU time, not run there), inside its 120 minutes but not with the margin wanted.

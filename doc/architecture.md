@@ -88,8 +88,8 @@ The transistor benches use M = 1 and four windows: REF1 at start phases 0 and 2 
 | Tree skew at the core feed | under 0.01 ps systematic (offsets bench, extracted, mirrored core), 0.3 ps sigma | same | same | |
 | Calibration error in the benches (four windows) | quantisation 1.5 worst case (0.5 sigma), mode difference 0.2, tree skew 0.5, pair zero 0.2, margin 0.1 | same | same | 5 ps, 2.5 ps aimed extracted |
 | Calibration error of the model (256 sweeps, phase steps of T_D / 4) | quantisation 0.3, pair 0.5, tree skew 0.3, noise 0.1 ps RMS, total 0.7 ps | | | 2 ps RMS |
-| STOP to CODE valid at 4 ps from an offset | 0.6 ns | 1.23 ns (CI run of commit 1f83110); VALID follows about 0.55 ns later | 0.5 ns | 2 ns slow |
-| Power-down current | | | 10.7 nA (CI run of commit 1f83110); not yet counted device by device | 100 nA |
+| STOP to CODE valid at 4 ps from an offset | 0.6 ns before the strobe moved 0.16 ns later, not rerun | 1.55 ns (CI run of commit ad884e2); VALID follows about 0.55 ns later | 0.5 ns before the strobe moved 0.09 ns later, not rerun | 2 ns slow |
+| Power-down current | | | 10.2 nA (CI run of commit ad884e2); not yet counted device by device | 100 nA |
 | Logic clock | 7 ns | 7 ns, ss_n40C_1v60 | 7 ns, ff_n40C_1v95 | no negative slack, 5 % derate |
 
 Every bench drives START, STOP and SCLK through 1 kOhm and 20 fF with 50 ps edges and loads each output with 10 fF.

@@ -68,7 +68,7 @@ With its trim bank on the START side, A7 carried the bank (13 um of switch and l
 
 ## Trim samples missed, and runs that do not repeat
 
-Over three runs of the trim bench the worst of eight mismatch samples stayed above 5 ps. In the first, five samples had no figure, because their counts carried the memory of the last race and the search seeded from them missed its +/-4 ps bracket; the bracket is now +/-16 ps. In the second, after the input pfets and the mirror, one sample counted twice as many cycles against REF2: its samplers did not all decide on idle arbiters within the SCLK pulse of the restart, so no VALID came, the restart was missed and the window added to the last. The restart now falls on a race of both oscillators. In the third, seven samples ended within 1.4 to 4.9 ps and one (sample 5, mismatch seed 5) at 5.9 ps, its trimmed count offsets 1.9 to 5.9 ps above its bisection at every arbiter. A CI run then gave that sample 4.1 ps, with the same trim codes and bisection: the second window after trim (REF2) counted A6 and A7 one cycle apart between the two runs of the same deck, and the next CI run gave it 6.1 ps. The cause of the runs that did not repeat was the extraction, not the simulator. Two runs of one deck on one netlist give the same waveforms bit for bit, but every `make extract` in a fresh clone wrote the same 1694 coupling capacitors in another order. The matrix sums then round differently, and that is enough to flip an arbiter that a sample catches within a hair of its offset, so a count moves by one cycle. The extraction now lists its capacitors sorted by node and value (`layout/gigso_ports.py`), and two clean builds give the same file. Not mended: the shift of that die's calibration zero, about 3.5 ps, against 0.7 ps sigma for the reference pair's average.
+Over three runs of the trim bench the worst of eight mismatch samples stayed above 5 ps. In the first, five samples had no figure, because their counts carried the memory of the last race and the search seeded from them missed its +/-4 ps bracket; the bracket is now +/-16 ps. In the second, after the input pfets and the mirror, one sample counted twice as many cycles against REF2: its samplers did not all decide on idle arbiters within the SCLK pulse of the restart, so no VALID came, the restart was missed and the window added to the last. The restart now falls on a race of both oscillators. In the third, seven samples ended within 1.4 to 4.9 ps and one (sample 5, mismatch seed 5) at 5.9 ps, its trimmed count offsets 1.9 to 5.9 ps above its bisection at every arbiter. A CI run then gave that sample 4.1 ps, with the same trim codes and bisection: the second window after trim (REF2) counted A6 and A7 one cycle apart between the two runs of the same deck, and the next CI run gave it 6.1 ps. The cause of the runs that did not repeat was the extraction, not the simulator. Two runs of one deck on one netlist give the same waveforms bit for bit, but every `make extract` in a fresh clone wrote the same 1694 coupling capacitors in another order. The matrix sums then round differently, and that is enough to flip an arbiter that a sample catches within a hair of its offset, so a count moves by one cycle. The extraction now lists its capacitors sorted by node and value (`layout/gigso_ports.py`), and two clean builds give the same file. Not mended: the shift of that die's calibration zero, about 4.7 ps in the CI run of commit ad884e2 (trim_error 6.63 ps, every count offset 2.9 to 6.6 ps above its bisection), against 0.51 ps sigma for the reference pair's average on the core alone. The shift must come from the rest of the calibration path (the reference mux, the REF sampler or the trees), and no run has yet split it among them.
 
 ## A strong sampler tie-break moved the calibration thresholds
 
@@ -76,7 +76,7 @@ With the reset bleeder at 0.7 um, a sampler whose arbiter had only partly decide
 
 ## Normal-mode thresholds followed the strobe instant
 
-With the self-timed strobe 447 ps after the later spine at tt, `make strobe-check` moved the strobe 56 ps earlier and 49 ps later on the whole circuit with the extracted core. Every bisection offset rose by 1.0 to 2.0 ps with the early strobe and fell by up to 0.75 ps with the late one, against 0.5 ps allowed. An arbiter within about 2 ps of its offset had not resolved by the strobe, and its sampler read the undecided filter as 0. The same arbiters made the bisection sensitive to the transient step (`make step-check` moved A3 and A4 by 0.75 ps at half the step). A 2 um x 1 um gate on the second delay node now puts the strobe 606 ps after the later spine at tt, 1.05 ns at ss_cold and 452 ps at ff_hot, and the same check moves no offset by more than 0.25 ps, one bisection step, either way. STOP to a settled code at ss_cold grows by about 0.3 ns, inside the 2 ns of valid_time.
+With the self-timed strobe 447 ps after the later spine at tt, `make strobe-check` moved the strobe 56 ps earlier and 49 ps later on the whole circuit with the extracted core. Every bisection offset rose by 1.0 to 2.0 ps with the early strobe and fell by up to 0.75 ps with the late one, against 0.5 ps allowed. An arbiter within about 2 ps of its offset had not resolved by the strobe, and its sampler read the undecided filter as 0. The same arbiters made the bisection sensitive to the transient step (`make step-check` moved A3 and A4 by 0.75 ps at half the step). A 2 um x 1 um gate on the second delay node now puts the strobe 606 ps after the later spine at tt, 1.05 ns at ss_cold and 452 ps at ff_hot, and the same check moves no offset by more than 0.25 ps, one bisection step, either way. STOP to a settled code at ss_cold went from 1.23 to 1.55 ns (CI runs of commits 1895a2a and ad884e2), inside the 2 ns of valid_time, and power at tt from 7.81 to 7.85 uW.
 
 ## Reference pair zero above its target
 
