@@ -248,7 +248,8 @@ last column, all of them kept in this project as make targets or benches.
        bench resolved a 2 ps grid.
      - eats the cal_error margin
      - Four windows at start phases 0 and 2 ps (REF1) and 1 and 3 ps (REF2),
-       each 32 cycles from d = +62 ps.
+       each 32 cycles from d = +62 ps at ss and 26 cycles from +50 ps
+       elsewhere.
      - ``bench/windows.spice``. The error of that grid still reaches 1.48 ps
        worst case (0.5 ps sigma), which the budget in
        ``doc/architecture.md`` now carries.

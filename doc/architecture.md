@@ -71,7 +71,7 @@ The tester drives START from oscA (T_A = 1 ns) and STOP from oscB (T_B = 996 ps)
 
 In calibration the samplers fire on SCLK = oscA / M (M = 7 in silicon, M = 1 in the transistor benches). The tester places SCLK 360 ps after oscA at the pins. The read must come after the arbiters have decided and before the earlier spine falls, which at ss_cold leaves little room: the drawn arbiters need about 0.45 ns after the later spine edge to decide an input 10 ps from their offset, and the trees hold the spines high about 0.55 ns for oscillators high 0.45 ns, less |d| for the earlier one. At ss_cold the read comes 0.44 to 0.49 ns after the later spine edge (probe of a window on the extracted core, SCLK 350 ps after oscA). A mutex node that has just won must be back at the rail by the next race, 0.45 ns after the release at ss_cold, which sets the 6 um input pfets.
 
-At tt and ff_hot the count offsets agree with the bisection within 1.9 ps (CI run of commit 1f83110). At ss_cold they do not yet. The graded arbiters are still settling at the read, while the normal-mode strobe reads them 1.05 ns after the later edge, so their count offsets differ from the bisection by up to 8.6 ps, and by how much and in which direction changed with small changes of the bench (the restart race moved A7 from 2.4 ps below its bisection to 8.6 ps above). cal_error at ss_cold is open (`doc/failures.md`).
+At tt and ff_hot the count offsets agree with the bisection within 2.6 and 0.9 ps (CI run of commit ad884e2). At ss_cold they do not yet. The graded arbiters are still settling at the read, while the normal-mode strobe reads them 1.05 ns after the later edge, so the count offsets are squeezed toward the reference and differ from the bisection by up to 10.4 ps (A0 counted at -30 ps against -40.4 ps bisected). cal_error at ss_cold is open (`doc/failures.md`).
 
 gigso_count (rtl/gigso_count.sv) holds one signed 12-bit counter, clocked by VALID. After reset, or a step to another arbiter or REFSEL, a sweep opens at the first sample in which REF and the selected arbiter both read 1 and lasts exactly Q samples. It records the 0-to-1 spacing too and flags reversed sweeps. The Python procedure (python/gigso_trim.py) averages the counts into offsets and writes the trim table, code_k = 4 + round((target_k - t_k) / step), with the target a grid of one gain and one shift fitted to the eight offsets.
 
