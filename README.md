@@ -40,7 +40,7 @@ The figures below come from the CI run (`.ci/run` on a clean clone with an empty
 
 At tt the whole macro bisects to -36.6, -25.4, -16.6, -5.4, 5.4, 16.4, 25.4 and 36.6 ps, and its count offsets sit within 2.6 ps of these; at ff_hot they sit within 0.9 ps. A4 to A7 are mirror images of A3 to A0, so the reference pair's zero on the core alone is 0 and the trees' START-to-STOP skew at the core's feed is under 0.01 ps. The strobe now waits 0.61 ns at tt, which put STOP to a settled code at ss_cold at 1.55 ns (1.23 ns before). The stretch row step_fast is met at 8.0 ps in this run (7.5 ps in the CI run of commit 1895a2a).
 
-At ss_cold the calibration is not yet accurate enough. Every arbiter is counted in every window, but the graded arbiters are still settling when SCLK reads them, so the count offsets are squeezed toward the reference (A0 counted at -30 ps against -40.4 ps bisected) and cal_error at ss_cold stands in `signoff/pending` (`doc/failures.md`). After trim one of the eight mismatch samples (sample 5) ends at 6.63 ps, with every count offset 2.9 to 6.6 ps above its bisection, so that die's calibration zero sits about 4.7 ps below the zero of its pins. The reference pair alone has 0.51 ps of random zero, so the shift comes from elsewhere on the calibration path (the reference mux, the REF sampler or the trees), which is not found yet; trim_error stands in `signoff/pending` with it. The model, the calibration sequencer and its flow are not built and stand in `signoff/pending`.
+At ss_cold the calibration is not yet accurate enough. Every arbiter is counted in every window, but the graded arbiters are still settling when SCLK reads them, so the count offsets are squeezed toward the reference (A0 counted at -30 ps against -40.4 ps bisected) and cal_error at ss_cold stands in `signoff/pending` (`doc/failures.md`). After trim one of the eight mismatch samples (sample 5) ends at 6.63 ps, with every count offset 2.9 to 6.6 ps above its bisection, so that die's calibration zero sits about 4.7 ps below the zero of its pins. The reference pair alone has 0.51 ps of random zero. A probe of that die (`doc/failures.md`) puts 0.8 ps of the shift in the trees and about half of it in the REF sampler's own offset, which reads the reference while it is still resolving; trim_error stands in `signoff/pending` with it. The model, the calibration sequencer and its flow are not built and stand in `signoff/pending`.
 
 ## Arbiter and reference pair
 
