@@ -195,6 +195,6 @@ The project needs the `signoff` command of this machine, which judges every figu
 
 The three checks were run on the design as it stands (the benches of commit e7becec, the strobe of commit a6701b8 and the reference pair as drawn). `make strobe-check` passes: moving the strobe 50 ps later or 53 ps earlier moves no bisection offset by more than 0.25 ps, one bisection step. `make step-check` fails its 0.2 ps bound, which lies below the resolution of both figures: at 20 ps against 40 ps the bisection offsets moved by at most one step of 0.25 ps, one count offset (A3) by one cycle of one window (1 ps), and the power-down current by 0.18 nA (10.18 and 10.36 nA). `make release-check` fails: with the oscillators high for 350 ps at ss_cold no window counts every arbiter, because the spines fall before the read (cal_error at ss_cold is open, see Results).
 
-`make sweeps` was run once on the design of commit a6701b8 (extracted core, tt, runs `build/signoff/sweeps_tt` and `build/signoff/sweeps_tt_swapped`). The trim procedure rejects both count files, so a die with its oscillators connected as specified is rejected too. Its counts stand for offsets of -40, -28, -18, -6, 8, 20, 30 and 40 ps, but on the release race the reference pair reads 1 again 12 to 24 samples before the arbiters, so `gigso_count` flags all 16 sweeps reversed and the procedure stops at the first one (A0 against REF1). The swapped file is rejected on the same flag, and its spacings (-10 to +10 counts against a count of -7 on every arbiter) would meet the A0 to A7 rule as well. At M = 1 VALID can come after the next SCLK where the arbiters release, which lost up to 5 samples of a window.
+`make sweeps` was run on the design of commit a6701b8 (extracted core, tt, runs `build/signoff/sweeps_tt` and `build/signoff/sweeps_tt_swapped`), whose reference pair was 1.5 times as wide as the one drawn now; the committed count files come from that run. Two earlier runs with the pair at its present widths (the design of commit c8bd7ff, and the same with the strobe of commit a6701b8; files not kept) ended the same way, with spacings of 7 to 16 counts. The trim procedure rejects both count files, so a die with its oscillators connected as specified is rejected too. Its counts stand for offsets of -40, -28, -18, -6, 8, 20, 30 and 40 ps, but on the release race the reference pair reads 1 again 12 to 24 samples before the arbiters, so `gigso_count` flags all 16 sweeps reversed and the procedure stops at the first one (A0 against REF1). The swapped file is rejected on the same flag, and its spacings (-10 to +10 counts against a count of -7 on every arbiter) would meet the A0 to A7 rule as well. At M = 1 VALID can come after the next SCLK where the arbiters release, which lost up to 5 samples of a window.
 
 Two CI runs of the same benches on this machine's 8 cores, of commits ad884e2 and 9ce3406, took 24.2 and 33.6 minutes of wall time and 136 and 186 CPU minutes (8,136 and 11,133 s of user and system time, measured with `/usr/bin/time`), with every bench and both planted faults complete and the same figures. Every single run of the second took about 30 % longer, so the machine's own speed varied by that much between them. In the first, the trim bench's eight samples take about 80 CPU minutes (10 minutes each: two windows before and two after trim and six halvings of the search), and the offsets bench about 11 at each corner. That is over the 100 CPU minutes allowed, so CI would take 70 to 95 minutes on a 2-core machine (estimated from the CPU time, not run there), inside its 120 minutes but not with the margin wanted.
