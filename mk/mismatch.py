@@ -2,13 +2,13 @@
 """Sigmas of the core bench's offsets over the mismatch samples of one signoff run."""
 
 import argparse
-import re
 import statistics
 import sys
 from pathlib import Path
 
+from compare_runs import figures
+
 FIGURES = [f"bisect{k}" for k in range(8)] + ["ref1_ps", "ref2_ps", "ref_zero_ps"]
-FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$", re.M | re.I)
 
 
 def fail(message):
@@ -19,14 +19,10 @@ def fail(message):
 def read_sample(log):
     if not log.exists():
         fail(f"no log {log}")
-    found = {name: value for name, value in FIGURE.findall(log.read_text(errors="replace"))}
-    values = {}
-    for name in FIGURES:
-        try:
-            values[name] = float(found[name])
-        except (KeyError, ValueError):
-            fail(f"{log}: no number for {name}")
-    return values
+    found = figures(log)
+    if missing := [name for name in FIGURES if name not in found]:
+        fail(f"{log}: no number for {missing[0]}")
+    return {name: found[name] for name in FIGURES}
 
 
 def main():
