@@ -35,7 +35,7 @@ Skew is d = t(STOP) - t(START) at the macro pins, at 50 % of VDDA. CODE[k] is 1 
 
 ## Arbiter
 
-After both inputs rise, each mutex node falls to the metastable level and the cross-coupled pair regenerates from there. Regeneration is fast only if both device types still conduct well at that level. Below 1.8 V and at -40 C a standard or high-Vt pfet barely conducts at mid-rail, so the first cut's hvt pfets against wide nfets put the metastable point near 0.5 V and regenerated with a time constant near 200 ps. The cross-coupled pfets are now pfet_01v8_lvt at L = 0.35 um (8 um), against 5 um cross-coupled nfets and 20 um footers. Every terminal of these pfets sits at VDDA in power-down, so they leak nothing, and they are the only low-Vt devices in the macro. The plan used no low-Vt device, so this is a departure from it, made for the regeneration speed at ss_cold. The 6 um input pfets are standard Vt: in power-down their gates sit at ground on the low spines while drain and source sit at VDDA, so they see no drain-source voltage. The power-down bench measures the whole macro (10.7 nA at ff_hot) and does not yet break it down device by device. The arbiter block bench (`bench/blocks/arbiter_tb.spice`, a symmetric 3 um arbiter) gives:
+After both inputs rise, each mutex node falls to the metastable level and the cross-coupled pair regenerates from there. Regeneration is fast only if both device types still conduct well at that level. Below 1.8 V and at -40 C a standard or high-Vt pfet barely conducts at mid-rail, so the first cut's hvt pfets against wide nfets put the metastable point near 0.5 V and regenerated with a time constant near 200 ps. The cross-coupled pfets are now pfet_01v8_lvt at L = 0.35 um (8 um), against 5 um cross-coupled nfets and 20 um footers. Every terminal of these pfets sits at VDDA in power-down, so they leak nothing, and they are the only low-Vt devices in the macro. The plan used no low-Vt device, so this is a departure from it, made for the regeneration speed at ss_cold. The 6 um input pfets are standard Vt: in power-down their gates sit at ground on the low spines while drain and source sit at VDDA, so they see no drain-source voltage. The power-down bench measures the whole macro (10.2 nA at ff_hot, CI run of commit ad884e2, extracted core with schematic blocks) and does not break it down device by device, so it does not show this rule per device. The arbiter block bench (`bench/blocks/arbiter_tb.spice`, a symmetric 3 um arbiter) gives:
 
 | Corner | tt | ss, -40 C, 1.62 V | ff, 85 C, 1.98 V |
 |---|---|---|---|
