@@ -307,10 +307,10 @@ last column, all of them kept in this project as make targets or benches.
        (0.25 ps) and one count offset by one cycle of one window (1 ps, A3),
        against 0.2 ps allowed, a bound below the resolution of either
        figure. With the strobe at 0.45 ns it had moved A3 and A4 by 0.75 ps.
-       The CI runs of commits ad884e2 and 9ce3406 (same benches) took 136
-       and 186 CPU minutes and 24.2 and 33.6 minutes on 8 cores with every
-       bench complete, against 110 aimed for (181 for commit 1895a2a); every
-       run of the second was about 30 % slower. The trim bench takes about
+       The CI runs of commits ad884e2, 9ce3406 and d131b63 (same benches)
+       took 136, 186 and 216 CPU minutes and 24.2, 33.6 and 38.5 minutes on
+       8 cores with every bench complete, against 110 aimed for (181 for
+       commit 1895a2a); every run of the later ones was 30 to 60 % slower. The trim bench takes about
        80 of the 136.
    * - D9
      - The extracted core's offsets were 1.5 times the schematic's (A0 at

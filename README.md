@@ -197,4 +197,4 @@ The three checks were run on the design as it stands (the benches of commit e7be
 
 `make sweeps` was run on the design of commit a6701b8 (extracted core, tt, runs `build/signoff/sweeps_tt` and `build/signoff/sweeps_tt_swapped`), whose reference pair was 1.5 times as wide as the one drawn now; the committed count files come from that run. Two earlier runs with the pair at its present widths (the design of commit c8bd7ff, and the same with the strobe of commit a6701b8; files not kept) ended the same way, with spacings of 7 to 16 counts. The trim procedure rejects both count files, so a die with its oscillators connected as specified is rejected too. Its counts stand for offsets of -40, -28, -18, -6, 8, 20, 30 and 40 ps, but on the release race the reference pair reads 1 again 12 to 24 samples before the arbiters, so `gigso_count` flags all 16 sweeps reversed and the procedure stops at the first one (A0 against REF1). The swapped file is rejected on the same flag, and its spacings (-10 to +10 counts against a count of -7 on every arbiter) would meet the A0 to A7 rule as well. At M = 1 VALID can come after the next SCLK where the arbiters release, which lost up to 5 samples of a window.
 
-Two CI runs of the same benches on this machine's 8 cores, of commits ad884e2 and 9ce3406, took 24.2 and 33.6 minutes of wall time and 136 and 186 CPU minutes (8,136 and 11,133 s of user and system time, measured with `/usr/bin/time`), with every bench and both planted faults complete and the same figures. Every single run of the second took about 30 % longer, so the machine's own speed varied by that much between them. In the first, the trim bench's eight samples take about 80 CPU minutes (10 minutes each: two windows before and two after trim and six halvings of the search), and the offsets bench about 11 at each corner. That is over the 100 CPU minutes allowed, so CI would take 70 to 95 minutes on a 2-core machine (estimated from the CPU time, not run there), inside its 120 minutes but not with the margin wanted.
+Three CI runs of the same benches on this machine's 8 cores, of commits ad884e2, 9ce3406 and d131b63 (the last on a clean clone of the closing code), took 24.2, 33.6 and 38.5 minutes of wall time and 136, 186 and 216 CPU minutes (8,136, 11,133 and 12,951 s of user and system time, measured with `/usr/bin/time`). Each ended SIGNOFF PASS for the core and SIGNOFF OPEN for the macro, exit 0, with every bench and both planted faults complete and the same figures. Every single run of the later ones took about 30 to 60 % longer, so the machine's own speed varied by that much between them. In the first, the trim bench's eight samples take about 80 CPU minutes (10 minutes each: two windows before and two after trim and six halvings of the search), and the offsets bench about 11 at each corner. That is over the 100 CPU minutes allowed, so CI would take 70 to 110 minutes on a 2-core machine (estimated from the CPU time, not run there), inside its 120 minutes but not with the margin wanted.
