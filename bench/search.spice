@@ -17,7 +17,7 @@ vrefsel refsel_src 0 0
 .control
 set num_threads=1
 
-* offset search, 12 ps down to 0.375 ps, or from a seeded bracket down to 0.25 ps
+* offset search, 12 ps or a seeded bracket down to 0.375 ps
 set nsteps = 5
 if seeded = 1
   let steps = seedsteps

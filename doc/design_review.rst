@@ -265,10 +265,13 @@ last column, all of them kept in this project as make targets or benches.
        mismatch of a single finger, so the sigma had not fallen with area.
      - ``make ref-mismatch`` (30 samples at tt, extracted core): 0.71 and
        0.78 ps sigma for REF1 and REF2 and 0.51 ps for their average,
-       against 0.5 ps. Not met by 0.01 ps. A pair 1.5 times wider gave
-       0.39 ps but stopped A7 from being counted at ss_cold; widening only
-       its cross-coupled devices gave 0.67 ps. The trees' random skew at the
-       core's feed has no new run.
+       against 0.5 ps. Not met by 0.01 ps, within the 13 % spread of a
+       sigma from 30 samples. Three wider pairs are recorded: 1.5 times
+       wider gave 0.39 ps but stopped A7 from being counted at ss_cold,
+       widening only its cross-coupled devices gave 0.67 ps, and 1.25 times
+       wider gave 0.52 ps, missed A7 in one window at ss_cold and raised
+       power at tt to 8.09 uW. The trees' random skew at the core's feed
+       has no new run.
    * - D6
      - Trim from two windows at one phase put codes one off, and the code-4
        offsets sat above the grid, so the trim reached further up than down.

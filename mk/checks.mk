@@ -10,11 +10,15 @@ OFFSETS_LOG = spec/offsets/$(1)/command.log
 # a missing figure fails the comparison instead.
 COMPARE = $(PYTHON) mk/compare_runs.py $(1) $(2) $(3) > $(4); status=$$?; cat $(4); exit $$status
 
+# Both checks of the bisection halve two steps further than the sign-off run,
+# down to 0.094 ps, so that a change below their bounds can be seen.
+FINE := GIGSO_HALVINGS=7
+
 # offsets at tt and power-down at ff_hot, at the benches' step and at half of it
 step-check: rtl extract
 	@mkdir -p $(CHECKS)
-	$(SIGNOFF) sim signoff/gigso.toml offsets --corner tt --out build/signoff/step_full > $(CHECKS)/step_full.txt & \
-	GIGSO_STEP_PS=20 $(SIGNOFF) sim signoff/gigso.toml offsets --corner tt --out build/signoff/step_half > $(CHECKS)/step_half.txt & \
+	$(FINE) $(SIGNOFF) sim signoff/gigso.toml offsets --corner tt --out build/signoff/step_full > $(CHECKS)/step_full.txt & \
+	$(FINE) GIGSO_STEP_PS=20 $(SIGNOFF) sim signoff/gigso.toml offsets --corner tt --out build/signoff/step_half > $(CHECKS)/step_half.txt & \
 	$(SIGNOFF) sim signoff/gigso.toml powerdown --corner ff_hot --out build/signoff/step_pd > $(CHECKS)/step_pd_run.txt & \
 	wait
 	cd build/signoff/step_pd/spec/powerdown/ff_hot && sed 's/^\.csparam tstep=40p/.csparam tstep=20p/' run.sp > half.sp \
@@ -41,9 +45,9 @@ STROBE_EARLY := xfast2 both_d2 both_d1 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0
 
 strobe-check: rtl extract
 	@mkdir -p $(CHECKS)
-	$(SIGNOFF) sim signoff/gigso.toml offsets --corner tt --out build/signoff/strobe_nominal > $(CHECKS)/strobe_nominal.txt & \
-	GIGSO_STROBE_EDIT='$(STROBE_LATE)' $(SIGNOFF) sim signoff/gigso.toml offsets --corner tt --out build/signoff/strobe_late > $(CHECKS)/strobe_late.txt & \
-	GIGSO_STROBE_EDIT='$(STROBE_EARLY)' $(SIGNOFF) sim signoff/gigso.toml offsets --corner tt --out build/signoff/strobe_early > $(CHECKS)/strobe_early.txt & \
+	$(FINE) $(SIGNOFF) sim signoff/gigso.toml offsets --corner tt --out build/signoff/strobe_nominal > $(CHECKS)/strobe_nominal.txt & \
+	$(FINE) GIGSO_STROBE_EDIT='$(STROBE_LATE)' $(SIGNOFF) sim signoff/gigso.toml offsets --corner tt --out build/signoff/strobe_late > $(CHECKS)/strobe_late.txt & \
+	$(FINE) GIGSO_STROBE_EDIT='$(STROBE_EARLY)' $(SIGNOFF) sim signoff/gigso.toml offsets --corner tt --out build/signoff/strobe_early > $(CHECKS)/strobe_early.txt & \
 	wait
 	($(call COMPARE,build/signoff/strobe_nominal/$(call OFFSETS_LOG,tt),build/signoff/strobe_late/$(call OFFSETS_LOG,tt),--names 'bisect\d_ps' --bound 0.5,$(CHECKS)/strobe_late_offsets.txt)); \
 		late=$$?; \

@@ -48,8 +48,8 @@ class Span:
         self.halvings = halvings
 
 
-SPANS = {"ss": Span(62, 32, 16, 7)}
-DEFAULT_SPAN = Span(50, 26, 8, 6)
+SPANS = {"ss": Span(62, 32, 12, 6)}
+DEFAULT_SPAN = Span(50, 26, 6, 5)
 
 
 def span_for(process):
@@ -127,11 +127,15 @@ class Runner:
         link.symlink_to(COUNTERS)
 
     def deck(self, bench, codes=None, windows=None, seeds=None, tap_skew=None):
-        # GIGSO_STEP_PS overrides the largest transient step (make step-check), and
-        # GIGSO_HIGH_PS the oscillators' high time in the windows (make release-check).
+        # GIGSO_STEP_PS overrides the largest transient step (make step-check),
+        # GIGSO_HIGH_PS the oscillators' high time in the windows (make release-check),
+        # and GIGSO_HALVINGS the number of halvings, so that a check can resolve
+        # changes finer than the bisection of the sign-off run.
         step = os.environ.get("GIGSO_STEP_PS")
         high = os.environ.get("GIGSO_HIGH_PS") if bench == "windows.spice" else None
         span = span_for(os.environ.get("SIGNOFF_PROCESS", ""))
+        if halvings := os.environ.get("GIGSO_HALVINGS"):
+            span = Span(span.dstart_ps, span.cycles, span.bracket_ps, int(halvings))
         lines = specialise(inline(ROOT / "bench" / bench, self.netlist_text), codes, windows, step and float(step), seeds,
                            high and float(high), tap_skew, span)
 

@@ -43,7 +43,7 @@ def test_specialise_sets_the_step():
 def test_specialise_seeds_the_search():
     lines = ["title", ".csparam seeded=0 seed0=0"]
     out = gigso_bench.specialise(lines, seeds_ps=[-31.5 + 9 * k for k in range(8)])
-    assert out[1] == (".csparam seeded=1 bracket=8p seedsteps=6 seed0=-31.500p seed1=-22.500p seed2=-13.500p"
+    assert out[1] == (".csparam seeded=1 bracket=6p seedsteps=5 seed0=-31.500p seed1=-22.500p seed2=-13.500p"
                       " seed3=-4.500p seed4=4.500p seed5=13.500p seed6=22.500p seed7=31.500p")
     with pytest.raises(gigso_bench.BenchError):
         gigso_bench.specialise(["title"], seeds_ps=[0.0] * 8)
@@ -53,15 +53,15 @@ def test_slow_corner_gets_the_wide_bracket_and_window():
     lines = ["title", ".param wlen=37n ncyc=32 dstart=62p", ".csparam wlen=37n", ".csparam seeded=0 seed0=0"]
     slow = gigso_bench.specialise(lines, seeds_ps=[0.0] * 8, span=gigso_bench.span_for("ss"))
     assert slow[1:3] == [".param wlen=37n ncyc=32 dstart=62p", ".csparam wlen=37n"]
-    assert slow[3].startswith(".csparam seeded=1 bracket=16p seedsteps=7 ")
+    assert slow[3].startswith(".csparam seeded=1 bracket=12p seedsteps=6 ")
     typical = gigso_bench.specialise(lines, seeds_ps=[0.0] * 8, span=gigso_bench.span_for("tt"))
     assert typical[1:3] == [".param wlen=31n ncyc=26 dstart=50p", ".csparam wlen=31n"]
-    assert typical[3].startswith(".csparam seeded=1 bracket=8p seedsteps=6 ")
+    assert typical[3].startswith(".csparam seeded=1 bracket=6p seedsteps=5 ")
 
 
-def test_every_span_halves_down_to_a_quarter_picosecond():
+def test_every_span_halves_down_to_three_eighths_of_a_picosecond():
     for span in [*gigso_bench.SPANS.values(), gigso_bench.DEFAULT_SPAN]:
-        assert 2 * span.bracket_ps / 2 ** span.halvings == 0.25
+        assert 2 * span.bracket_ps / 2 ** span.halvings == 0.375
         assert span.dstart_ps - 4 * (span.cycles - 1) == -span.dstart_ps
 
 

@@ -57,7 +57,7 @@ The arbiter's regeneration time constant comes from its block bench (`bench/bloc
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | Sigma (ps) | 1.58 | 1.55 | 1.44 | 1.34 | 1.16 | 1.61 | 1.39 | 2.08 | 0.71 | 0.78 | 0.51 |
 
-The pair's average is at 0.51 ps sigma, 0.01 ps over the 0.5 ps aimed for, which a 30-sample sigma cannot tell apart (about 13 % uncertainty). Two wider pairs were tried. With every width 1.5 times larger the average came to 0.39 ps (sources of commit a6701b8), but the wider inputs loaded the spines so much that A7 no longer read 1 in any calibration window at ss_cold. With only the cross-coupled devices and footers 1.5 times wider it came to 0.67 ps (the same run on a copy of commit 072a66a with those widths, not committed), so the input devices carry most of the mismatch. The pair keeps its widths.
+The pair's average is at 0.51 ps sigma, 0.01 ps over the 0.5 ps aimed for, which a 30-sample sigma cannot tell apart (about 13 % uncertainty). Two wider pairs were tried. With every width 1.5 times larger the average came to 0.39 ps (sources of commit a6701b8), but the wider inputs loaded the spines so much that A7 no longer read 1 in any calibration window at ss_cold. With only the cross-coupled devices and footers 1.5 times wider it came to 0.67 ps (the same run on a copy of commit 072a66a with those widths, not committed), so the input devices carry most of the mismatch. With every width 1.25 times larger (a copy of commit 09b9b4d, not committed) it came to 0.52 ps, A7 was missed in the first calibration window at ss_cold and power at tt rose from 7.85 to 8.09 uW. The pair keeps its widths.
 
 ## Views
 
@@ -191,7 +191,7 @@ The project needs the `signoff` command of this machine, which judges every figu
 
 `.ci/run` installs what the checks use and runs `make test`.
 
-`make crossings` was run on commit c8bd7ff (extracted core, schematic blocks), before the strobe was delayed, and was not rerun after that change. Every core and function row was met, the smallest core step being 6.5 ps at ff_1v98_cold against 6 ps, and the sampler at ss_1v62_hot still misses its own check on a tie, as before (Corner crossings, section Failures seen).
+`make crossings` was last run on the design of commit 09b9b4d (extracted core, schematic blocks), with the strobe as delayed now. Every core and function row was met, the smallest core step being 6.5 ps at ff_1v98_cold against 6 ps, only the strobe's delays moved against the run of commit c8bd7ff, and the sampler at ss_1v62_hot still misses its own check on a tie, as before (Corner crossings, section Failures seen).
 
 The three checks were run on the design as it stands (the benches of commit e7becec, the strobe of commit a6701b8 and the reference pair as drawn). `make strobe-check` passes: moving the strobe 50 ps later or 53 ps earlier moves no bisection offset by more than 0.25 ps, one bisection step. `make step-check` fails its 0.2 ps bound, which lies below the resolution of both figures: at 20 ps against 40 ps the bisection offsets moved by at most one step of 0.25 ps, one count offset (A3) by one cycle of one window (1 ps), and the power-down current by 0.18 nA (10.18 and 10.36 nA). `make release-check` fails: with the oscillators high for 350 ps at ss_cold no window counts every arbiter, because the spines fall before the read (cal_error at ss_cold is open, see Results).
 

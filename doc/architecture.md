@@ -75,7 +75,7 @@ At tt and ff_hot the count offsets agree with the bisection within 2.6 and 0.9 p
 
 gigso_count (rtl/gigso_count.sv) holds one signed 12-bit counter, clocked by VALID. After reset, or a step to another arbiter or REFSEL, a sweep opens at the first sample in which REF and the selected arbiter both read 1 and lasts exactly Q samples. It records the 0-to-1 spacing too and flags reversed sweeps. The Python procedure (python/gigso_trim.py) averages the counts into offsets and writes the trim table, code_k = 4 + round((target_k - t_k) / step), with the target a grid of one gain and one shift fitted to the eight offsets.
 
-The transistor benches use M = 1 and four windows: REF1 at start phases 0 and 2 ps, REF2 at 1 and 3 ps. At the slow corner, where the offsets spread widest, each window opens at d = +62 ps and runs 32 cycles; elsewhere it opens at +50 ps and runs 26 cycles, so it ends as far below zero as it started above. Every arbiter must read 1 at the start of a window and 0 at its end, or the bench fails. Eight copies of gigso_count, one per arbiter, count in one d_cosim instance. The bisection that follows starts from the same run's counts, +/-16 ps at the slow corner and +/-8 ps elsewhere, and halves down to 0.25 ps, with one normal-mode event (both pins high 2.05 ns) every 3 ns.
+The transistor benches use M = 1 and four windows: REF1 at start phases 0 and 2 ps, REF2 at 1 and 3 ps. At the slow corner, where the offsets spread widest, each window opens at d = +62 ps and runs 32 cycles; elsewhere it opens at +50 ps and runs 26 cycles, so it ends as far below zero as it started above. Every arbiter must read 1 at the start of a window and 0 at its end, or the bench fails. Eight copies of gigso_count, one per arbiter, count in one d_cosim instance. The bisection that follows starts from the same run's counts, +/-12 ps at the slow corner and +/-6 ps elsewhere, and halves down to 0.375 ps, with one normal-mode event (both pins high 2.05 ns) every 3 ns. An arbiter whose bracket never turns is searched once more, +/- the same bracket around the edge it ran into, so a count up to twice the bracket from its bisection still gives an offset. Events 2 ns apart would save 13 % of the search but move offsets by up to 0.5 ps, because the arbiters have not recovered from the last race.
 
 ## Budgets
 

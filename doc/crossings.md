@@ -1,6 +1,6 @@
 # Corner crossings
 
-GIGSO is signed off at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C). Those corners pair slow devices with a low and cold supply and fast devices with a high and hot one. The ranges also allow the crossings, where temperature and supply work against the process, and we run them once by hand before the corners count as closed. These runs are outside CI. `make crossings` repeats all of them in about 8 minutes on 4 cores (21 CPU minutes on commit c8bd7ff) and fails when a run cannot run or a figure is missing. A block that runs and misses its own checks is recorded in the tables below.
+GIGSO is signed off at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C). Those corners pair slow devices with a low and cold supply and fast devices with a high and hot one. The ranges also allow the crossings, where temperature and supply work against the process, and we run them once by hand before the corners count as closed. These runs are outside CI. `make crossings` repeats all of them in about 8 minutes on 4 cores (21 CPU minutes on commit c8bd7ff, 8 minutes again on the design of commit 09b9b4d) and fails when a run cannot run or a figure is missing. A block that runs and misses its own checks is recorded in the tables below.
 
 | crossing | devices | VDDA | temperature | wiring (core) |
 |---|---|---|---|---|
@@ -23,7 +23,7 @@ Each block bench in `bench/blocks/` is copied to `build/crossings/BENCH.CROSSING
 | refmux_tb | every edge through the selected mux within 100 ps, unselected rails and parking move no output by more than 10 %, parked ra low and rb high |
 | strobe_tb | no strobe in power-down, at the PD release or after CAL, one strobe per conversion and per SCLK cycle, eight VALID edges, every delay found, taps within 1 ps |
 
-Each row was made by `python3 mk/crossings.py block BENCH:CROSSING` (all of them by one `make crossings` run), with the schematics of commit c8bd7ff. Against the previous run (commit 7a99341) only the reference mux moved, because its pass devices are 2 um wide since commit 4a8a77f.
+Each row was made by `python3 mk/crossings.py block BENCH:CROSSING` (all of them by one `make crossings` run), with the schematics of commit 09b9b4d. Against the previous run (commit c8bd7ff) only the strobe moved, because a 2 x 1 um gate on its second delay node now sets the normal-mode strobe.
 
 ### gigso_arbiter (arbiter_tb)
 
@@ -69,28 +69,28 @@ Each row was made by `python3 mk/crossings.py block BENCH:CROSSING` (all of them
 
 | crossing | strobes, pair 1 | strobes, CAL | VALID edges | spine to clk (ps) | SCLK to clk (ps) | last ready to VALID (ps) | PD current (nA) | failed checks | works |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | 5 | 8 | 470 | 243 | 227 | 0.06 | 0 | yes |
-| ss_1v62_hot | 1 | 5 | 8 | 703 | 347 | 363 | 0.09 | 0 | yes |
-| ff_1v98_cold | 1 | 5 | 8 | 339 | 188 | 160 | 0.09 | 0 | yes |
-| ff_1v62_hot | 1 | 5 | 8 | 503 | 272 | 246 | 0.38 | 0 | yes |
-| ss_1v98_cold | 1 | 5 | 8 | 458 | 230 | 218 | 0.09 | 0 | yes |
+| tt | 1 | 5 | 8 | 626 | 243 | 226 | 0.06 | 0 | yes |
+| ss_1v62_hot | 1 | 5 | 8 | 947 | 347 | 363 | 0.09 | 0 | yes |
+| ff_1v98_cold | 1 | 5 | 8 | 439 | 188 | 160 | 0.09 | 0 | yes |
+| ff_1v62_hot | 1 | 5 | 8 | 652 | 271 | 246 | 0.38 | 0 | yes |
+| ss_1v98_cold | 1 | 5 | 8 | 623 | 231 | 218 | 0.09 | 0 | yes |
 
 ## Drawn core (extracted)
 
-The core bench (`bench/core.spice`, the core alone driven through 150 Ohm) runs on the extracted netlist at each crossing from `mk/crossings.toml`. Its row `crossing_core_step_min` asks for a smallest step of at least 6 ps. Each row was made by `make crossings` on commit c8bd7ff, with the layout last changed in commit 4a8a77f (6 um input pfets, A4 to A7 drawn as mirror images of A3 to A0, 277.88 x 50.46 um) and extracted by `make extract`.
+The core bench (`bench/core.spice`, the core alone driven through 150 Ohm) runs on the extracted netlist at each crossing from `mk/crossings.toml`. Its row `crossing_core_step_min` asks for a smallest step of at least 6 ps. Each row was made by `make crossings` on commit 09b9b4d, with the layout last changed in commit 4a8a77f (6 um input pfets, A4 to A7 drawn as mirror images of A3 to A0, 277.88 x 50.46 um) and extracted by `make extract`, which since commit e7becec sorts the capacitors and passes the finger count of merged devices.
 
 | crossing | A0 (ps) | A7 (ps) | reference zero (ps) | smallest step (ps) | largest step (ps) | works |
 |---|---|---|---|---|---|---|
-| ss_1v62_hot | -44.8 | 44.9 | 0.00 | 10.9 | 14.0 | yes |
-| ff_1v98_cold | -28.9 | 28.8 | 0.00 | 6.5 | 10.4 | yes |
+| ss_1v62_hot | -44.8 | 45.2 | 0.00 | 10.9 | 14.0 | yes |
+| ff_1v98_cold | -28.9 | 29.2 | 0.00 | 6.5 | 10.0 | yes |
 | ff_1v62_hot | -38.1 | 37.4 | 0.06 | 8.13 | 12.6 | yes |
-| ss_1v98_cold | -32.1 | 32.1 | 0.00 | 8.38 | 9.75 | yes |
+| ss_1v98_cold | -32.1 | 32.3 | 0.00 | 8.38 | 9.75 | yes |
 
-Every crossing meets the row. The fast cold crossing is still the tightest: the offsets shrink to -28.9 to +28.8 ps there and the smallest step, between A1 and A2, is 6.5 ps, 0.5 ps above the row (A5 to A6 is 6.75 ps). The previous layout (commit 7a99341) gave 5.88 ps there. The sign-off corners give 8.75, 8.5 and 7.88 ps at tt, ss_cold and ff_hot (CI run of commit 1f83110, same layout). Because the mirrored core is symmetric, the reference zero stays within one bisection step (0.06 ps) of 0 at every crossing.
+Every crossing meets the row. The fast cold crossing is still the tightest: the offsets shrink to -28.9 to +29.2 ps there and the smallest step, between A1 and A2, is 6.5 ps, 0.5 ps above the row (A5 to A6 is 7.0 ps). The previous layout (commit 7a99341) gave 5.88 ps there. The sign-off corners give 8.75, 8.75 and 8.0 ps at tt, ss_cold and ff_hot (CI run of commit d131b63, same layout). Because the mirrored core is symmetric, the reference zero stays within one bisection step (0.06 ps) of 0 at every crossing.
 
 ## Whole circuit (schematic blocks, extracted core)
 
-The function bench (`bench/function.spice`, 17 skews from -64 to +64 ps and a PD release with both pins high) runs at the two worst crossings, with the row `crossing_function` asking for no code errors. On the slow side ss_1v62_hot is clearly worse than ss_1v98_cold: every block is slower there and the arbiter regenerates with tau 51 ps against 33 ps. On the fast side ff_1v62_hot was chosen over ff_1v98_cold. At ff_1v98_cold every block is simply faster, while at ff_1v62_hot the arbiter needs 59 % of the strobe delay to resolve a 1 ps input (297 of 503 ps, against 45 % at ff_1v98_cold and 53 % at tt), leakage is highest (strobe 0.38 nA, reference mux 8.0 nA) and the parked REF output glitches to 0.28 V. Each row was made by `make crossings` on commit c8bd7ff, with the core extracted as above.
+The function bench (`bench/function.spice`, 17 skews from -64 to +64 ps and a PD release with both pins high) runs at the two worst crossings, with the row `crossing_function` asking for no code errors. On the slow side ss_1v62_hot is clearly worse than ss_1v98_cold: every block is slower there and the arbiter regenerates with tau 51 ps against 33 ps. On the fast side ff_1v62_hot was chosen over ff_1v98_cold. At ff_1v98_cold every block is simply faster, while at ff_1v62_hot the arbiter needs 46 % of the strobe delay to resolve a 1 ps input (297 of 652 ps, against 35 % at ff_1v98_cold and 40 % at tt), leakage is highest (strobe 0.38 nA, reference mux 8.0 nA) and the parked REF output glitches to 0.28 V. Each row was made by `make crossings` on commit 09b9b4d, with the core extracted as above.
 
 | crossing | code errors | works |
 |---|---|---|

@@ -80,4 +80,4 @@ With the self-timed strobe 447 ps after the later spine at tt, `make strobe-chec
 
 ## Reference pair zero above its target
 
-The first mismatch runs of the extracted core put the random zero of the reference pair's average at 0.71 to 1.03 ps sigma, and a wider pair did not lower it. Magic merges the fingers of a device into one instance with M = N, and the kit scales each instance's random threshold by 1/sqrt(W L mult) with W the width of one finger, so every device drawn in fingers simulated with the mismatch of a single finger. With mult = N passed as well the pair's average comes to 0.51 ps against 0.5 ps (`make ref-mismatch`, 30 samples at tt). Two wider pairs were tried. With every width 1.5 times larger the average came to 0.39 ps, but the wider inputs loaded both spines, and at ss_cold A7 no longer read 1 in any calibration window, so no count offset came out there at all. With only the cross-coupled devices and footers 1.5 times wider it came to 0.67 ps, so the input devices carry most of the mismatch. The pair keeps its widths until the arbiters decide faster at ss_cold.
+The first mismatch runs of the extracted core put the random zero of the reference pair's average at 0.71 to 1.03 ps sigma, and a wider pair did not lower it. Magic merges the fingers of a device into one instance with M = N, and the kit scales each instance's random threshold by 1/sqrt(W L mult) with W the width of one finger, so every device drawn in fingers simulated with the mismatch of a single finger. With mult = N passed as well the pair's average comes to 0.51 ps against 0.5 ps (`make ref-mismatch`, 30 samples at tt). Two wider pairs were tried. With every width 1.5 times larger the average came to 0.39 ps, but the wider inputs loaded both spines, and at ss_cold A7 no longer read 1 in any calibration window, so no count offset came out there at all. With only the cross-coupled devices and footers 1.5 times wider it came to 0.67 ps, so the input devices carry most of the mismatch. A third pair had every width 1.25 times larger. It gave 0.52 ps over the same 30 seeds, no better, because the extraction's new device order makes the fixed seeds new draws and a sigma from 30 samples carries about 13 % of its own spread. It also lengthened the row by 14 um, so at ss_cold A7 was missed in the first calibration window again, and it raised power at tt from 7.85 to 8.09 uW. The pair keeps its widths until the arbiters decide faster at ss_cold.
