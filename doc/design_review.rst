@@ -217,21 +217,24 @@ last column, all of them kept in this project as make targets or benches.
        arbiter carries its trim bank on its narrow input, which had kept A7
        from deciding for START by the read at ss_cold.
      - Met at tt and ff_hot, open at ss_cold. The offsets bench puts the
-       count offsets within 1.9 ps of the bisection at tt and ff_hot. At
+       count offsets within 2.4 and 0.9 ps of the bisection at tt and
+       ff_hot (CI run of commit 1d5588c). At
        ss_cold every arbiter is seen in every window, but the graded
        arbiters are still settling at the read and their count offsets differ
-       from the bisection by up to 8.6 ps (CI run of commit 1f83110), so
+       from the bisection by up to 10.3 ps (CI run of commit 1d5588c), so
        cal_error at ss_cold stands in ``signoff/pending`` (see
-       ``doc/failures.md``).
+       ``doc/failures.md``). Those counts also depend on the simulator's
+       time steps: moving the end of the restart pulse, which reaches only
+       the counters, moved three of them by one cycle.
        ``make release-check`` (benches of commit e7becec, strobe of
        a6701b8, reference pair as drawn) fails: with the oscillators high
        350 ps at ss_cold no window counts every arbiter, because the spines
        fall before the read, while at 450 ps cal_error there is 10.4 ps.
-       ``make strobe-check`` (same tree) moves the normal-mode strobe by
-       +50 and -53 ps at tt and no bisection offset by more than 0.25 ps,
-       one bisection step, against 0.5 ps allowed. With the strobe at
-       0.45 ns the same check had moved them by up to 2.0 ps, which the
-       strobe's 0.6 ns mends (``doc/failures.md``).
+       ``make strobe-check`` (commit 1d5588c, bisection to 0.094 ps) moves
+       the normal-mode strobe by +50 and -53 ps at tt and no bisection
+       offset by more than 0.28 and 0.47 ps (A4), against 0.5 ps allowed.
+       With the strobe at 0.45 ns the same check had moved them by up to
+       2.0 ps, which the strobe's 0.6 ns mends (``doc/failures.md``).
    * - D3
      - The samplers' 0.2 V bias toward 0 raised every normal-mode threshold
        but cancelled from the counts.
@@ -301,20 +304,21 @@ last column, all of them kept in this project as make targets or benches.
        seeded from the same run's counts, two windows before and after trim,
        a merged extraction of the drawn core, and a hundredfold step in the
        power-down transient. Since commit e7becec also device bypass, search
-       skews set by alter with no netlist expansion between halvings, seeded
-       brackets of +/-8 ps (six halvings) outside ss, and windows of 26
-       cycles outside ss.
-     - Not met yet. ``make step-check`` (benches of commit e7becec, strobe of
-       a6701b8, reference pair as drawn) moved the power-down current
-       by 0.18 nA, the bisection offsets by at most one bisection step
-       (0.25 ps) and one count offset by one cycle of one window (1 ps, A3),
-       against 0.2 ps allowed, a bound below the resolution of either
-       figure. With the strobe at 0.45 ns it had moved A3 and A4 by 0.75 ps.
-       The CI runs of commits ad884e2, 9ce3406 and d131b63 (same benches)
-       took 136, 186 and 216 CPU minutes and 24.2, 33.6 and 38.5 minutes on
-       8 cores with every bench complete, against 110 aimed for (181 for
-       commit 1895a2a); every run of the later ones was 30 to 60 % slower. The trim bench takes about
-       80 of the 136.
+       skews set by alter with no netlist expansion between halvings, and
+       windows of 26 cycles outside ss. Since commit 1d5588c seeded brackets
+       of +/-6 ps (+/-12 ps at ss) halved to 0.375 ps, with a second pass
+       from the edge for an arbiter whose bracket never turns. Closer events,
+       looser charge or truncation tolerances and smooth source edges were
+       tried and dropped (Architecture, section Verification time).
+     - Not met. The CI run of commit 1d5588c took 138 CPU minutes and 24.6
+       minutes on 8 cores, against 110 aimed for and 100 allowed; the runs
+       of commit ad884e2 took 136 to 216 on the same machine, whose speed
+       varied by 30 to 60 %. The trim bench takes 80 of the 138. Listed in
+       ``signoff/pending``. ``make step-check`` (commit 1d5588c, bisection
+       to 0.094 ps) moved the bisection offsets by at most 0.19 ps and the
+       power-down current by 0.18 nA, within their bounds, and one count
+       offset by one cycle of one window (1 ps, A3), so it fails on that
+       count.
    * - D9
      - The extracted core's offsets were 1.5 times the schematic's (A0 at
        -50 ps against -33 ps), because the drawn cells add 14 to 17 fF of

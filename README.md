@@ -20,27 +20,27 @@ The circuit is hand-written SPICE on the kit's 1.8 V devices, one block a file i
 
 ## Results
 
-The figures below come from the CI run (`.ci/run` on a clean clone with an empty HOME) of commit ad884e2, except where a row says otherwise; later commits change only text and `signoff/pending`. Every run of the whole macro uses the drawn core's extracted netlist with the other blocks as schematics; the core's own rows use the extracted core alone. That run ended SIGNOFF PASS for `signoff/gigso_core.toml` and SIGNOFF OPEN for `signoff/gigso.toml` (exit 0): every row that fails stands in `signoff/pending`, which holds cal_error at ss_cold, trim_error and the rows of the parts not built yet, so the macro is not signed off.
+The figures below come from the CI run (`.ci/run` on a clean clone with an empty HOME) of commit 1d5588c, except where a row says otherwise; later commits change only text and `signoff/pending`. Every run of the whole macro uses the drawn core's extracted netlist with the other blocks as schematics; the core's own rows use the extracted core alone. That run ended SIGNOFF PASS for `signoff/gigso_core.toml` and SIGNOFF OPEN for `signoff/gigso.toml` (exit 0): every row that fails stands in `signoff/pending`, which holds cal_error at ss_cold, trim_error and the rows of the parts not built yet, so the macro is not signed off. The same list holds the reference pair's random zero (0.51 ps against 0.5 ps, `make ref-mismatch`), the rejected normal sweep (`make sweeps`) and the CI time (138 CPU minutes against 100).
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Limit | Unit |
 |---|---|---|---|---|---|---|
-| Smallest offset step (step_min) | trim code 4, whole macro | 8.75 | 9.75 | 8.0 | at least 6 | ps |
-| Largest offset step (step_max) | trim code 4, whole macro | 11.25 | 13.0 | 11.75 | at most 18 | ps |
-| Count offset against bisection (cal_error) | four windows at M = 1 | 2.63 | 10.38, open | 0.88 | at most 5 | ps |
-| Same after trim (trim_error) | 8 mismatch samples | 1.38 to 6.63, open | | | at most 5 | ps |
+| Smallest offset step (step_min) | trim code 4, whole macro | 8.88 | 9.75 | 7.63 | at least 6 | ps |
+| Largest offset step (step_max) | trim code 4, whole macro | 11.38 | 12.88 | 11.63 | at most 18 | ps |
+| Count offset against bisection (cal_error) | four windows at M = 1 | 2.44 | 10.31, open | 0.94 | at most 5 | ps |
+| Same after trim (trim_error) | 8 mismatch samples | 1.31 to 6.19, open | | | at most 5 | ps |
 | Code errors, 17 skews and a PD release (function) | | 0 | 0 | 0 | 0 | |
 | Code errors, 61 skews (function_tt) | | 0 | | | 0 | |
 | STOP to a settled code, 4 ps from an offset (valid_time) | | | 1.55 | | at most 2 | ns |
 | Supply power at 1 MS/s (power) | every output toggling | 7.85 | | | at most 8 | uW |
 | Power-down current (powerdown) | PD high, transient | | | 10.2 | at most 100 | nA |
-| Smallest step, stretch (step_fast) | | | | 8.0 | at least 8 | ps |
+| Smallest step, stretch (step_fast) | | | | 7.63, missed | at least 8 | ps |
 | Core alone, smallest step (core_step_min) | driven through 150 Ohm | 8.75 | 8.75 | 8.0 | at least 6 | ps |
 | Core alone, reference zero (core_ref_zero) | (REF1 + REF2) / 2 | 0 | 0 | 0 | -0.5 to 0.5 | ps |
 | Core area | drawn, 277.9 x 50.5 um | 14023 | | | reported | um2 |
 
-At tt the whole macro bisects to -36.6, -25.4, -16.6, -5.4, 5.4, 16.4, 25.4 and 36.6 ps, and its count offsets sit within 2.6 ps of these; at ff_hot they sit within 0.9 ps. A4 to A7 are mirror images of A3 to A0, so the reference pair's zero on the core alone is 0 and the trees' START-to-STOP skew at the core's feed is under 0.01 ps. The strobe now waits 0.61 ns at tt, which put STOP to a settled code at ss_cold at 1.55 ns (1.23 ns before). The stretch row step_fast is met at 8.0 ps in this run (7.5 ps in the CI run of commit 1895a2a).
+At tt the whole macro bisects to -36.7, -25.8, -16.4, -5.2, 5.3, 16.7, 25.6 and 36.6 ps, and its count offsets sit within 2.4 ps of these; at ff_hot they sit within 0.9 ps. The bisection resolves 0.375 ps, so a step is known to 0.375 ps. A4 to A7 are mirror images of A3 to A0, so the reference pair's zero on the core alone is 0 and the trees' START-to-STOP skew at the core's feed is under 0.01 ps. The strobe now waits 0.61 ns at tt, which put STOP to a settled code at ss_cold at 1.55 ns (1.23 ns before). The stretch row step_fast, which gates nothing, is missed at 7.63 ps in this run. It was met at 8.0 ps in the CI run of commit ad884e2 with a bisection to 0.25 ps and missed at 7.5 ps in that of commit 1895a2a, so the smallest step at ff_hot sits within one resolution step of 8 ps.
 
-At ss_cold the calibration is not yet accurate enough. Every arbiter is counted in every window, but the graded arbiters are still settling when SCLK reads them, so the count offsets are squeezed toward the reference (A0 counted at -30 ps against -40.4 ps bisected) and cal_error at ss_cold stands in `signoff/pending` (`doc/failures.md`). After trim one of the eight mismatch samples (sample 5) ends at 6.63 ps, with every count offset 2.9 to 6.6 ps above its bisection, so that die's calibration zero sits about 4.7 ps below the zero of its pins. The reference pair alone has 0.51 ps of random zero. A probe of that die (`doc/failures.md`) puts 0.8 ps of the shift in the trees and about half of it in the REF sampler's own offset, which reads the reference while it is still resolving; trim_error stands in `signoff/pending` with it. The model, the calibration sequencer and its flow are not built and stand in `signoff/pending`.
+At ss_cold the calibration is not yet accurate enough. Every arbiter is counted in every window, but the graded arbiters are still settling when SCLK reads them, so the count offsets are squeezed toward the reference (A0 counted at -30 ps against -40.3 ps bisected) and cal_error at ss_cold stands in `signoff/pending` (`doc/failures.md`). After trim one of the eight mismatch samples (sample 5) ends at 6.19 ps, with every count offset 2.8 to 6.2 ps above its bisection, so that die's calibration zero sits about 4.7 ps below the zero of its pins. The reference pair alone has 0.51 ps of random zero. A probe of that die (`doc/failures.md`) puts 0.8 ps of the shift in the trees and about half of it in the REF sampler's own offset, which reads the reference while it is still resolving; trim_error stands in `signoff/pending` with it. The model, the calibration sequencer and its flow are not built and stand in `signoff/pending`.
 
 ## Arbiter and reference pair
 
@@ -183,18 +183,18 @@ The project needs the `signoff` command of this machine, which judges every figu
 | `make calibrate` | offsets bench at tt: bisection offsets, count offsets and their differences, then the trim table written by `python/gigso_trim.py` from the counts | about 11 min |
 | `make crossings` | block benches, the core and the function bench at the corner crossings (`doc/crossings.md`) | about 8 min on 4 cores (21 CPU min) |
 | `make ref-mismatch` | core bench on the extracted core at tt over 30 mismatch samples, with the sigma of every offset and of the reference pair's average, whose row asks for 0.5 ps or less | about 10 min on 4 cores (34 CPU min) |
-| `make step-check` | offsets bench at tt and power-down bench at ff_hot at the benches' step and at half of it, with their differences (bound 0.2 ps and 1 nA) | about 12 min on 3 cores (23 CPU min) |
-| `make strobe-check` | offsets bench at tt with the normal-mode strobe as drawn, 50 ps later and 53 ps earlier, with the change of the bisection offsets (bound 0.5 ps) | about 13 min on 3 cores (31 CPU min) |
+| `make step-check` | offsets bench at tt and power-down bench at ff_hot at the benches' step and at half of it, with their differences (bound 0.2 ps and 1 nA) | about 18 min on 3 cores |
+| `make strobe-check` | offsets bench at tt with the normal-mode strobe as drawn, 50 ps later and 53 ps earlier, with the change of the bisection offsets (bound 0.5 ps) | about 19 min on 3 cores |
 | `make release-check` | offsets bench at ss_cold with the oscillators high for 450 and for 350 ps, with the change of the count offsets (bound 0.5 ps) | about 14 min on 2 cores (22 CPU min) |
 | `make sweeps` | one full sweep (Q = 249, M = 1) of every arbiter against REF1 and against REF2 on the whole macro at tt, with the oscillators as specified and swapped, written to `tests/cases/sweep_tt.txt` and `tests/cases/sweep_tt_swapped.txt` and read by `python/gigso_trim.py` | about 28 min on 2 cores (52 CPU min) |
 | `python3 python/gigso_trim.py trim counts.txt --out trim.txt` | offsets and trim table of a tester count file | under 1 s |
 
-`.ci/run` installs what the checks use and runs `make test`.
+`.ci/run` installs what the checks use, runs `make test` and then prints `signoff/pending`, the list of every open item.
 
 `make crossings` was last run on the design of commit 09b9b4d (extracted core, schematic blocks), with the strobe as delayed now. Every core and function row was met, the smallest core step being 6.5 ps at ff_1v98_cold against 6 ps, only the strobe's delays moved against the run of commit c8bd7ff, and the sampler at ss_1v62_hot still misses its own check on a tie, as before (Corner crossings, section Failures seen).
 
-The three checks were run on the design as it stands (the benches of commit e7becec, the strobe of commit a6701b8 and the reference pair as drawn). `make strobe-check` passes: moving the strobe 50 ps later or 53 ps earlier moves no bisection offset by more than 0.25 ps, one bisection step. `make step-check` fails its 0.2 ps bound, which lies below the resolution of both figures: at 20 ps against 40 ps the bisection offsets moved by at most one step of 0.25 ps, one count offset (A3) by one cycle of one window (1 ps), and the power-down current by 0.18 nA (10.18 and 10.36 nA). `make release-check` fails: with the oscillators high for 350 ps at ss_cold no window counts every arbiter, because the spines fall before the read (cal_error at ss_cold is open, see Results).
+The step and strobe checks bisect two halvings further than the sign-off run, down to 0.094 ps, so that a change below their bounds shows. `make step-check` was run on commit 1d5588c (the design as it stands). At 20 ps against 40 ps the bisection offsets moved by at most 0.19 ps, under the 0.2 ps bound, and the power-down current by 0.18 nA (10.18 and 10.36 nA), but one count offset (A3) moved by one cycle of one window (1 ps, a count's own step), so the check fails on that count. `make strobe-check` on commit 1d5588c passes: moving the strobe 50 ps later moved no bisection offset by more than 0.28 ps, and 53 ps earlier by at most 0.47 ps (A4), against 0.5 ps. `make release-check` was last run on the benches of commit e7becec with the strobe of commit a6701b8 and the reference pair as drawn, and fails: with the oscillators high for 350 ps at ss_cold no window counts every arbiter, because the spines fall before the read (cal_error at ss_cold is open, see Results).
 
 `make sweeps` was run on the design of commit a6701b8 (extracted core, tt, runs `build/signoff/sweeps_tt` and `build/signoff/sweeps_tt_swapped`), whose reference pair was 1.5 times as wide as the one drawn now; the committed count files come from that run. Two earlier runs with the pair at its present widths (the design of commit c8bd7ff, and the same with the strobe of commit a6701b8; files not kept) ended the same way, with spacings of 7 to 16 counts. The trim procedure rejects both count files, so a die with its oscillators connected as specified is rejected too. Its counts stand for offsets of -40, -28, -18, -6, 8, 20, 30 and 40 ps, but on the release race the reference pair reads 1 again 12 to 24 samples before the arbiters, so `gigso_count` flags all 16 sweeps reversed and the procedure stops at the first one (A0 against REF1). The swapped file is rejected on the same flag, and its spacings (-10 to +10 counts against a count of -7 on every arbiter) would meet the A0 to A7 rule as well. At M = 1 VALID can come after the next SCLK where the arbiters release, which lost up to 5 samples of a window.
 
-Three CI runs of the same benches on this machine's 8 cores, of commits ad884e2, 9ce3406 and d131b63 (the last on a clean clone of the closing code), took 24.2, 33.6 and 38.5 minutes of wall time and 136, 186 and 216 CPU minutes (8,136, 11,133 and 12,951 s of user and system time, measured with `/usr/bin/time`). Each ended SIGNOFF PASS for the core and SIGNOFF OPEN for the macro, exit 0, with every bench and both planted faults complete and the same figures. Every single run of the later ones took about 30 to 60 % longer, so the machine's own speed varied by that much between them. In the first, the trim bench's eight samples take about 80 CPU minutes (10 minutes each: two windows before and two after trim and six halvings of the search), and the offsets bench about 11 at each corner. That is over the 100 CPU minutes allowed, so CI would take 70 to 110 minutes on a 2-core machine (estimated from the CPU time, not run there), inside its 120 minutes but not with the margin wanted.
+The CI run of commit 1d5588c on a clean clone took 24.6 minutes of wall time on this machine's 8 cores and 138 CPU minutes (8,305 s of user and system time, measured with `/usr/bin/time`), and ended SIGNOFF PASS for the core and SIGNOFF OPEN for the macro, exit 0, with every bench and both planted faults complete. The trim bench's eight samples took 80 CPU minutes (8.8 to 9.9 each, and 13.5 for sample 5, whose count offsets sit up to 6.2 ps from the bisection so that two arbiters, A4 and A6, were searched a second time), the offsets bench about 11 at each corner, conversion and timing about 5 each and the function bench with its planted fault about 7. Three earlier runs of the benches of commit ad884e2, on the same machine, took 136, 186 and 216 CPU minutes, because the machine's own speed varied by 30 to 60 % between them. Judged by the benches that did not change, this run was about 8 % slower than the first of those, so the smaller search brackets saved about 10 CPU minutes. CI is over the 110 CPU minutes aimed for and the 100 allowed, and would take about 70 to 110 minutes on a 2-core machine (estimated from the CPU time, not run there). The floor is set by the trim bench: four calibration windows and about 40 normal-mode events per sample cannot be cut without dropping a window or a sample, and each costs what the transistor count makes it cost (Architecture, section Verification time).

@@ -71,7 +71,7 @@ The tester drives START from oscA (T_A = 1 ns) and STOP from oscB (T_B = 996 ps)
 
 In calibration the samplers fire on SCLK = oscA / M (M = 7 in silicon, M = 1 in the transistor benches). The tester places SCLK 360 ps after oscA at the pins. The read must come after the arbiters have decided and before the earlier spine falls, which at ss_cold leaves little room: the drawn arbiters need about 0.45 ns after the later spine edge to decide an input 10 ps from their offset, and the trees hold the spines high about 0.55 ns for oscillators high 0.45 ns, less |d| for the earlier one. At ss_cold the read comes 0.44 to 0.49 ns after the later spine edge (probe of a window on the extracted core, SCLK 350 ps after oscA). A mutex node that has just won must be back at the rail by the next race, 0.45 ns after the release at ss_cold, which sets the 6 um input pfets.
 
-At tt and ff_hot the count offsets agree with the bisection within 2.6 and 0.9 ps (CI run of commit ad884e2). At ss_cold they do not yet. The graded arbiters are still settling at the read, while the normal-mode strobe reads them 1.05 ns after the later edge, so the count offsets are squeezed toward the reference and differ from the bisection by up to 10.4 ps (A0 counted at -30 ps against -40.4 ps bisected). cal_error at ss_cold is open (`doc/failures.md`).
+At tt and ff_hot the count offsets agree with the bisection within 2.4 and 0.9 ps (CI run of commit 1d5588c). At ss_cold they do not yet. The graded arbiters are still settling at the read, while the normal-mode strobe reads them 1.05 ns after the later edge, so the count offsets are squeezed toward the reference and differ from the bisection by up to 10.3 ps (A0 counted at -30 ps against -40.3 ps bisected). cal_error at ss_cold is open (`doc/failures.md`).
 
 gigso_count (rtl/gigso_count.sv) holds one signed 12-bit counter, clocked by VALID. After reset, or a step to another arbiter or REFSEL, a sweep opens at the first sample in which REF and the selected arbiter both read 1 and lasts exactly Q samples. It records the 0-to-1 spacing too and flags reversed sweeps. The Python procedure (python/gigso_trim.py) averages the counts into offsets and writes the trim table, code_k = 4 + round((target_k - t_k) / step), with the target a grid of one gain and one shift fitted to the eight offsets.
 
@@ -88,11 +88,26 @@ The transistor benches use M = 1 and four windows: REF1 at start phases 0 and 2 
 | Tree skew at the core feed | under 0.01 ps systematic (offsets bench, extracted, mirrored core), 0.3 ps sigma | same | same | |
 | Calibration error in the benches (four windows) | quantisation 1.5 worst case (0.5 sigma), mode difference 0.2, tree skew 0.5, pair zero 0.2, margin 0.1 | same | same | 5 ps, 2.5 ps aimed extracted |
 | Calibration error of the model (256 sweeps, phase steps of T_D / 4) | quantisation 0.3, pair 0.5, tree skew 0.3, noise 0.1 ps RMS, total 0.7 ps | | | 2 ps RMS |
-| STOP to CODE valid at 4 ps from an offset | 0.6 ns before the strobe moved 0.16 ns later, not rerun | 1.55 ns (CI run of commit ad884e2); VALID follows about 0.55 ns later | 0.5 ns before the strobe moved 0.09 ns later, not rerun | 2 ns slow |
-| Power-down current | | | 10.2 nA (CI run of commit ad884e2); not yet counted device by device | 100 nA |
+| STOP to CODE valid at 4 ps from an offset | 0.6 ns before the strobe moved 0.16 ns later, not rerun | 1.55 ns (CI run of commit 1d5588c); VALID follows about 0.55 ns later | 0.5 ns before the strobe moved 0.09 ns later, not rerun | 2 ns slow |
+| Power-down current | | | 10.2 nA (CI run of commit 1d5588c); not yet counted device by device | 100 nA |
 | Logic clock | 7 ns | 7 ns, ss_n40C_1v60 | 7 ns, ff_n40C_1v95 | no negative slack, 5 % derate |
 
 Every bench drives START, STOP and SCLK through 1 kOhm and 20 fF with 50 ps edges and loads each output with 10 fF.
+
+## Verification time
+
+CI runs every transistor row on the whole macro: 755 transistors, 312 of them in the extracted core, each a BSIM4 instance of the kit with its body resistor network. One calibration cycle at 1 GHz takes about 100 time points and a normal-mode event about 200 (3 ns slots), at about 3 Newton iterations each, and device evaluation is 70 % of the time. A trim sample needs four windows of 26 cycles and about 40 events of the search, and an offsets run four windows and about 45 events, so the trim bench's eight samples take about 80 CPU minutes and CI as a whole about 138 (CI run of commit 1d5588c, against 110 aimed for). No window, sample or corner can go without dropping a row's coverage.
+
+| Tried to save time | Gain | Why not kept |
+|---|---|---|
+| Normal-mode events 2 ns apart (1.6 ns) | 13 % (21 %) of the search | offsets moved by up to 0.5 ps (0.75 ps), because the arbiters had not recovered from the last race |
+| Charge tolerance 1e-13 instead of 1e-14 | half of every run | counts moved by one or two cycles |
+| Charge tolerance 3e-14 | a quarter | one count moved at tt, and at ss_cold two windows missed their restart and counted on |
+| Truncation tolerance 2 to 100 | none | the step is set by the charge tolerance here |
+| Smooth source edges instead of linear ramps | none | the rejected steps come from inside the circuit |
+| Seeded brackets of +/-6 ps (+/-12 at ss) with a second pass, halved to 0.375 ps | about 10 CPU minutes | kept |
+
+The model, gigso_cal's bench and the flow are planned at about 12 CPU minutes more. The budget stays open in `signoff/pending`.
 
 ## Layout
 

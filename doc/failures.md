@@ -28,7 +28,7 @@ With the samplers strobed 0.28 ns after the later spine edge, the offset search 
 
 ## Bench: restart missed at ss_cold
 
-The SCLK pulse that clocks the restart was placed 1.9 ns before a window, and at ss_cold its VALID came after the restart had ended, so the four windows added up. The restart now spans 3.8 ns and its SCLK pulse comes 3.5 ns before the window.
+The SCLK pulse that clocks the restart was placed 1.9 ns before a window, and at ss_cold its VALID came after the restart had ended, so the four windows added up. The restart then spanned 3.8 ns with its SCLK pulse 3.5 ns before the window. To save time it was later cut to 2 ns, ending 0.6 ns before the window, with the SCLK pulse 2.2 ns before it. At ss_cold that leaves the VALID of the restart's race only a few hundred ps inside the pulse, and with a looser charge tolerance (3e-14, tried for CI time) two of the four windows there missed their restart and counted on. A restart that ended 0.2 ns before the window did worse: at ss_cold the second window counted on from the first, and the first window's counts of A0 to A2 moved by one cycle, although the restart reaches only the counters and no transistor (offsets bench at ss_cold on commit 1d5588c with that change, run `build/signoff/w_off_ss`). At ss_cold the arbiters are still resolving when they are read, so a count there depends on the simulator's time steps, and an edge moved in a source that loads nothing can flip it. The restart was left as it was. This is the same cause as the open cal_error at ss_cold.
 
 ## Arbiter regenerated slowly at the slow corner
 
@@ -68,7 +68,7 @@ With its trim bank on the START side, A7 carried the bank (13 um of switch and l
 
 ## Trim samples missed, and runs that do not repeat
 
-Over three runs of the trim bench the worst of eight mismatch samples stayed above 5 ps. In the first, five samples had no figure, because their counts carried the memory of the last race and the search seeded from them missed its +/-4 ps bracket; the bracket is now +/-16 ps. In the second, after the input pfets and the mirror, one sample counted twice as many cycles against REF2: its samplers did not all decide on idle arbiters within the SCLK pulse of the restart, so no VALID came, the restart was missed and the window added to the last. The restart now falls on a race of both oscillators. In the third, seven samples ended within 1.4 to 4.9 ps and one (sample 5, mismatch seed 5) at 5.9 ps, its trimmed count offsets 1.9 to 5.9 ps above its bisection at every arbiter. A CI run then gave that sample 4.1 ps, with the same trim codes and bisection: the second window after trim (REF2) counted A6 and A7 one cycle apart between the two runs of the same deck, and the next CI run gave it 6.1 ps. The cause of the runs that did not repeat was the extraction, not the simulator. Two runs of one deck on one netlist give the same waveforms bit for bit, but every `make extract` in a fresh clone wrote the same 1694 coupling capacitors in another order. The matrix sums then round differently, and that is enough to flip an arbiter that a sample catches within a hair of its offset, so a count moves by one cycle. The extraction now lists its capacitors sorted by node and value (`layout/gigso_ports.py`), and two clean builds give the same file. Not mended: the shift of that die's calibration zero, about 4.7 ps in the CI run of commit ad884e2 (trim_error 6.63 ps, every count offset 2.9 to 6.6 ps above its bisection), against 0.51 ps sigma for the reference pair's average on the core alone. A probe of that die's trimmed windows (the CI deck rerun with the sign-off run's own `.spiceinit`, which repeats the CI counts exactly) against the same deck without mismatch splits it: the trees add 0.8 ps of START-to-STOP skew at the core's feed, and the reference reads 0 from about 3 ps higher d than on the nominal die. Each reference alone has about 0.7 ps sigma (core bench, 30 samples), far below 3 ps, so the REF sampler, which reads the reference while it is still resolving, is the suspect. A rerun with every width of the REF sampler four times larger, through a width parameter of the same subcircuit so that every other device keeps its draw, lowered every count of the REF1 window by 1 to 2 cycles (about 5 ps) and left the REF2 window as it was, which would take about 2.5 ps off that die's error. The REF sampler's own offset therefore carries about half of the shift. A wider REF sampler was not put into the design, because it adds clock load to a power row that stands at 7.85 of 8 uW.
+Over three runs of the trim bench the worst of eight mismatch samples stayed above 5 ps. In the first, five samples had no figure, because their counts carried the memory of the last race and the search seeded from them missed its +/-4 ps bracket; the bracket is now +/-6 ps (+/-12 ps at ss), and an arbiter whose bracket never turns is searched again from the edge it ran into. In the second, after the input pfets and the mirror, one sample counted twice as many cycles against REF2: its samplers did not all decide on idle arbiters within the SCLK pulse of the restart, so no VALID came, the restart was missed and the window added to the last. The restart now falls on a race of both oscillators. In the third, seven samples ended within 1.4 to 4.9 ps and one (sample 5, mismatch seed 5) at 5.9 ps, its trimmed count offsets 1.9 to 5.9 ps above its bisection at every arbiter. A CI run then gave that sample 4.1 ps, with the same trim codes and bisection: the second window after trim (REF2) counted A6 and A7 one cycle apart between the two runs of the same deck, and the next CI run gave it 6.1 ps. The cause of the runs that did not repeat was the extraction, not the simulator. Two runs of one deck on one netlist give the same waveforms bit for bit, but every `make extract` in a fresh clone wrote the same 1694 coupling capacitors in another order. The matrix sums then round differently, and that is enough to flip an arbiter that a sample catches within a hair of its offset, so a count moves by one cycle. The extraction now lists its capacitors sorted by node and value (`layout/gigso_ports.py`), and two clean builds give the same file. Not mended: the shift of that die's calibration zero, about 4.7 ps in the CI run of commit ad884e2 (trim_error 6.63 ps, every count offset 2.9 to 6.6 ps above its bisection), against 0.51 ps sigma for the reference pair's average on the core alone. A probe of that die's trimmed windows (the CI deck rerun with the sign-off run's own `.spiceinit`, which repeats the CI counts exactly) against the same deck without mismatch splits it: the trees add 0.8 ps of START-to-STOP skew at the core's feed, and the reference reads 0 from about 3 ps higher d than on the nominal die. Each reference alone has about 0.7 ps sigma (core bench, 30 samples), far below 3 ps, so the REF sampler, which reads the reference while it is still resolving, is the suspect. A rerun with every width of the REF sampler four times larger, through a width parameter of the same subcircuit so that every other device keeps its draw, lowered every count of the REF1 window by 1 to 2 cycles (about 5 ps) and left the REF2 window as it was, which would take about 2.5 ps off that die's error. The REF sampler's own offset therefore carries about half of the shift. A wider REF sampler was not put into the design, because it adds clock load to a power row that stands at 7.85 of 8 uW.
 
 ## A strong sampler tie-break moved the calibration thresholds
 
