@@ -309,7 +309,7 @@ last column, all of them kept in this project as make targets or benches.
        of +/-6 ps (+/-12 ps at ss) halved to 0.375 ps, with a second pass
        from the edge for an arbiter whose bracket never turns. Closer events,
        looser charge or truncation tolerances and smooth source edges were
-       tried and dropped (Architecture, section Verification time).
+       tried and dropped (GIGSO architecture, section Verification time).
      - Not met. The CI run of commit 1d5588c took 138 CPU minutes and 24.6
        minutes on 8 cores, against 110 aimed for and 100 allowed; the runs
        of commit ad884e2 took 136 to 216 on the same machine, whose speed
