@@ -50,10 +50,9 @@ end
 * The second pass runs only if a seeded bracket never turned, and moves only
 * the arbiters that are searched again.
 setplot const
-let passes = 1 + seeded
-let again = 0
 let pass = 0
-while pass < passes
+let again = 1
+while again = 1
   repeat $nsteps
     let k = 0
     while k < 8
@@ -108,9 +107,6 @@ while pass < passes
       end
       let k = k + 1
     end
-  end
-  if again = 0
-    let pass = passes
   end
   let pass = pass + 1
 end
