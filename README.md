@@ -20,7 +20,7 @@ The circuit is hand-written SPICE on the kit's 1.8 V devices, one block a file i
 
 ## Results
 
-The figures below come from the CI run (`.ci/run` on a clean clone with an empty HOME) of commit 1d5588c, except where a row says otherwise. The CI run of commit 765f61c, whose `.ci/run` also prints `signoff/pending`, gave the same figures, and later commits change only text. Every run of the whole macro uses the drawn core's extracted netlist with the other blocks as schematics; the core's own rows use the extracted core alone. That run ended SIGNOFF PASS for `signoff/gigso_core.toml` and SIGNOFF OPEN for `signoff/gigso.toml` (exit 0): every row that fails stands in `signoff/pending`, which holds cal_error at ss_cold, trim_error and the rows of the parts not built yet, so the macro is not signed off. The same list holds the reference pair's random zero (0.51 ps against 0.5 ps, `make ref-mismatch`), the rejected normal sweep (`make sweeps`) and the CI time (138 CPU minutes against 100).
+The figures below come from the CI run (`.ci/run` on a clean clone with an empty HOME) of commit 1d5588c, except where a row says otherwise. The CI run of commit 765f61c, whose `.ci/run` also prints `signoff/pending`, gave the same figures, and later commits change only text. Every run of the whole macro uses the drawn core's extracted netlist with the other blocks as schematics; the core's own rows use the extracted core alone. That run ended SIGNOFF PASS for `signoff/gigso_core.toml` and SIGNOFF OPEN for `signoff/gigso.toml` (exit 0): every row that fails stands in `signoff/pending`, which holds cal_error at ss_cold, trim_error and the rows of the parts not built yet, so the macro is not signed off. The same list holds the reference pair's random zero (0.51 ps against 0.5 ps, `make ref-mismatch`), the rejected normal sweep (`make sweeps`), the plan's power-down rule for standard-Vt pfets, which the input and filter pfets break and the power-down bench does not break down by device, and the CI time (138 CPU minutes against 100).
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Limit | Unit |
 |---|---|---|---|---|---|---|
@@ -57,7 +57,7 @@ The arbiter's regeneration time constant comes from its block bench (`bench/bloc
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | Sigma (ps) | 1.58 | 1.55 | 1.44 | 1.34 | 1.16 | 1.61 | 1.39 | 2.08 | 0.71 | 0.78 | 0.51 |
 
-The pair's average is at 0.51 ps sigma, 0.01 ps over the 0.5 ps aimed for, which a 30-sample sigma cannot tell apart (about 13 % uncertainty). Two wider pairs were tried. With every width 1.5 times larger the average came to 0.39 ps (sources of commit a6701b8), but the wider inputs loaded the spines so much that A7 no longer read 1 in any calibration window at ss_cold. With only the cross-coupled devices and footers 1.5 times wider it came to 0.67 ps (the same run on a copy of commit 072a66a with those widths, not committed), so the input devices carry most of the mismatch. With every width 1.25 times larger (a copy of commit 09b9b4d, not committed) it came to 0.52 ps, A7 was missed in the first calibration window at ss_cold and power at tt rose from 7.85 to 8.09 uW. The pair keeps its widths.
+The pair's average is at 0.51 ps sigma, 0.01 ps over the 0.5 ps aimed for, which a 30-sample sigma cannot tell apart (about 13 % uncertainty). Two wider pairs were tried. With every width 1.5 times larger the average came to 0.39 ps (sources of commit a6701b8), but the wider inputs loaded the spines so much that A7 no longer read 1 in any calibration window at ss_cold. With only the cross-coupled devices and footers 1.5 times wider it came to 0.67 ps (the same run on a copy of commit 072a66a with those widths, not committed), so the input devices carry most of the mismatch. With every width 1.25 times larger (the same run, extracted, on a copy of commit 09b9b4d with those widths, not committed) it came to 0.52 ps, A7 was missed in the first calibration window at ss_cold and power at tt rose from 7.85 to 8.09 uW. The pair keeps its widths.
 
 ## Views
 
@@ -193,7 +193,7 @@ The project needs the `signoff` command of this machine, which judges every figu
 
 `make crossings` was last run on the design of commit 09b9b4d (extracted core, schematic blocks), with the strobe as delayed now. Every core and function row was met, the smallest core step being 6.5 ps at ff_1v98_cold against 6 ps, only the strobe's delays moved against the run of commit c8bd7ff, and the sampler at ss_1v62_hot still misses its own check on a tie, as before (Corner crossings, section Failures seen).
 
-The step and strobe checks bisect two halvings further than the sign-off run, down to 0.094 ps, so that a change below their bounds shows. `make step-check` was run on commit 1d5588c (the design as it stands). At 20 ps against 40 ps the bisection offsets moved by at most 0.19 ps, under the 0.2 ps bound, and the power-down current by 0.18 nA (10.18 and 10.36 nA), but one count offset (A3) moved by one cycle of one window (1 ps, a count's own step), so the check fails on that count. `make strobe-check` on commit 1d5588c passes: moving the strobe 50 ps later moved no bisection offset by more than 0.28 ps, and 53 ps earlier by at most 0.47 ps (A4), against 0.5 ps. `make release-check` was last run on the benches of commit e7becec with the strobe of commit a6701b8 and the reference pair as drawn, and fails: with the oscillators high for 350 ps at ss_cold no window counts every arbiter, because the spines fall before the read (cal_error at ss_cold is open, see Results).
+The step and strobe checks bisect two halvings further than the sign-off run, down to 0.094 ps, so that a change below their bounds shows. `make step-check` was run on commit 1d5588c (the design as it stands, extracted core with schematic blocks). At 20 ps against 40 ps the bisection offsets moved by at most 0.19 ps, under the 0.2 ps bound, and the power-down current by 0.18 nA (10.18 and 10.36 nA), but one count offset (A3) moved by one cycle of one window (1 ps, a count's own step), so the check fails on that count. `make strobe-check` on commit 1d5588c (extracted core with schematic blocks) passes: moving the strobe 50 ps later moved no bisection offset by more than 0.28 ps, and 53 ps earlier by at most 0.47 ps (A4), against 0.5 ps. `make release-check` was last run on the benches of commit e7becec with the strobe of commit a6701b8 and the reference pair as drawn, and fails: with the oscillators high for 350 ps at ss_cold no window counts every arbiter, because the spines fall before the read (cal_error at ss_cold is open, see Results).
 
 `make sweeps` was run on the design of commit a6701b8 (extracted core, tt, runs `build/signoff/sweeps_tt` and `build/signoff/sweeps_tt_swapped`), whose reference pair was 1.5 times as wide as the one drawn now; the committed count files come from that run. Two earlier runs with the pair at its present widths (the design of commit c8bd7ff, and the same with the strobe of commit a6701b8; files not kept) ended the same way, with spacings of 7 to 16 counts. The trim procedure rejects both count files, so a die with its oscillators connected as specified is rejected too. Its counts stand for offsets of -40, -28, -18, -6, 8, 20, 30 and 40 ps, but on the release race the reference pair reads 1 again 12 to 24 samples before the arbiters, so `gigso_count` flags all 16 sweeps reversed and the procedure stops at the first one (A0 against REF1). The swapped file is rejected on the same flag, and its spacings (-10 to +10 counts against a count of -7 on every arbiter) would meet the A0 to A7 rule as well. At M = 1 VALID can come after the next SCLK where the arbiters release, which lost up to 5 samples of a window.
 
