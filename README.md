@@ -20,7 +20,7 @@ The circuit is hand-written SPICE on the kit's 1.8 V devices, one block a file i
 
 ## Results
 
-The figures below come from the CI run (`.ci/run` on a clean clone with an empty HOME) of commit 1d5588c, except where a row says otherwise. The CI run of commit 765f61c, whose `.ci/run` also prints `signoff/pending`, gave the same figures, and later commits change only text. Every run of the whole macro uses the drawn core's extracted netlist with the other blocks as schematics; the core's own rows use the extracted core alone. That run ended SIGNOFF PASS for `signoff/gigso_core.toml` and SIGNOFF OPEN for `signoff/gigso.toml` (exit 0): every row that fails stands in `signoff/pending`, which holds cal_error at ss_cold, trim_error and the rows of the parts not built yet, so the macro is not signed off. The same list holds the reference pair's random zero (0.51 ps against 0.5 ps, `make ref-mismatch`), the rejected normal sweep (`make sweeps`), the plan's power-down rule for standard-Vt pfets, which the input and filter pfets break and the power-down bench does not break down by device, and the CI time (138 CPU minutes against 100).
+The figures below come from the CI run (`.ci/run` on a clean clone with an empty HOME) of commit 1d5588c, except where a row says otherwise. The CI runs of commits 765f61c (whose `.ci/run` also prints `signoff/pending`) and 2c1b972 (the closing code) gave the same figures, and later commits change only text. Every run of the whole macro uses the drawn core's extracted netlist with the other blocks as schematics; the core's own rows use the extracted core alone. That run ended SIGNOFF PASS for `signoff/gigso_core.toml` and SIGNOFF OPEN for `signoff/gigso.toml` (exit 0): every row that fails stands in `signoff/pending`, which holds cal_error at ss_cold, trim_error and the rows of the parts not built yet, so the macro is not signed off. The same list holds the reference pair's random zero (0.51 ps against 0.5 ps, `make ref-mismatch`), the rejected normal sweep (`make sweeps`), the plan's power-down rule for standard-Vt pfets, which the input and filter pfets break and the power-down bench does not break down by device, and the CI time (138 CPU minutes against 100).
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Limit | Unit |
 |---|---|---|---|---|---|---|
@@ -197,4 +197,4 @@ The step and strobe checks bisect two halvings further than the sign-off run, do
 
 `make sweeps` was run on the design of commit a6701b8 (extracted core, tt, runs `build/signoff/sweeps_tt` and `build/signoff/sweeps_tt_swapped`), whose reference pair was 1.5 times as wide as the one drawn now; the committed count files come from that run. Two earlier runs with the pair at its present widths (the design of commit c8bd7ff, and the same with the strobe of commit a6701b8; files not kept) ended the same way, with spacings of 7 to 16 counts. The trim procedure rejects both count files, so a die with its oscillators connected as specified is rejected too. Its counts stand for offsets of -40, -28, -18, -6, 8, 20, 30 and 40 ps, but on the release race the reference pair reads 1 again 12 to 24 samples before the arbiters, so `gigso_count` flags all 16 sweeps reversed and the procedure stops at the first one (A0 against REF1). The swapped file is rejected on the same flag, and its spacings (-10 to +10 counts against a count of -7 on every arbiter) would meet the A0 to A7 rule as well. At M = 1 VALID can come after the next SCLK where the arbiters release, which lost up to 5 samples of a window.
 
-The CI run of commit 1d5588c on a clean clone took 24.6 minutes of wall time on this machine's 8 cores and 138 CPU minutes (8,305 s of user and system time, measured with `/usr/bin/time`), and ended SIGNOFF PASS for the core and SIGNOFF OPEN for the macro, exit 0, with every bench and both planted faults complete. The CI run of commit 765f61c gave the same figures in 25.0 minutes and 137 CPU minutes (8,229 s). The trim bench's eight samples took 80 CPU minutes (8.8 to 9.9 each, and 13.5 for sample 5, whose count offsets sit up to 6.2 ps from the bisection so that two arbiters, A4 and A6, were searched a second time), the offsets bench about 11 at each corner, conversion and timing about 5 each and the function bench with its planted fault about 7. Three earlier runs of the benches of commit ad884e2, on the same machine, took 136, 186 and 216 CPU minutes, because the machine's own speed varied by 30 to 60 % between them. Judged by the benches that did not change, this run was about 8 % slower than the first of those, so the smaller search brackets saved about 10 CPU minutes. CI is over the 110 CPU minutes aimed for and the 100 allowed, and would take about 70 to 110 minutes on a 2-core machine (estimated from the CPU time, not run there). The floor is set by the trim bench: four calibration windows and about 40 normal-mode events per sample cannot be cut without dropping a window or a sample, and each costs what the transistor count makes it cost (GIGSO architecture, section Verification time).
+The CI run of commit 1d5588c on a clean clone took 24.6 minutes of wall time on this machine's 8 cores and 138 CPU minutes (8,305 s of user and system time, measured with `/usr/bin/time`), and ended SIGNOFF PASS for the core and SIGNOFF OPEN for the macro, exit 0, with every bench and both planted faults complete. The CI runs of commits 765f61c and 2c1b972 gave the same figures in 25.0 and 23.5 minutes and 137 and 131 CPU minutes (8,229 and 7,871 s). The trim bench's eight samples took 80 CPU minutes (8.8 to 9.9 each, and 13.5 for sample 5, whose count offsets sit up to 6.2 ps from the bisection so that two arbiters, A4 and A6, were searched a second time), the offsets bench about 11 at each corner, conversion and timing about 5 each and the function bench with its planted fault about 7. Three earlier runs of the benches of commit ad884e2, on the same machine, took 136, 186 and 216 CPU minutes, because the machine's own speed varied by 30 to 60 % between them. Judged by the benches that did not change, this run was about 8 % slower than the first of those, so the smaller search brackets saved about 10 CPU minutes. CI is over the 110 CPU minutes aimed for and the 100 allowed, and would take about 70 to 110 minutes on a 2-core machine (estimated from the CPU time, not run there). The floor is set by the trim bench: four calibration windows and about 40 normal-mode events per sample cannot be cut without dropping a window or a sample, and each costs what the transistor count makes it cost (GIGSO architecture, section Verification time).
