@@ -1,6 +1,6 @@
 # Random zero of the reference pair, 30 mismatch samples of the extracted core at tt, outside CI
 
-MISMATCH_CONFIG := signoff/gigso_core_mismatch.toml
+MISMATCH_CONFIG := mk/gigso_core_mismatch.toml
 MISMATCH_RUN ?= build/signoff/ref_mismatch
 MISMATCH_SIM = $(SIGNOFF) sim $(MISMATCH_CONFIG) core --corner tt --samples 30 -j 4
 
