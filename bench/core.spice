@@ -4,6 +4,7 @@ GIGSO arbiter core alone: offsets of A0..A7 and both references by bisection
 vdda vdda 0 {vdd}
 vcal cal 0 {vdd}
 .csparam tstep=40p
+.csparam vsupply={vdd}
 
 * spine drivers
 * A 50 ps edge through 150 Ohm, about the output resistance of the tree's spine driver.
@@ -32,7 +33,7 @@ bp p_src 0 v = {vdd} * inside(time) * pulse(local(time), 100p + skew(time), 1.2n
 vt_low t_low 0 0
 vt_high t_high 0 {vdd}
 
-xcore s p cal t_low t_low t_high t_low t_low t_high t_low t_low t_high t_low t_low t_high t_low t_low t_high t_low t_low t_high t_low t_low t_high t_low t_low t_high
+xcore s p vdda cal t_low t_low t_high t_low t_low t_high t_low t_low t_high t_low t_low t_high t_low t_low t_high t_low t_low t_high t_low t_low t_high t_low t_low t_high
 + ya0 ya1 ya2 ya3 ya4 ya5 ya6 ya7 yb0 yb1 yb2 yb3 yb4 yb5 yb6 yb7 ya_r1 yb_r1 ya_r2 yb_r2 vdda 0 gigso_core
 
 * sampler inputs and rails
@@ -132,6 +133,74 @@ repeat 6
     end
     let k = k + 1
   end
+end
+
+* in-place time constant
+* Each cell races once 1 ps and once 8 ps above the top of its final bracket. The
+* nearer race decides tau ln 8 later, timed from the later input to the outputs
+* standing half the supply apart. The decision time 1 ps from the offset is
+* printed as well.
+setplot const
+let halfsupply = vsupply/2
+let resolve1 = vector(10)*0
+let resolve8 = vector(10)*0
+foreach above 1 8
+  let k = 0
+  while k < 10
+    let skewval = high[k] + $above*1p
+    alterparam e$&k = $&skewval
+    let k = k + 1
+  end
+  alterparam fine=1
+  reset
+  let tstop = tev + 10*per
+  tran $&tstep $&tstop 0 $&tstep
+  let apart0 = abs(v(ya0) - v(yb0))
+  let apart1 = abs(v(ya1) - v(yb1))
+  let apart2 = abs(v(ya2) - v(yb2))
+  let apart3 = abs(v(ya3) - v(yb3))
+  let apart4 = abs(v(ya4) - v(yb4))
+  let apart5 = abs(v(ya5) - v(yb5))
+  let apart6 = abs(v(ya6) - v(yb6))
+  let apart7 = abs(v(ya7) - v(yb7))
+  let apart8 = abs(v(ya_r1) - v(yb_r1))
+  let apart9 = abs(v(ya_r2) - v(yb_r2))
+  let k = 0
+  while k < 10
+    let skewnow = high[k] + $above*1p
+    let later = tev + k*per + 100p
+    if skewnow > 0
+      let later = later + skewnow
+    end
+    meas tran decided when apart$&k=$&halfsupply rise=1 from=$&later
+    if $above = 1
+      let resolve1[k] = decided - later
+    else
+      let resolve8[k] = decided - later
+    end
+    let k = k + 1
+  end
+end
+setplot const
+let taus = (resolve1 - resolve8)/log(8)/1p
+let decide = resolve1/1p
+let k = 0
+while k < 10
+  let value = taus[k]
+  let late = decide[k]
+  if k = 8
+    echo "tau_ref1 = $&value"
+    echo "decide_ref1 = $&late"
+  else
+    if k = 9
+      echo "tau_ref2 = $&value"
+      echo "decide_ref2 = $&late"
+    else
+      echo "tau$&k = $&value"
+      echo "decide$&k = $&late"
+    end
+  end
+  let k = k + 1
 end
 
 * figures

@@ -54,7 +54,17 @@ acount [dvalid drstn drestart dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 d
 
 .control
 set num_threads=1
+
+* read figures
+* The sampler clocks, spines, sampler inputs and latch nodes go to windows.raw,
+* from which the bench takes the undecided zones and the read margins.
+save v(xdut.clk) v(xdut.clkref) v(xdut.spine_s) v(xdut.spine_p)
+save v(xdut.ya0) v(xdut.yb0) v(xdut.ya1) v(xdut.yb1) v(xdut.ya2) v(xdut.yb2) v(xdut.ya3) v(xdut.yb3) v(xdut.ya4) v(xdut.yb4) v(xdut.ya5) v(xdut.yb5) v(xdut.ya6) v(xdut.yb6) v(xdut.ya7) v(xdut.yb7) v(xdut.ya_r1) v(xdut.yb_r1) v(xdut.ya_r2) v(xdut.yb_r2)
+save v(xdut.xsamp0.setb) v(xdut.xsamp0.resetb) v(xdut.xsamp1.setb) v(xdut.xsamp1.resetb) v(xdut.xsamp2.setb) v(xdut.xsamp2.resetb) v(xdut.xsamp3.setb) v(xdut.xsamp3.resetb) v(xdut.xsamp4.setb) v(xdut.xsamp4.resetb) v(xdut.xsamp5.setb) v(xdut.xsamp5.resetb) v(xdut.xsamp6.setb) v(xdut.xsamp6.resetb) v(xdut.xsamp7.setb) v(xdut.xsamp7.resetb) v(xdut.xsamp_r1.setb) v(xdut.xsamp_r1.resetb) v(xdut.xsamp_r2.setb) v(xdut.xsamp_r2.resetb)
+
 let tstop = tw + nwin*wlen
 tran $&tstep $&tstop 0 $&tstep
+set filetype=binary
+write windows.raw
 .endc
 .end

@@ -10,7 +10,7 @@ set fmax 4.0
 set rows {
     p  {{xfap xfbp} {xpa2 xpb2} {xpa1 xpb1}}
     n1 {{xna2 xnb2} {xna1 xnb1} {xfan xfbn}}
-    n2 {{xna3 xnb3}}
+    n2 {{xna3 xnb3} {xfaf xfbf}}
     n3 {{xnt0 xnd0} {xnt1 xnd1} {xnt2 xnd2}}
     n4 {{xnc0 xne0} {xnc1 xne1} {xnc2 xne2}}
 }
@@ -21,7 +21,7 @@ set rows {
 set channels {
     c0 {vdda}
     c1 {{a b} vssa qa qb {ya yb}}
-    c2 {{fa fb} en vdda vssa}
+    c2 {{fa fb} {oa ob} en vdda vssa}
     c3 {{na nb} vdda vssa t0 t1 t2}
     c4 {{c0 d0} {c1 d1} {c2 d2} vssa}
     c5 {vssa}
@@ -32,7 +32,7 @@ set stack {c0 p c1 n1 c2 n2 c3 n3 c4 n4 c5}
 set tapped {c0 vdda nsubdiff c1 vssa psubdiff c3 vssa psubdiff c5 vssa psubdiff}
 
 # devices with the source along the top, each bar facing its net's channel
-set turned {xna1 xnb1 xfan xfbn xna3 xnb3 xnt0 xnt1 xnt2 xnd0 xnd1 xnd2}
+set turned {xna1 xnb1 xfan xfbn xna3 xnb3 xfaf xfbf xnt0 xnt1 xnt2 xnd0 xnd1 xnd2}
 
 # side of the poly contacts, facing the channel with the gate nets
 set gate_side {p top n1 bottom n2 bottom n3 bottom n4 bottom}
@@ -167,7 +167,18 @@ set bottom [expr {$y_shield3 - 1.2}]
 set x_left -2.8
 set x_right [expr {$row_width + 2.8}]
 
+# Enable tracks. Neighbours on the same enable are bridged across their common
+# edge, so the graded cells on each side share run and the references cal.
+set en_y [lindex [dict get $track_y c2] [lsearch [dict get $channels c2] en]]
+foreach left [lrange $order 0 end-1] right [lrange $order 1 end] {
+    set net [dict get $cells $left nets en]
+    if {$net in {vdda vssa} || $net ne [dict get $cells $right nets en]} continue
+    set edge [dict get $cells $right at]
+    rect metal2 [expr {$edge - 0.5}] [expr {$en_y - 0.14}] [expr {$edge + 0.5}] [expr {$en_y + 0.14}]
+}
+
 # taps from each arbiter input down to its track, and the output pins
+set run_x {}
 set reach {}
 foreach name $order {
     set drawn [dict get $cells $name drawn]
@@ -178,6 +189,7 @@ foreach name $order {
         set cx [cell_x $name $px]
         if {$dir eq "north"} {
             port_label $net $cx [expr {$height - 0.3}] metal4
+            if {$net eq "run"} {lappend run_x $cx}
             continue
         }
         set inner [expr {$port eq "a"}]
@@ -207,6 +219,15 @@ via3 $xp0 $y_outer
 rect metal4 [expr {$xp0 - 0.2}] [expr {$y_outer - 0.2}] [expr {$xp0 + 0.2}] [expr {$y_shield2 + 0.2}]
 rect metal4 [expr {$xp0 - 0.2}] [expr {$y_shield2 - 0.2}] [expr {$xp1 + 0.2}] [expr {$y_shield2 + 0.2}]
 via3 $xp1 $y_inner
+
+# The graded cells left and right of the references join on a metal3 strap
+# above the row.
+set run_y [expr {$height + 0.8}]
+foreach cx $run_x {
+    rect metal4 [expr {$cx - 0.2}] [expr {$height - 0.5}] [expr {$cx + 0.2}] [expr {$run_y + 0.2}]
+    via3 $cx $run_y
+}
+rect metal3 [expr {[tcl::mathfunc::min {*}$run_x] - 0.2}] [expr {$run_y - 0.2}] [expr {[tcl::mathfunc::max {*}$run_x] + 0.2}] [expr {$run_y + 0.2}]
 
 # feeds from the bottom edge
 rect metal4 [expr {$centre - 0.2}] $bottom [expr {$centre + 0.2}] [expr {$y_outer + 0.2}]

@@ -576,7 +576,8 @@ proc draw_arbiter {name} {
         lassign $key ty net
         if {$net in {vssa vdda}} continue
         if {$net eq "en"} {
-            rect metal2 0 [expr {$ty - 0.14}] $width [expr {$ty + 0.14}]
+            # stops short of the cell edges; gigso_core.tcl bridges neighbours on the same enable
+            rect metal2 0.3 [expr {$ty - 0.14}] [expr {$width - 0.3}] [expr {$ty + 0.14}]
         } else {
             rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.35}] [expr {$ty - 0.14}] \
                         [expr {[tcl::mathfunc::max {*}$xs] + 0.35}] [expr {$ty + 0.14}]

@@ -53,3 +53,10 @@ strobe-check: rtl extract
 		late=$$?; \
 	($(call COMPARE,build/signoff/strobe_nominal/$(call OFFSETS_LOG,tt),build/signoff/strobe_early/$(call OFFSETS_LOG,tt),--names 'bisect\d_ps' --bound 0.5,$(CHECKS)/strobe_early_offsets.txt)); \
 		test $$? = 0 -a $$late = 0
+
+# energy per conversion of each block at tt, which adds up to the power bench
+.PHONY: energy
+energy: rtl extract
+	@mkdir -p $(CHECKS)
+	$(SIGNOFF) sim signoff/gigso.toml power --corner tt --out build/signoff/energy > $(CHECKS)/energy_run.txt || true
+	$(PYTHON) mk/energy.py build/signoff/energy/spec/power/tt | tee $(CHECKS)/energy.txt

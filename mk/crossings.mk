@@ -2,7 +2,7 @@
 
 CROSSINGS := ss_1v62_hot ff_1v98_cold ff_1v62_hot ss_1v98_cold
 CROSSINGS_WORST := ss_1v62_hot ff_1v62_hot
-CROSSING_BLOCKS := arbiter_tb tree_tb sampler_tb refmux_tb strobe_tb
+CROSSING_BLOCKS := arbiter_tb tree_tb sampler_tb sampler_tie_tb refmux_tb strobe_tb
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BLOCKS),$(foreach crossing,tt $(CROSSINGS),$(bench):$(crossing)))
 
 .PHONY: crossings crossings-blocks crossings-core crossings-function

@@ -9,12 +9,16 @@ RTL_COUNT := rtl/gigso_count.sv
 
 .PHONY: rtl rtl-test cosim-demo meas-test
 
-rtl: build/cosim/gigso_count8.vvp build/rtl/tb_gigso_count.vvp
+rtl: build/cosim/gigso_count8.vvp build/cosim/gigso_sweep8.vvp build/rtl/tb_gigso_count.vvp
 
-# co-simulation wrapper
+# co-simulation wrappers, the second with the sample stream of the sweep bench
 build/cosim/gigso_count8.vvp: $(RTL_COUNT) bench/cosim/gigso_count8.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s gigso_count8 -o $@ $^
+
+build/cosim/gigso_sweep8.vvp: $(RTL_COUNT) bench/cosim/gigso_sweep8.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s gigso_sweep8 -o $@ $^
 
 # self-checking testbench
 build/rtl/tb_gigso_count.vvp: $(RTL_COUNT) tests/rtl/tb_gigso_count.sv

@@ -1,24 +1,36 @@
 # Full calibration sweeps on transistors, outside CI
 
 SWEEPS := build/sweeps
-SWEEPS_RUN := build/signoff/sweeps_tt
-SWEEPS_SWAPPED_RUN := build/signoff/sweeps_tt_swapped
+SWEEPS_CONFIG := mk/gigso_sweeps.toml
+SWEEP_RUNS := tt tt_swapped ss_cold ss_cold_swapped
 
 .PHONY: sweeps
 
-# count files of the whole macro at tt, oscillators as specified and swapped
-# The trim procedure must accept the first and reject the second. Each run takes
-# two ngspice processes, so the runs go one after the other.
+# count files and sample streams of the whole macro at tt and ss_cold, oscillators
+# as specified and swapped
+# The four runs go in parallel, each with two ngspice processes. A run that lost
+# samples fails but still writes its files, and they are copied all the same, so
+# that tests/test_sweeps.py shows the loss.
 sweeps: rtl extract
 	@mkdir -p $(SWEEPS)
-	$(SIGNOFF) sim signoff/gigso_sweeps.toml sweep --corner tt --out $(SWEEPS_RUN)
-	$(SIGNOFF) sim signoff/gigso_sweeps.toml sweep_swapped --corner tt --out $(SWEEPS_SWAPPED_RUN)
-	cp $(SWEEPS_RUN)/spec/sweep/tt/counts.txt tests/cases/sweep_tt.txt
-	cp $(SWEEPS_SWAPPED_RUN)/spec/sweep_swapped/tt/counts.txt tests/cases/sweep_tt_swapped.txt
-	@rm -f $(SWEEPS)/trim_tt.txt; status=0; \
-	echo "tests/cases/sweep_tt.txt, to be accepted:"; \
-	$(PYTHON) python/gigso_trim.py trim tests/cases/sweep_tt.txt --out $(SWEEPS)/trim_tt.txt && cat $(SWEEPS)/trim_tt.txt || status=1; \
-	echo "tests/cases/sweep_tt_swapped.txt, to be rejected:"; \
-	if $(PYTHON) python/gigso_trim.py offsets tests/cases/sweep_tt_swapped.txt; then \
-		echo "sweeps: the swapped count file was accepted" >&2; status=1; fi; \
+	@status=0; pids=""; \
+	for run in $(SWEEP_RUNS); do \
+		corner=$${run%_swapped}; bench=sweep; test $$run = $$corner || bench=sweep_swapped; \
+		echo "$(SIGNOFF) sim $(SWEEPS_CONFIG) $$bench --corner $$corner --out build/signoff/sweeps_$$run"; \
+		$(SIGNOFF) sim $(SWEEPS_CONFIG) $$bench --corner $$corner --out build/signoff/sweeps_$$run > $(SWEEPS)/$$run.log 2>&1 & \
+		pids="$$pids $$!"; \
+	done; \
+	set -- $$pids; \
+	for run in $(SWEEP_RUNS); do \
+		corner=$${run%_swapped}; bench=sweep; test $$run = $$corner || bench=sweep_swapped; \
+		folder=build/signoff/sweeps_$$run/spec/$$bench/$$corner; \
+		wait $$1 || { echo "sweeps: the $$run run failed, see $(SWEEPS)/$$run.log:" >&2; tail -3 $(SWEEPS)/$$run.log >&2; status=1; }; \
+		shift; \
+		for file in counts stream; do \
+			case $$file in counts) case=sweep_$$run.txt;; *) case=sweep_$${run}_stream.txt;; esac; \
+			if test -f $$folder/$$file.txt; then cp $$folder/$$file.txt tests/cases/$$case; \
+			else echo "sweeps: the $$run run wrote no $$file.txt, tests/cases/$$case is left as it was" >&2; status=1; fi; \
+		done; \
+	done; \
+	$(PYTHON) mk/sweeps.py --out $(SWEEPS) $(addprefix tests/cases/sweep_,$(addsuffix .txt,$(SWEEP_RUNS))) || status=1; \
 	exit $$status

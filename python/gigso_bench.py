@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 import gigso_meas  # noqa: E402
+import gigso_read  # noqa: E402
 import gigso_trim  # noqa: E402
 
 COUNTERS = ROOT / "build" / "cosim" / "gigso_count8.vvp"
@@ -38,8 +39,8 @@ def inline(path, netlist_text, seen=()):
 
 
 # Calibration windows and seeded search brackets by process. The slow
-# corner spreads the offsets most and counts them furthest from the
-# bisection, so it gets the widest window and bracket.
+# corner counts the offsets furthest from the bisection, so it gets the
+# widest bracket.
 class Span:
     def __init__(self, dstart_ps, cycles, bracket_ps, halvings):
         self.dstart_ps = dstart_ps
@@ -48,7 +49,8 @@ class Span:
         self.halvings = halvings
 
 
-SPANS = {"ss": Span(62, 32, 12, 6)}
+SPANS = {"ss": Span(50, 26, 12, 6)}
+WINDOW_START_NS = 6
 DEFAULT_SPAN = Span(50, 26, 6, 5)
 
 
@@ -56,7 +58,8 @@ def span_for(process):
     return SPANS.get(process, DEFAULT_SPAN)
 
 
-def specialise(lines, codes=None, windows=None, step_ps=None, seeds_ps=None, high_ps=None, tap_skew=None, span=None):
+def specialise(lines, codes=None, windows=None, step_ps=None, seeds_ps=None, high_ps=None, tap_skew=None, span=None,
+               sclk_ps=None):
     """The deck's lines with its trim codes, window count, largest step, search seeds, oscillator high time,
     tap-skew runs, window span and counter path set for this run."""
     settings = {}
@@ -73,6 +76,8 @@ def specialise(lines, codes=None, windows=None, step_ps=None, seeds_ps=None, hig
                                         + " ".join(f"seed{k}={seed:.3f}p" for k, seed in enumerate(seeds_ps)))
     if high_ps is not None:
         settings[".param thigh="] = f".param thigh={high_ps}p"
+    if sclk_ps is not None:
+        settings[".param tw="] = f".param tw={WINDOW_START_NS}n tsclk={sclk_ps}p"
     if tap_skew is not None:
         settings[".csparam tapskew="] = f".csparam tapskew={int(tap_skew)}"
     if span is not None and any(line.startswith(".param wlen=") for line in lines):
@@ -126,6 +131,12 @@ class Runner:
         link.unlink(missing_ok=True)
         link.symlink_to(COUNTERS)
 
+    def span(self):
+        span = span_for(os.environ.get("SIGNOFF_PROCESS", ""))
+        if halvings := os.environ.get("GIGSO_HALVINGS"):
+            span = Span(span.dstart_ps, span.cycles, span.bracket_ps, int(halvings))
+        return span
+
     def deck(self, bench, codes=None, windows=None, seeds=None, tap_skew=None):
         # GIGSO_STEP_PS overrides the largest transient step (make step-check),
         # GIGSO_HIGH_PS the oscillators' high time in the windows (make release-check),
@@ -133,11 +144,10 @@ class Runner:
         # changes finer than the bisection of the sign-off run.
         step = os.environ.get("GIGSO_STEP_PS")
         high = os.environ.get("GIGSO_HIGH_PS") if bench == "windows.spice" else None
-        span = span_for(os.environ.get("SIGNOFF_PROCESS", ""))
-        if halvings := os.environ.get("GIGSO_HALVINGS"):
-            span = Span(span.dstart_ps, span.cycles, span.bracket_ps, int(halvings))
+        sclk = os.environ.get("GIGSO_SCLK_PS") if bench == "windows.spice" else None
+        span = self.span()
         lines = specialise(inline(ROOT / "bench" / bench, self.netlist_text), codes, windows, step and float(step), seeds,
-                           high and float(high), tap_skew, span)
+                           high and float(high), tap_skew, span, sclk and float(sclk))
 
         # GIGSO_STROBE_EDIT adds devices to the deck's copy of the strobe, which
         # moves the normal-mode strobe for make strobe-check.
@@ -157,12 +167,24 @@ class Runner:
             raise BenchError(f"ngspice failed on {deck}: {failed[0] if failed else f'exit code {done.returncode}'}")
         return text
 
+    def read_figures(self, tag=""):
+        """Undecided zones and read margins of the last windows run, from its raw file."""
+        span = self.span()
+        windows = gigso_meas.WINDOWS
+        length_ns = span.cycles + 5
+        starts = [WINDOW_START_NS * 1e-9 + w * length_ns * 1e-9 for w in range(windows)]
+        first = [span.dstart_ps + w * 4.0 / windows for w in range(windows)]
+        vectors = gigso_read.read_raw(self.folder / f"windows{tag}.raw")
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        return gigso_read.read_figures(vectors, starts, first, span.cycles, gigso_read.BOUND_V, vdd)
+
     def offsets(self, codes=None, tag="", windows=None):
         """Windows, then the offset search seeded from their counts. Returns the figures, and the bisection offsets and tap skews as printed.
 
         In the offsets bench a calibration that gives no counts leaves the count figures out, so that
         their rows fail, and the search runs unseeded for the step figures."""
         counted = self.run(f"windows{tag}", self.deck("windows.spice", codes, windows))
+        (self.folder / "windows.raw").replace(self.folder / f"windows{tag}.raw")
         try:
             seeds = gigso_meas.count_offsets(counted, windows or gigso_meas.WINDOWS)
         except gigso_meas.MeasurementError as error:
@@ -184,6 +206,16 @@ def offsets_bench(runner):
         print(f"{name}_ps = {value}")
     for name, value in figures:
         print(gigso_meas.format_figure(name, value))
+
+    # calibration read
+    read = runner.read_figures()
+    for sampler, (zone, decision, release) in read.items():
+        name = f"ref{sampler[1]}" if sampler.startswith("r") else sampler
+        print(gigso_meas.format_figure(f"zone{name}_ps", zone))
+        print(gigso_meas.format_figure(f"decision_margin{name}_ps", decision))
+    print(gigso_meas.format_figure("zone_max_ps", max(zone for zone, _, _ in read.values())))
+    print(gigso_meas.format_figure("decision_margin_min_ps", min(decision for _, decision, _ in read.values())))
+    print(gigso_meas.format_figure("release_margin_min_ps", min(release for _, _, release in read.values())))
 
     # trim table from the counts
     # A die the trim cannot reach leaves its reason in place of the table, and the
@@ -235,7 +267,7 @@ def main(argv=None):
     try:
         runner = Runner()
         {"offsets": offsets_bench, "trim": trim_bench}[args.bench](runner)
-    except (BenchError, gigso_meas.MeasurementError, gigso_trim.TrimError) as error:
+    except (BenchError, gigso_meas.MeasurementError, gigso_read.ReadError, gigso_trim.TrimError) as error:
         sys.exit(f"gigso_bench: {error}")
 
 

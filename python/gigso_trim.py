@@ -18,10 +18,9 @@ TOP_CODE = 7
 CODE_BITS = 3
 NOMINAL_PS = -31.5 + 9.0 * np.arange(ARBITERS)
 FIRST_MIRRORED = 4
-TRIM_STEPS_PS = (-2.34, -2.29, -2.29, -2.32, 2.32, 2.27, 2.21, 2.25)
+TRIM_STEPS_PS = (-2.37, -2.27, -2.34, -2.37, 2.38, 2.38, 2.37, 2.30)
 SAMPLE_STEP_PS = 4.0
 SPAN_MIN_PS = 35.0
-NEAR_REFERENCE = 2
 
 HEADER_KEYS = ("T_A", "T_B", "M", "Q", "corner", "instance", "sweeps")
 COLUMNS = ("arbiter", "refsel", "count", "spacing", "reversed", "overflow")
@@ -283,10 +282,25 @@ def read_count_file(path):
     return parse_count_text(text)
 
 
+def reference_means(count_file, column):
+    """Mean of one column over the sweeps of each arbiter, as [REF1 row, REF2 row]."""
+    arbiter, refsel = count_file.sweeps[:, 0], count_file.sweeps[:, 1]
+    values = count_file.sweeps[:, column]
+    return np.array([[values[(arbiter == k) & (refsel == reference)].mean() for k in range(ARBITERS)]
+                     for reference in (0, 1)])
+
+
+def spans(count_file):
+    """Mean count and mean spacing of A7 less those of A0, both references averaged."""
+    falls = reference_means(count_file, 2).mean(axis=0)
+    rises = reference_means(count_file, 3).mean(axis=0)
+    return falls[7] - falls[0], rises[7] - rises[0]
+
+
 def count_file_offsets(count_file):
     """Offsets (ps) of a count file, after the checks that every file must pass."""
     sweeps = count_file.sweeps
-    arbiter, refsel, count, spacing, reversed_flag, overflow = sweeps.T
+    arbiter, refsel = sweeps[:, 0], sweeps[:, 1]
 
     # coverage
     for k in range(ARBITERS):
@@ -294,29 +308,21 @@ def count_file_offsets(count_file):
             if not np.any((arbiter == k) & (refsel == reference)):
                 raise CountFileError(f"no sweep of arbiter {k} against REF{reference + 1}")
 
-    # An arbiter within two steps of its reference can come out reversed on a
-    # good die, so we ignore the flag while the spacing is that small.
+    # The reversed flag of a sweep is read but not judged. On a good die the
+    # reference pair can release several samples ahead of the arbiters, which
+    # sets the flag on most sweeps, and only the whole die tells a swap apart.
     for row, number in zip(sweeps, count_file.line_numbers):
-        reversed_flag = row[4] and abs(row[3]) > NEAR_REFERENCE
-        flags = [name for name, flag in (("reversed", reversed_flag), ("overflowed", row[5])) if flag]
-        if flags:
-            raise CountFileError(f"line {number}: sweep of arbiter {row[0]} against REF{row[1] + 1} "
-                                 f"is flagged {' and '.join(flags)}")
+        if row[5]:
+            raise CountFileError(f"line {number}: sweep of arbiter {row[0]} against REF{row[1] + 1} is flagged overflowed")
 
-    # averages per reference
-    def means(values):
-        return np.array([[values[(arbiter == k) & (refsel == reference)].mean() for k in range(ARBITERS)]
-                         for reference in (0, 1)])
+    count_span, spacing_span = spans(count_file)
+    count_means = reference_means(count_file, 2)
 
-    count_means, spacing_means = means(count), means(spacing)
-    falls = count_means.mean(axis=0)
-    rises = spacing_means.mean(axis=0)
-
-    # With the oscillators swapped the 1-to-0 events come from the release race
-    # and the thresholds show up in the 0-to-1 spacing, so A0 to A7 is wider there.
-    if abs(rises[7] - rises[0]) > abs(falls[7] - falls[0]):
-        raise CountFileError(f"the 0-to-1 spacing from A0 to A7 ({abs(rises[7] - rises[0]):.2f} counts) exceeds "
-                             f"their 1-to-0 spacing ({abs(falls[7] - falls[0]):.2f} counts), the oscillators are swapped")
+    # The thresholds move with the offsets and the release race by less, so they
+    # give the wider of the two spans whichever way the oscillators run.
+    if abs(spacing_span) > abs(count_span):
+        raise CountFileError(f"the 0-to-1 spacing from A0 to A7 ({abs(spacing_span):.2f} counts) exceeds "
+                             f"their 1-to-0 spacing ({abs(count_span):.2f} counts), the oscillators are swapped")
 
     offsets = offsets_from_counts(count_means[0], count_means[1], count_file.sample_step_ps)
     span = offsets[7] - offsets[0]

@@ -1,5 +1,5 @@
 * gigso_arbiter: graded NAND mutex with START-side trim and metastability filter
-.subckt gigso_arbiter a b ya yb en t0 t1 t2 vdda vssa wa=2 wb=2 wt=2 wd=6.95 wx=5 wf=20 wpa=6 wpb=6 wq=8 wfp=3 wfn=0.5
+.subckt gigso_arbiter a b ya yb en t0 t1 t2 vdda vssa wa=2 wb=2 wt=2 wd=6.95 wx=5 wf=20 wpa=6 wpb=6 wq=8 wfp=1.5 wfn=0.42 wfo=1
 
 * side A pull-up
 * The input pfets bring a mutex node back to the rail within the 0.35 ns
@@ -17,7 +17,7 @@ xpa2 qa qb vdda vdda sky130_fd_pr__pfet_01v8_lvt w={wq} l=0.35 as={wq*0.29} ad={
 * them idles at ground whatever the last decision was.
 xna1 qa a na vssa sky130_fd_pr__nfet_01v8 w={wa} l=0.15 as={wa*0.29} ad={wa*0.29} ps={2*(wa+0.29)} pd={2*(wa+0.29)}
 xna2 na qb fa vssa sky130_fd_pr__nfet_01v8 w={wx} l=0.15 as={wx*0.29} ad={wx*0.29} ps={2*(wx+0.29)} pd={2*(wx+0.29)}
-xna3 fa en vssa vssa sky130_fd_pr__nfet_01v8 w={wf} l=0.15 as={wf*0.29} ad={wf*0.29} ps={2*(wf+0.29)} pd={2*(wf+0.29)}
+xna3 fa en vssa vssa sky130_fd_pr__nfet_01v8 w={wf} l=0.18 as={wf*0.29} ad={wf*0.29} ps={2*(wf+0.29)} pd={2*(wf+0.29)}
 
 * side B pull-up
 xpb1 qb b vdda vdda sky130_fd_pr__pfet_01v8 w={wpb} l=0.15 as={wpb*0.29} ad={wpb*0.29} ps={2*(wpb+0.29)} pd={2*(wpb+0.29)}
@@ -26,7 +26,7 @@ xpb2 qb qa vdda vdda sky130_fd_pr__pfet_01v8_lvt w={wq} l=0.35 as={wq*0.29} ad={
 * side B pull-down
 xnb1 qb b nb vssa sky130_fd_pr__nfet_01v8 w={wb} l=0.15 as={wb*0.29} ad={wb*0.29} ps={2*(wb+0.29)} pd={2*(wb+0.29)}
 xnb2 nb qa fb vssa sky130_fd_pr__nfet_01v8 w={wx} l=0.15 as={wx*0.29} ad={wx*0.29} ps={2*(wx+0.29)} pd={2*(wx+0.29)}
-xnb3 fb en vssa vssa sky130_fd_pr__nfet_01v8 w={wf} l=0.15 as={wf*0.29} ad={wf*0.29} ps={2*(wf+0.29)} pd={2*(wf+0.29)}
+xnb3 fb en vssa vssa sky130_fd_pr__nfet_01v8 w={wf} l=0.18 as={wf*0.29} ad={wf*0.29} ps={2*(wf+0.29)} pd={2*(wf+0.29)}
 
 * trim switches, binary weighted
 xnt0 na t0 c0 vssa sky130_fd_pr__nfet_01v8 w={wt} l=0.15 as={wt*0.29} ad={wt*0.29} ps={2*(wt+0.29)} pd={2*(wt+0.29)}
@@ -48,11 +48,18 @@ xne0 vssa d0 vssa vssa sky130_fd_pr__nfet_01v8 w={wt} l=0.5 as={wt*0.29} ad={wt*
 xne1 vssa d1 vssa vssa sky130_fd_pr__nfet_01v8 w={2*wt} l=0.5 as={2*wt*0.29} ad={2*wt*0.29} ps={2*(2*wt+0.29)} pd={2*(2*wt+0.29)}
 xne2 vssa d2 vssa vssa sky130_fd_pr__nfet_01v8 w={wd} l=0.5 as={wd*0.29} ad={wd*0.29} ps={2*(wd+0.29)} pd={2*(wd+0.29)}
 
-* metastability filter
-* Each output pfet takes its source from the other mutex node, so ya rises only
-* once qb stands a threshold above qa. An undecided mutex reads neither side.
-xfap ya qa qb vdda sky130_fd_pr__pfet_01v8 w={wfp} l=0.25 as={wfp*0.29} ad={wfp*0.29} ps={2*(wfp+0.29)} pd={2*(wfp+0.29)}
-xfan ya qa vssa vssa sky130_fd_pr__nfet_01v8 w={wfn} l=0.15 as={wfn*0.29} ad={wfn*0.29} ps={2*(wfn+0.29)} pd={2*(wfn+0.29)}
-xfbp yb qb qa vdda sky130_fd_pr__pfet_01v8 w={wfp} l=0.25 as={wfp*0.29} ad={wfp*0.29} ps={2*(wfp+0.29)} pd={2*(wfp+0.29)}
-xfbn yb qb vssa vssa sky130_fd_pr__nfet_01v8 w={wfn} l=0.15 as={wfn*0.29} ad={wfn*0.29} ps={2*(wfn+0.29)} pd={2*(wfn+0.29)}
+* output stage
+* Each mutex node drives an inverter whose low-Vt pull-up puts its trip point
+* above the metastable level at every corner, so an undecided arbiter shows
+* both outputs high, where the samplers are sensitive. Each pull-down has a
+* footer of its own on the enable, so in power-down the output floats up and
+* the low-Vt pull-up sees no voltage across it. Returned through the mutex
+* footer instead, the output island reached the trim capacitors and leaked
+* about 5 nA an arbiter through their gates at ff_hot.
+xfap ya qa vdda vdda sky130_fd_pr__pfet_01v8_lvt w={wfp} l=0.35 as={wfp*0.29} ad={wfp*0.29} ps={2*(wfp+0.29)} pd={2*(wfp+0.29)}
+xfan ya qa oa vssa sky130_fd_pr__nfet_01v8 w={wfn} l=0.5 as={wfn*0.29} ad={wfn*0.29} ps={2*(wfn+0.29)} pd={2*(wfn+0.29)}
+xfaf oa en vssa vssa sky130_fd_pr__nfet_01v8 w={wfo} l=0.18 as={wfo*0.29} ad={wfo*0.29} ps={2*(wfo+0.29)} pd={2*(wfo+0.29)}
+xfbp yb qb vdda vdda sky130_fd_pr__pfet_01v8_lvt w={wfp} l=0.35 as={wfp*0.29} ad={wfp*0.29} ps={2*(wfp+0.29)} pd={2*(wfp+0.29)}
+xfbn yb qb ob vssa sky130_fd_pr__nfet_01v8 w={wfn} l=0.5 as={wfn*0.29} ad={wfn*0.29} ps={2*(wfn+0.29)} pd={2*(wfn+0.29)}
+xfbf ob en vssa vssa sky130_fd_pr__nfet_01v8 w={wfo} l=0.18 as={wfo*0.29} ad={wfo*0.29} ps={2*(wfo+0.29)} pd={2*(wfo+0.29)}
 .ends

@@ -1,56 +1,49 @@
-* GIGSO reference rail mux: REF1 straight or REF2 rail-swapped onto the REF sampler, parked outside CAL
-.subckt gigso_refmux qa1 qb1 qa2 qb2 refsel cal ra rb vdda vssa
+* GIGSO reference select: REF1 or REF2 after their samplers, CAL and arbiter enables
+.subckt gigso_refmux q1 q2 refsel cal pd ref calen run vdda vssa
+
+* The references are selected after their latches. An analog mux on the rails
+* would have to pass a node near mid-rail at ss_cold, where the thresholds of
+* its nfet and pfet add up to more than the supply.
+
+* cal enable, cal and not pd
+* PD overrides CAL, so the reference footers and sampler clocks are off in
+* power-down whatever the tester does with CAL.
+xcb_p calb cal vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.18 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xcb_n calb cal vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* 8 um pull-ups charge the 300 fF of reference footer gates in about 1 ns at ss_cold
+xen_pa en1 calb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=8 l=0.18 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xen_pb calen pd en1 vdda sky130_fd_pr__pfet_01v8_hvt w=8 l=0.18 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xen_na calen calb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.18 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xen_nb calen pd vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.18 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* arbiter enable, not pd
+* It drives the gates of the sixteen graded footers, about 0.5 pF, and only
+* moves with PD.
+xrun_p run pd vdda vdda sky130_fd_pr__pfet_01v8_hvt w=8 l=0.18 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xrun_n run pd vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.18 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * select decode
-* Both selects come through equal gates. With one polarity taken straight from
-* refsel, the two selections had different gate impedance and REF1 passed 3 ps slower.
 xsel_p refselb refsel vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xsel_n refselb refsel vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xbuf_p refsel_buf refselb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xbuf_n refsel_buf refselb vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xcal_p calb cal vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xcal_n calb cal vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xsel_n refselb refsel vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* REF1 select, cal and not refsel
-xs1_pa sel1b cal vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xs1_pb sel1b refselb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xs1_na sel1b refselb s1 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xs1_nb s1 cal vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xi1_p sel1 sel1b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xi1_n sel1 sel1b vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+* aoi22, refn = not (q1 and not refsel or q2 and refsel)
+xao_p1 ao1 q1 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.18 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xao_p2 ao1 refselb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.18 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xao_p3 refn q2 ao1 vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.18 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xao_p4 refn refsel ao1 vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.18 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xao_n1 refn q1 ao2 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xao_n2 ao2 refselb vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xao_n3 refn q2 ao3 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xao_n4 ao3 refsel vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
-* REF2 select, cal and refsel
-xs2_pa sel2b cal vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xs2_pb sel2b refsel_buf vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xs2_na sel2b refsel_buf s2 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xs2_nb s2 cal vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xi2_p sel2 sel2b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xi2_n sel2 sel2b vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+* pin driver, ref = not refn and calen
+* REF reads 0 outside CAL, where the reference samplers are not clocked and hold
+* their last decision.
+xcn_p calenb calen vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xcn_n calenb calen vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xrf_pa rf1 refn vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xrf_pb ref calenb rf1 vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xrf_na ref refn vssa vssa sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98
+xrf_nb ref calenb vssa vssa sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98
 
-* All four gates are identical and every input rail sits on a drain, so each rail of the
-* reference pair sees the same load in both selections.
-
-* REF1 straight
-* At 0.6 um a decided reference reached its sampler too late for the
-* calibration read at ss_cold, so the passes are 2 um.
-xref1_a_n qa1 sel1 ra vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xref1_a_p qa1 sel1b ra vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xref1_b_n qb1 sel1 rb vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xref1_b_p qb1 sel1b rb vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-
-* REF2 swapped
-xref2_b_n qb2 sel2 ra vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xref2_b_p qb2 sel2b ra vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xref2_a_n qa2 sel2 rb vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xref2_a_p qa2 sel2b rb vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-
-* parking outside CAL
-* With CAL low both reference arbiters idle and their filters read neither side,
-* so an unbiased sampler would give REF at random. Both pass gates open and the
-* sampler inputs are held apart so that REF reads 0. Each rail carries one nfet
-* and one pfet drain of this group, so the two rails stay equally loaded.
-xpark_b rb cal vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpark_a ra calb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpark_a_dummy ra vdda vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpark_b_dummy rb vssa vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 .ends gigso_refmux

@@ -1,5 +1,5 @@
 * GIGSO sampler: StrongARM latch, NAND SR latch and pin driver
-.subckt gigso_sampler inp inn clk q rdy vdda vssa
+.subckt gigso_sampler inp inn clk en q rdy vdda vssa
 
 * clocked tail and input pair
 xtail tail clk vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
@@ -49,14 +49,21 @@ xdrive_p_hold q qlatchb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.6 l=0.18 as=0.
 xdrive_n_hold q qlatchb drive_stack vssa sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98
 xdrive_n_set drive_stack setb vssa vssa sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98
 
-* ready detect
-xdone_p_set done setb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xdone_p_reset done resetb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xdone_n_set done setb done_stack vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xdone_n_reset done_stack resetb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xdoneb_p doneb done vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xdoneb_n doneb done vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xrdy_p rdy doneb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xrdy_n rdy doneb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* ready detect, rdy = (setb or resetb clearly low) or not en
+* Both latch nodes fall together before they split, and with equal inputs they
+* can stay there. The nand that sees them has weak hvt pull-ups against a wide
+* nfet stack, so it trips only once one node is far below the level where the
+* two fall together. A sampler that is not clocked (en low) reads as ready.
+xdone_p_set doneb_n setb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+xdone_p_reset doneb_n resetb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+xdone_n_set doneb_n setb done_stack vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xdone_n_reset done_stack resetb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xdoneb_p doneb doneb_n vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xdoneb_n doneb doneb_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+
+xrdy_pa rdy doneb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xrdy_pb rdy en vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xrdy_na rdy doneb rdy_stack vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xrdy_nb rdy_stack en vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
 .ends gigso_sampler

@@ -1,5 +1,5 @@
 * gigso_strobe: self-timed sampler strobe, SCLK path and VALID buffer
-.subckt gigso_strobe ss sp idles idlep sclk pd cal rdy clk valid vdda vssa
+.subckt gigso_strobe ss sp idles idlep sclk pd cal rdy clk clkref valid vdda vssa
 
 * local power-down inverter
 xpdn pdb pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -78,16 +78,37 @@ xcp1 clk_pre fire_n vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 as=0.58 ad=
 xcp2 clk_pre sclk_n vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * clock buffer
-* 18 um of hvt pfet gives a 65 ps rise into the 90 fF of nine sampler clocks at tt
+* 16 um of hvt pfet gives a 65 ps rise into the 80 fF of eight sampler clocks at tt
 xxn clk_n clk_pre vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xxp clk_n clk_pre vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xkn clk clk_n vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xkp clk clk_n vdda vdda sky130_fd_pr__pfet_01v8_hvt w=18 l=0.15 as=5.22 ad=5.22 ps=36.58 pd=36.58
+xkn clk clk_n vssa vssa sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xkp clk clk_n vdda vdda sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
 
-* VALID buffer
-* two stages, about 100 ps after the last sampler at tt
-xvn1 rdy_n rdy vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xvp1 rdy_n rdy vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+* reference sampler clock, clk and cal
+* A nor of clk_n and calb, each pfet twice the per-sampler width of xkp, so the
+* two reference samplers see the edge of the code samplers. Outside CAL they
+* are not clocked, which saves their strobe energy in normal mode.
+xcalb_n calb cal vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xcalb_p calb cal vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xkrp1 kr1 calb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=8 l=0.18 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xkrp2 clkref clk_n kr1 vdda sky130_fd_pr__pfet_01v8_hvt w=8 l=0.18 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xkrn1 clkref clk_n vssa vssa sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 as=0.319 ad=0.319 ps=2.78 pd=2.78
+xkrn2 clkref calb vssa vssa sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 as=0.319 ad=0.319 ps=2.78 pd=2.78
+
+* VALID latch, rdy_n = not (rdy or valid and clkb and pdb)
+* The samplers' ready ends when their clock falls and they precharge. VALID is
+* held from there until the next sampler clock, so a ready that arrives late in
+* the strobe still gives a full VALID pulse, and PD clears it.
+xvcb_p clkb clk vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xvcb_n clkb clk vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xvp1 rdy_n rdy v1 vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xvp_hold v1 valid vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xvp_clk v1 clkb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xvp_pd v1 pdb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xvn1 rdy_n rdy vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xvn_hold rdy_n valid h1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xvn_clk h1 clkb h2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xvn_pd h2 pdb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xvn2 valid rdy_n vssa vssa sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98
-xvp2 valid rdy_n vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2.4 l=0.15 as=0.696 ad=0.696 ps=5.38 pd=5.38
+xvp2 valid rdy_n vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4.8 l=0.15 as=1.392 ad=1.392 ps=10.18 pd=10.18
 .ends

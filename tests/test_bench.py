@@ -49,10 +49,10 @@ def test_specialise_seeds_the_search():
         gigso_bench.specialise(["title"], seeds_ps=[0.0] * 8)
 
 
-def test_slow_corner_gets_the_wide_bracket_and_window():
+def test_slow_corner_gets_the_wide_bracket():
     lines = ["title", ".param wlen=37n ncyc=32 dstart=62p", ".csparam wlen=37n", ".csparam seeded=0 seed0=0"]
     slow = gigso_bench.specialise(lines, seeds_ps=[0.0] * 8, span=gigso_bench.span_for("ss"))
-    assert slow[1:3] == [".param wlen=37n ncyc=32 dstart=62p", ".csparam wlen=37n"]
+    assert slow[1:3] == [".param wlen=31n ncyc=26 dstart=50p", ".csparam wlen=31n"]
     assert slow[3].startswith(".csparam seeded=1 bracket=12p seedsteps=6 ")
     typical = gigso_bench.specialise(lines, seeds_ps=[0.0] * 8, span=gigso_bench.span_for("tt"))
     assert typical[1:3] == [".param wlen=31n ncyc=26 dstart=50p", ".csparam wlen=31n"]

@@ -238,7 +238,7 @@ def test_eight_steps_are_taken_as_given():
     assert gigso_trim.trim_codes(offsets, steps, "nominal") == [4, 6, 4, 4, 4, 6, 4, 4]
 
 
-@pytest.mark.parametrize("arbiter, shift, code", [(0, 20.0, 13), (7, -20.0, 13), (0, -20.0, -5), (7, 20.0, -5)])
+@pytest.mark.parametrize("arbiter, shift, code", [(0, 20.0, 12), (7, -20.0, 13), (0, -20.0, -4), (7, 20.0, -5)])
 def test_unreachable_code_either_end(arbiter, shift, code):
     offsets = list(NOMINAL)
     offsets[arbiter] += shift
@@ -259,7 +259,7 @@ def test_unreachable_codes_are_all_named():
     offsets = list(NOMINAL)
     offsets[0] += 20.0
     offsets[7] -= 20.0
-    with pytest.raises(gigso_trim.TrimRangeError, match="arbiter 0 needs code 13 and arbiter 7 needs code 13"):
+    with pytest.raises(gigso_trim.TrimRangeError, match="arbiter 0 needs code 12 and arbiter 7 needs code 13"):
         gigso_trim.trim_codes(offsets, target="nominal")
 
 
@@ -543,45 +543,39 @@ def test_missing_arbiter_or_reference(tmp_path, capsys, arbiter, references, fra
         rejected(capsys, path, fragment, mode)
 
 
-@pytest.mark.parametrize("flag, name", [(4, "reversed"), (5, "overflowed")])
 @pytest.mark.parametrize("row, line", [(0, 10), (15, 25)])
-def test_flagged_sweep(tmp_path, capsys, flag, name, row, line):
+def test_overflowed_sweep(tmp_path, capsys, row, line):
     rows = sweep_rows()
-    rows[row][3] = 12
-    rows[row][flag] = 1
+    rows[row][5] = 1
     path = tmp_path / "counts.txt"
     path.write_text(count_text(rows))
     arbiter, reference = rows[row][0], rows[row][1] + 1
-    rejected(capsys, path, f"line {line}: sweep of arbiter {arbiter} against REF{reference} is flagged {name}")
+    rejected(capsys, path, f"line {line}: sweep of arbiter {arbiter} against REF{reference} is flagged overflowed")
 
 
-def test_first_flagged_sweep_is_named(tmp_path, capsys):
+def test_first_overflowed_sweep_is_named(tmp_path, capsys):
     rows = sweep_rows()
     for row in (2, 9):
-        rows[row][3], rows[row][4] = 12, 1
-    rows[9][5] = 1
+        rows[row][5] = 1
     path = tmp_path / "counts.txt"
     path.write_text(count_text(rows))
-    rejected(capsys, path, "line 12: sweep of arbiter 1 against REF1 is flagged reversed")
+    rejected(capsys, path, "line 12: sweep of arbiter 1 against REF1 is flagged overflowed")
 
-    rows[2][4] = 0
+    rows[2][5] = 0
     path.write_text(count_text(rows))
-    rejected(capsys, path, "line 19: sweep of arbiter 4 against REF2 is flagged reversed and overflowed")
+    rejected(capsys, path, "line 19: sweep of arbiter 4 against REF2 is flagged overflowed")
 
 
-def test_reversed_flag_next_to_the_reference_is_ignored(tmp_path, capsys):
-    rows = sweep_rows()
-    rows[6] = [3, 0, 0, 2, 1, 0]
-    rows[7] = [3, 1, 1, -2, 1, 0]
+def test_reversed_flag_is_not_judged(tmp_path, capsys):
+    # As at tt, the reference pair releases well ahead of every arbiter, so each
+    # sweep's spacing is the larger and gigso_count flags it reversed.
+    spacing = [12, 13, 14, 15, 16, 17, 19, 21]
+    rows = [[k, refsel, count, spacing[k], 1, 0] for k, refsel, count, *_ in sweep_rows()]
     path = tmp_path / "counts.txt"
     path.write_text(count_text(rows))
     code, out, err = run(capsys, "offsets", path)
     assert (code, err) == (0, "")
-    assert offsets_of(out)[3] == 2.0
-
-    rows[7][3] = -3
-    path.write_text(count_text(rows))
-    rejected(capsys, path, "line 17: sweep of arbiter 3 against REF2 is flagged reversed")
+    assert offsets_of(out) == KNOWN_PS
 
 
 @pytest.mark.parametrize("sign", [1, -1])

@@ -22,7 +22,7 @@ vinp_main inp_main 0 pwl(0 {vsup} 1.7n {vsup} 1.8n 0 2.6n 0 2.65n {vsup} 4.7n {v
 + 5.7n {vsup} 5.8n 0 6.6n 0 6.65n {vsup} 7.7n {vsup} 7.8n 0 8.6n 0 8.65n {vsup} 9.7n {vsup} 9.8n 0 15.6n 0 15.65n {vsup})
 vinn_main inn_main 0 pwl(0 {vsup} 0.7n {vsup} 0.8n 0 1.6n 0 1.65n {vsup} 2.7n {vsup} 2.8n 0 3.6n 0 3.65n {vsup}
 + 3.7n {vsup} 3.8n 0 4.6n 0 4.65n {vsup} 6.7n {vsup} 6.8n 0 7.6n 0 7.65n {vsup})
-xmain inp_main inn_main clk_main q_main rdy_main vmain 0 gigso_sampler
+xmain inp_main inn_main clk_main vmain q_main rdy_main vmain 0 gigso_sampler
 cq_main q_main 0 20f
 crdy_main rdy_main 0 2f
 
@@ -32,12 +32,12 @@ vinp_mirror inp_mirror 0 pwl(0 {vsup} 0.7n {vsup} 0.8n 0 1.6n 0 1.65n {vsup} 2.7
 + 3.7n {vsup} 3.8n 0 4.6n 0 4.65n {vsup} 6.7n {vsup} 6.8n 0 7.6n 0 7.65n {vsup})
 vinn_mirror inn_mirror 0 pwl(0 {vsup} 1.7n {vsup} 1.8n 0 2.6n 0 2.65n {vsup} 4.7n {vsup} 4.8n 0 5.6n 0 5.65n {vsup}
 + 5.7n {vsup} 5.8n 0 6.6n 0 6.65n {vsup} 7.7n {vsup} 7.8n 0 8.6n 0 8.65n {vsup} 9.7n {vsup} 9.8n 0 15.6n 0 15.65n {vsup})
-xmirror inp_mirror inn_mirror clk q_mirror rdy_mirror vmirror 0 gigso_sampler
+xmirror inp_mirror inn_mirror clk vmirror q_mirror rdy_mirror vmirror 0 gigso_sampler
 cq_mirror q_mirror 0 20f
 
 * REF sampler outside CAL, inputs parked by the reference mux (ra low, rb high)
 vref vref 0 {vsup}
-xref 0 vref clk q_ref rdy_ref vref 0 gigso_sampler
+xref 0 vref clk vref q_ref rdy_ref vref 0 gigso_sampler
 cq_ref q_ref 0 20f
 
 * Part-way rails between full set decisions, so q has to fall each time. Strobes 2, 4 and 6
@@ -49,7 +49,7 @@ vinn_part inn_part 0 pwl(0 {vsup} 0.7n {vsup} 0.8n 0 1.6n 0 1.65n {vsup} 1.7n {v
 + 2.7n {vsup} 2.8n 0 3.6n 0 3.65n {vsup} 3.7n {vsup} 3.8n 0 4.6n 0 4.65n {vsup} 4.7n {vsup} 4.8n 0 5.6n 0 5.65n {vsup}
 + 5.7n {vsup} 5.8n {0.7*vsup} 6.6n {0.7*vsup} 6.65n {vsup} 6.7n {vsup} 6.8n 0 7.6n 0 7.65n {vsup}
 + 7.85n {vsup} 8.15n 0 8.6n 0 8.65n {vsup})
-xpart inp_part inn_part clk q_part rdy_part vpart 0 gigso_sampler
+xpart inp_part inn_part clk vpart q_part rdy_part vpart 0 gigso_sampler
 cq_part q_part 0 20f
 crdy_part rdy_part 0 2f
 

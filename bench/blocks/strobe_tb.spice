@@ -58,7 +58,7 @@ cpa sp1 0 72f
 cpb sp2 0 72f
 
 * strobe, nine sampler clocks and the VALID pin
-xstrobe ss sp idle_start idle_stop sclk pd cal rdy clk valid vstrobe 0 gigso_strobe
+xstrobe ss sp idle_start idle_stop sclk pd cal rdy clk clkref valid vstrobe 0 gigso_strobe
 cclk clk 0 90f
 cvalid valid 0 10f
 
@@ -73,7 +73,7 @@ aref clk_d ready_ref_d ref_ready
 .model ref_ready d_buffer(rise_delay=200p fall_delay=200p)
 aready [ready_code_d ready_ref_d] [ready_code ready8] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vsup} t_rise=50p t_fall=50p)
-xready ready_code ready_code ready_code ready_code ready_code ready_code ready_code ready_code ready8 rdy vstrobe 0 gigso_ready
+xready ready_code ready_code ready_code ready_code ready_code ready_code ready_code ready_code ready8 ready8 rdy vstrobe 0 gigso_ready
 
 .control
 set num_threads=1

@@ -262,6 +262,138 @@ module tb_gigso_count;
         end
     endtask
 
+    // replay of the transistor sweeps
+    // make sweeps keeps, for each of its runs, the count file that the bench's own
+    // gigso_count copies wrote and the stream of samples they were given. Played
+    // through A0 to A7 here, every sweep must come out as its count file has it.
+    localparam int ARBITERS = 8;
+    localparam int STREAM_MAX = 1024;
+    string cases_folder = "tests/cases";
+    string sweep_runs [4] = '{"sweep_tt", "sweep_tt_swapped", "sweep_ss_cold", "sweep_ss_cold_swapped"};
+
+    int file_row [ARBITERS][2][4];
+    int file_rows [ARBITERS][2];
+    logic [8:0] stream [2][STREAM_MAX];
+    int stream_length [2];
+    int replay_sweeps [ARBITERS];
+
+    task automatic read_count_file(input string path, output bit opened);
+        int handle, found;
+        int row [6];
+        string line;
+        for (int k = 0; k < ARBITERS; k++) begin
+            file_rows[k][0] = 0;
+            file_rows[k][1] = 0;
+        end
+        handle = $fopen(path, "r");
+        opened = handle != 0;
+        if (!opened) begin
+            fail($sformatf("cannot open %s", path));
+            return;
+        end
+        while ($fgets(line, handle)) begin
+            if (line.len() > 0 && line[0] == "#") continue;
+            found = $sscanf(line, "%d %d %d %d %d %d", row[0], row[1], row[2], row[3], row[4], row[5]);
+            if (found != 6) continue;
+            if (row[0] < 0 || row[0] >= ARBITERS || row[1] < 0 || row[1] > 1) begin
+                fail($sformatf("%s: sweep line %s", path, line));
+                continue;
+            end
+            file_rows[row[0]][row[1]]++;
+            for (int i = 0; i < 4; i++) file_row[row[0]][row[1]][i] = row[i + 2];
+        end
+        $fclose(handle);
+    endtask
+
+    task automatic read_stream(input string path, output bit opened);
+        int handle, window, declared, refsel, length;
+        string line, token;
+        logic [8:0] bits;
+        stream_length[0] = 0;
+        stream_length[1] = 0;
+        window = -1;
+        handle = $fopen(path, "r");
+        opened = handle != 0;
+        if (!opened) begin
+            fail($sformatf("cannot open %s", path));
+            return;
+        end
+        while ($fgets(line, handle)) begin
+            if (line.len() == 0 || line[0] == "#" || $sscanf(line, "%s", token) != 1) continue;
+
+            // window header
+            if ($sscanf(line, "refsel %d samples %d", refsel, length) == 2) begin
+                if (window >= 0 && stream_length[window] != declared)
+                    fail($sformatf("%s: REF%0d holds %0d of %0d samples", path, window + 1,
+                                   stream_length[window], declared));
+                window = refsel;
+                declared = length;
+                continue;
+            end
+
+            // one sample
+            if (window < 0 || window > 1 || token.len() != 9 || $sscanf(token, "%b", bits) != 1 ||
+                $isunknown(bits) || stream_length[window] >= STREAM_MAX) begin
+                fail($sformatf("%s: sample line %s", path, line));
+                continue;
+            end
+            stream[window][stream_length[window]] = bits;
+            stream_length[window]++;
+        end
+        $fclose(handle);
+        if (window >= 0 && stream_length[window] != declared)
+            fail($sformatf("%s: REF%0d holds %0d of %0d samples", path, window + 1, stream_length[window],
+                           declared));
+    endtask
+
+    task automatic apply_bits(input logic [8:0] bits);
+        code = '0;
+        code[ARBITERS-1:0] = bits[8:1];
+        ref_bit = bits[0];
+        narrow_code = '0;
+        #2 valid = 1'b1;
+        #1;
+        for (int k = 0; k < ARBITERS; k++)
+            if (done[k] === 1'b1) replay_sweeps[k]++;
+        #2 valid = 1'b0;
+        #5 sample_number++;
+    endtask
+
+    task automatic replay(input string run_name);
+        bit counts_read, stream_read;
+        context_name = {"replay ", run_name};
+        read_count_file({cases_folder, "/", run_name, ".txt"}, counts_read);
+        read_stream({cases_folder, "/", run_name, "_stream.txt"}, stream_read);
+        if (!counts_read || !stream_read) return;
+
+        for (int refsel = 0; refsel < 2; refsel++) begin
+            context_name = $sformatf("replay %s REF%0d", run_name, refsel + 1);
+            `CHECK(stream_length[refsel] >= Q, $sformatf("stream of %0d samples", stream_length[refsel]))
+
+            // reset, the restart sample, then the stream
+            #0.7 rst_n = 1'b0;
+            #0.1 rst_n = 1'b1;
+            restart = 1'b1;
+            apply_bits('0);
+            restart = 1'b0;
+            for (int k = 0; k < ARBITERS; k++) replay_sweeps[k] = 0;
+            for (int n = 0; n < stream_length[refsel]; n++) apply_bits(stream[refsel][n]);
+
+            for (int k = 0; k < ARBITERS; k++) begin
+                `CHECK(file_rows[k][refsel] <= 1, $sformatf("A%0d has %0d sweep lines", k, file_rows[k][refsel]))
+                `CHECK(replay_sweeps[k] == file_rows[k][refsel],
+                       $sformatf("A%0d ended %0d sweeps where the count file has %0d", k, replay_sweeps[k],
+                                 file_rows[k][refsel]))
+                if (file_rows[k][refsel] == 1)
+                `CHECK(count[k] == file_row[k][refsel][0] && spacing[k] == file_row[k][refsel][1] &&
+                       reversed[k] == file_row[k][refsel][2] && overflow[k] == file_row[k][refsel][3],
+                       $sformatf("A%0d gives %0d %0d %0d %0d where the count file has %0d %0d %0d %0d", k,
+                                 count[k], spacing[k], reversed[k], overflow[k], file_row[k][refsel][0],
+                                 file_row[k][refsel][1], file_row[k][refsel][2], file_row[k][refsel][3]))
+            end
+        end
+    endtask
+
     initial begin
         real p;
         int r;
@@ -353,6 +485,9 @@ module tb_gigso_count;
         `CHECK(narrow_count[1] == -4'sd8 && narrow_overflow[1] == 1'b1, "negative clip")
         `CHECK(magnitude(narrow_count[2] - 5) <= 1 && narrow_overflow[2] == 1'b0, "no clip")
         `CHECK(overflow == '0, "wide counters clipped")
+
+        // transistor sweeps
+        foreach (sweep_runs[i]) replay(sweep_runs[i]);
 
         $display("reset_unknowns = %0d", unknowns);
         $display("failures = %0d", failed);

@@ -81,3 +81,27 @@ With the self-timed strobe 447 ps after the later spine at tt, `make strobe-chec
 ## Reference pair zero above its target
 
 The first mismatch runs of the extracted core put the random zero of the reference pair's average at 0.71 to 1.03 ps sigma, and a wider pair did not lower it. Magic merges the fingers of a device into one instance with M = N, and the kit scales each instance's random threshold by 1/sqrt(W L mult) with W the width of one finger, so every device drawn in fingers simulated with the mismatch of a single finger. With mult = N passed as well the pair's average comes to 0.51 ps against 0.5 ps (`make ref-mismatch`, 30 samples at tt). Two wider pairs were tried. With every width 1.5 times larger the average came to 0.39 ps, but the wider inputs loaded both spines, and at ss_cold A7 no longer read 1 in any calibration window, so no count offset came out there at all. With only the cross-coupled devices and footers 1.5 times wider it came to 0.67 ps, so the input devices carry most of the mismatch. A third pair had every width 1.25 times larger. It gave 0.52 ps over the same 30 seeds, no better, because the extraction's new device order makes the fixed seeds new draws and a sigma from 30 samples carries about 13 % of its own spread. It also lengthened the row by 14 um, so at ss_cold A7 was missed in the first calibration window again, and it raised power at tt from 7.85 to 8.09 uW. The pair keeps its widths until the arbiters decide faster at ss_cold.
+
+## The metastability filter hid decided arbiters from the calibration read
+
+At ss_cold the samplers read the filter outputs, which lagged the decided mutex nodes by 150 to 300 ps, so the count offsets landed where the filter outputs crossed 0.5 V at the read and cal_error there stood at 10.3 ps. The filter's output pfets now take their source from VDDA, which makes each output stage an inverter on its mutex node. With a standard-Vt pull-up (3 um, L = 0.25 um) the count offsets at ss_cold came within 2.4 ps of the bisection (offsets bench at ss_cold, old reference mux still in place), but the inverter's trip point sat below the mutex's metastable level at every corner (0.71 against 0.80 V at ss_cold, 0.82 against 0.91 V at tt). An undecided arbiter then showed both outputs low. There the sampler's bleeders, whose gates sit at VDDA, outweigh its input pair: with one input at 0 V the other had to rise above 1.06 V (tt) to 1.11 V (ss_cold) before the sampler read 1, so the undecided zone at the read came to 3 to 13 ps for that bound. A low-Vt pull-up (2 um, L = 0.35 um) against a 0.42 um, L = 0.5 um pull-down moves the trip point to 0.93, 1.12 and 1.29 V at ss_cold, tt and ff_hot, above the metastable level, so an undecided arbiter shows both outputs near VDDA, where the sampler's tie-break is 60 to 110 mV.
+
+## The low-Vt output stage leaked through the trim capacitors
+
+The first low-Vt output stage returned its pull-down through the mutex footer, which power-down turns off. The output then floated together with the footer node and the node between the input and cross-coupled nfets, and the trim switches connect that node to the gates of the 0.5 um long trim capacitors. Their gate leakage held the island about 0.6 V below VDDA, so each low-Vt pull-up kept a few mV across it, which at ff_hot is enough for 11 nA (schematic probe of A0), and the power-down current rose to 100 nA with CAL low and 150 nA with CAL high. Each pull-down now has a footer of its own (1 um, L = 0.18 um, 3 um on the reference pair) on the enable, so the output island holds only the inverter's nfet and the sampler gate and floats up to VDDA.
+
+## Ready from the latch outputs came after the strobe at ss_cold
+
+A ready detector built on the SR latch (done = not (setb and resetb or qlatch and qlatchb)) waits for the latch's 0.42 um hvt gates, and at ss_cold it rose 560 ps after the sampler clock, after the clock had fallen. The next try, setb xor resetb through two inverters and an and-or-invert gate, rose 250 ps after the split at ss_cold with equal inputs, because every rising edge in it goes through an hvt pull-up. The detector is now a nand of setb and resetb whose 1.26 um hvt pull-ups lose to a 2 um nfet stack until one node is far below the level where both fall together (`bench/blocks/sampler_tie_tb.spice`: no ready before the split at tt, ss_cold and ff_hot with equal inputs).
+
+## VALID came after the next sampler clock at ss_cold
+
+With REF selected after the latches, the reference samplers' ready went through two more nand gates on its way to VALID, and VALID rose 1.16 ns after the sampler clock at ss_cold, so at M = 1 the counters lost samples and the count offsets there ran from -54 to +56 ps. The reference samplers now take an enable and report ready when not clocked, all ten readies meet in two nand3 and a nand4, the nor3 that follows has standard-Vt pull-ups at L = 0.18 um, and VALID is held from the last ready until the next sampler clock. VALID then rose 670 to 900 ps after the sampler clock at ss_cold (probe of the REF1 window).
+
+## The reference enable came up slowly after power-down
+
+The first reference select drove the 300 fF of reference footer gates through 1.68 um hvt pull-ups, and with CAL high from the start calen took about 10 ns to rise. The strobe's SCLK gate was on calen too, so the first reads of the first window at ss_cold were missing. The enable drivers are now 8 um, and the strobe takes CAL from its pin as before.
+
+## An earlier calibration read left the graded arbiters undecided at ss_cold
+
+With the output stage following the mutex, the release race shows within tens of ps, so the read was moved earlier. At ss_cold with SCLK 200, 260, 300 and 330 ps after oscA (offsets bench, windows only) the graded arbiters were still undecided at the read over 5 to 20 ps of d, because a drawn graded arbiter needs 520 to 580 ps after the later spine edge to put its outputs half the supply apart 1 ps from its offset (core bench at ss_cold). SCLK stays 360 ps after oscA.
