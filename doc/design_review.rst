@@ -93,7 +93,9 @@ First review
      - breaks a required rejection
      - ``gigso_count`` records the 0-to-1 spacing and flags reversed sweeps.
      - The swapped-oscillator case of ``tb_gigso_count``, and the rejection of
-       reversed sweeps and swapped oscillators in ``tests/test_trim.py``.
+       swapped oscillators in ``tests/test_trim.py`` and on the transistor
+       sweeps of ``make sweeps`` (``tests/test_sweeps.py``). The flag itself
+       is not judged, see C5.
    * - R10
      - The CI time budget did not hold.
      - misses the 30 minute aim
@@ -168,8 +170,11 @@ Second review
        transistor runs. Swapped oscillators are tested at every corner.
      - ``python/gigso_trim.py`` rejects a count file whose mean spacing from
        A0 to A7 exceeds their mean count, tested in ``tests/test_trim.py`` on
-       generated swapped files (``tests/cases/swapped.txt``). Not built yet:
-       the model, and full sweeps on transistors with swapped oscillators.
+       generated swapped files (``tests/cases/swapped.txt``), and on the full
+       transistor sweeps of ``make sweeps`` at tt and ss_cold
+       (``tests/test_sweeps.py``). Those sweeps showed that the per-sweep flag
+       is set on good dies too, so it is no longer a rejection. Not built yet:
+       the model.
 
 Review of the first cut
 -----------------------
@@ -348,6 +353,101 @@ last column, all of them kept in this project as make targets or benches.
        and the release race is narrowest at ss, 85 C, 1.62 V (58 ps at
        d = -30 ps).
      - minor
-     - None needed: an early release only turns the filter to neither side,
-       which reads 0, the right answer for d below zero.
-     - ``make crossings`` runs the function bench at that crossing.
+     - Reopened as E8 of the third review: the argument does not hold for
+       A0 to A3, whose offsets lie below zero.
+     - See E1 and E8.
+
+Third review: the drawn core at the corners
+-------------------------------------------
+
+The landing of the drawn core and the corners was reviewed by reading the
+netlists, the benches and the open items, a full CI run on a clean clone and
+a probe of one calibration window at ss_cold. Each finding was a failing case
+seen in a run. D12 of the review of the first cut is reopened here as E8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The calibration read the metastability filter's outputs, which lag the
+       decided mutex nodes by 150 to 300 ps at ss_cold, so the samplers saw
+       A0 undecided over 21.6 ps of d and cal_error there was 10.3 ps.
+     - blocks cal_error
+     - Each mutex node drives an inverter with a low-Vt pull-up whose trip
+       point sits above the metastable level at every corner, so an undecided
+       arbiter shows both outputs high, where the samplers are sensitive.
+       Each pull-down has its own footer on the enable, which cuts the
+       low-Vt leakage in power-down. REF1 and REF2 each have a sampler and
+       REF is selected after the latches, with the reference samplers clocked
+       only in CAL. Ready comes from the split of the latch nodes, and VALID
+       is held from the last ready to the next sampler clock. SCLK stays
+       360 ps after oscA; earlier reads left the graded arbiters undecided at
+       ss_cold (``doc/failures.md``).
+     - The offsets bench prints the undecided zone, the sampler decision
+       margin and the read-to-release margin per sampler at every corner
+       (row ``read_zone``), and the core bench prints the in-place time
+       constants. ``bench/blocks/sampler_tie_tb.spice`` shows no ready before
+       the split with equal inputs. Figures and open items in the README.
+   * - E2
+     - A good die failed the production sweep: at tt the reference pair reads
+       1 again 12 to 24 samples before the arbiters on the release race, so
+       every normal sweep was flagged reversed and the die rejected.
+     - rejects good parts
+     - The reversed flag is read but no longer judged. A die is rejected as
+       swapped when its mean spacing changes more from A0 to A7 than its mean
+       count. The sweep bench counts VALIDs against SCLK cycles and fails on
+       a lost sample.
+     - ``make sweeps`` at tt and ss_cold, normal and swapped, with the count
+       files and sample streams in ``tests/cases/``, ``tests/test_sweeps.py``
+       and the replay in ``tb_gigso_count``. Results in the README.
+   * - E3
+     - One trim sample ended at 6.19 ps: every count offset of sample 5 sat
+       2.8 to 6.2 ps above its bisection.
+     - blocks trim_error
+     - The reference is no longer read through an analog mux and its sampler
+       no longer reads an undecided filter output, which carried about half
+       of that die's shift.
+     - The trim bench at 8 samples (row ``trim_error``).
+   * - E4
+     - The reference pair's averaged zero is 0.514 ps sigma against 0.5 ps.
+     - eats the model_rms margin
+     - Not resized. With E1 the pair's load on the spines no longer limits
+       A7 at ss_cold, but power at tt has no room for a wider pair.
+     - ``make ref-mismatch`` (30 samples). Open in ``signoff/pending``.
+   * - E5
+     - Power stood at 7.85 of 8 uW at tt.
+     - eats the power margin
+     - The reference samplers are clocked only in CAL. The low-Vt output
+       pull-ups are 1.5 um wide, a compromise between their idle leakage
+       at tt and the speed of the read at ss_cold (``doc/failures.md``).
+     - The power bench (7.89 uW at tt, sign-off run of commit 062725a,
+       against 7.6 uW aimed for, open) and ``make energy``, the energy per
+       block per conversion that adds up to the power bench's figure
+       (README).
+   * - E6
+     - Two configurations in ``signoff/`` were run only by make targets.
+     - misleads a reader of CI
+     - ``gigso_core_mismatch.toml`` and ``gigso_sweeps.toml`` moved to
+       ``mk/``.
+     - By construction.
+   * - E7
+     - ``signoff/pending`` listed the plan's old power-down device rule.
+     - minor
+     - The rule is replaced by a leakage budget of 20 nA at ff_hot with CAL
+       low and high, and the row is gone.
+     - The power-down bench runs with CAL low and with CAL high.
+   * - E8
+     - D12 said an arbiter read undecided after an early release reads 0,
+       the right answer below zero. For A0 to A3, whose offsets lie below
+       zero, d between the offset and zero must read 1.
+     - wrong argument
+     - D12 is reopened under E1. The output stage no longer turns an early
+       release into a 0. Whether a sampler decides before its inputs turn is
+       now measured for every read.
+     - The decision margin of the offsets bench at every corner.

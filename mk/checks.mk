@@ -28,13 +28,13 @@ step-check: rtl extract
 	($(call COMPARE,build/signoff/step_pd/spec/powerdown/ff_hot/run.log,build/signoff/step_pd/spec/powerdown/ff_hot/half.log,--names supply_na --bound 1,$(CHECKS)/step_pd.txt)); \
 		test $$? = 0 -a $$offsets = 0
 
-# calibration at ss_cold with the oscillators high for 450 ps and for 350 ps
+# calibration at ss_cold with the oscillators high for 450 ps and for 400 ps
 release-check: rtl extract
 	@mkdir -p $(CHECKS)
 	$(SIGNOFF) sim signoff/gigso.toml offsets --corner ss_cold --out build/signoff/release_450 > $(CHECKS)/release_450.txt & \
-	GIGSO_HIGH_PS=350 $(SIGNOFF) sim signoff/gigso.toml offsets --corner ss_cold --out build/signoff/release_350 > $(CHECKS)/release_350.txt & \
+	GIGSO_HIGH_PS=400 $(SIGNOFF) sim signoff/gigso.toml offsets --corner ss_cold --out build/signoff/release_400 > $(CHECKS)/release_400.txt & \
 	wait
-	$(call COMPARE,build/signoff/release_450/$(call OFFSETS_LOG,ss_cold),build/signoff/release_350/$(call OFFSETS_LOG,ss_cold),--names 'count\d_ps' --bound 0.5,$(CHECKS)/release.txt)
+	$(call COMPARE,build/signoff/release_450/$(call OFFSETS_LOG,ss_cold),build/signoff/release_400/$(call OFFSETS_LOG,ss_cold),--names 'count\d_ps' --bound 0.5,$(CHECKS)/release.txt)
 
 # bisection at tt with the normal-mode strobe moved about 50 ps each way
 # At tt a 4.1 fF load on the second delay node moves the strobe 50 ps later, and a

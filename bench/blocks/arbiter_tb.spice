@@ -6,7 +6,7 @@ GIGSO gigso_arbiter block bench: offset, regeneration time constant and metastab
 .param vsup=1.8
 .include spice/gigso_arbiter.spice
 
-.param d=0 wa=3.35 wb=2.7 code=4 wx=5 wf=20 wq=8 wp=6 wd=6.95 wfp=2 wfn=0.42 wt=2
+.param d=0 wa=3.35 wb=2.7 code=4 wx=5 wf=20 wq=8 wp=6 wd=6.95 wfp=1.5 wfn=0.42 wt=2
 .option reltol=1e-5
 
 * drivers

@@ -104,4 +104,8 @@ The first reference select drove the 300 fF of reference footer gates through 1.
 
 ## An earlier calibration read left the graded arbiters undecided at ss_cold
 
-With the output stage following the mutex, the release race shows within tens of ps, so the read was moved earlier. At ss_cold with SCLK 200, 260, 300 and 330 ps after oscA (offsets bench, windows only) the graded arbiters were still undecided at the read over 5 to 20 ps of d, because a drawn graded arbiter needs 520 to 580 ps after the later spine edge to put its outputs half the supply apart 1 ps from its offset (core bench at ss_cold). SCLK stays 360 ps after oscA.
+With the output stage following the mutex, the release race shows within tens of ps, so the read was moved earlier. With the standard-Vt output stage, SCLK 200, 260, 300 and 330 ps after oscA at ss_cold (offsets bench, windows only) left the graded arbiters undecided at the read over 5 to 20 ps of d. With the low-Vt output stage (2 um), SCLK 300 and 330 ps gave undecided zones of 1.9 to 2.3 and 1.7 to 1.8 ps and count offsets 6.8 and 5.8 ps from the bisection at worst, against 1.4 to 1.8 ps and 5.8 ps at 360 ps. A drawn graded arbiter needs 550 to 625 ps after the later spine edge to put its outputs half the supply apart 1 ps from its offset at ss_cold (core bench), while the earlier spine falls 500 to 560 ps after it, so the read has nowhere to go. SCLK stays 360 ps after oscA.
+
+## The low-Vt output stage against power at tt
+
+Between races a graded arbiter's outputs sit low, so its low-Vt pull-ups hold the supply across them. At 2 um and L = 0.35 um they leak 8.4 nA each at tt, and the power bench came to 8.12 uW (idle current 178 nA) against 8 uW, with cal_error at ss_cold met at 4.4 ps (sign-off run of the design with that width). At 1 um the power came to 7.81 uW, but the slower output stage put A4 to A7 at ss_cold up to 7.1 ps from their bisection. A longer pull-up (1 um at L = 0.5 um against 0.42 um at L = 1 um) leaked ten times less but held the power-down island about 80 mV below VDDA and drew 116 nA in power-down at ff_hot. Footers gated by each side's own spine, which stop the idle leakage, lengthened the cell and loaded the spines, and raised the power to 8.43 uW. The pull-ups are 1.5 um (7.89 uW at tt), and cal_error at ss_cold stays open (`signoff/pending`).
