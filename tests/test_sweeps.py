@@ -31,19 +31,15 @@ def trim(*args):
 # Runs that lost samples. The bench fails on them, but their files are kept so
 # that the loss shows here.
 LOST = {
-    "sweep_tt": "circuit of commit 2f29b24 at M = 2: VALID lost 2 of 289 samples against REF1 (d = -370 and "
-                "-430 ps) and 4 against REF2 (d = -16, -408, -424 and -440 ps)",
-    "sweep_tt_swapped": "circuit of commit 2f29b24 at M = 2: VALID lost 2 of 302 samples against REF1 "
-                        "(d = +254 and +250 ps) and 3 against REF2 (d = +232, +252 and +256 ps)",
-    "sweep_ss_cold": "circuit of commit 2f29b24 at M = 2: VALID lost 26 and 27 of 289 samples, most where the "
-                     "oscillator pulses barely overlap (|d| from 410 to 500 ps) and a few next to a threshold",
-    "sweep_ss_cold_swapped": "circuit of commit 2f29b24 at M = 2: VALID lost 16 of 302 samples in each window, "
-                             "most at d = +262 to +298 ps and a few next to a threshold",
+    "sweep_tt": "commit 062725a at M = 2: VALID lost 6 of 289 samples against REF1 and 1 against REF2, "
+                "where the oscillator pulses barely overlap (d = -350 to -370 ps)",
+    "sweep_tt_swapped": "commit 062725a at M = 2: VALID lost 5 of 302 samples against REF1 and 3 against REF2, "
+                        "where the oscillator pulses barely overlap (d = +226 to +326 ps)",
+    "sweep_ss_cold": "commit 062725a at M = 2: VALID lost 14 and 15 of 289 samples, where the oscillator "
+                     "pulses barely overlap (d = -330 to -442 ps)",
+    "sweep_ss_cold_swapped": "commit 062725a at M = 2: VALID lost 15 and 16 of 302 samples, where the "
+                             "oscillator pulses barely overlap (d = +202 to +354 ps)",
 }
-
-# The ss_cold normal run lost the first two samples of its REF1 window, so A7
-# read 0 from the start and its sweep opened too late to end in the window.
-NO_A7_REF1 = "no sweep of A7 against REF1 at ss_cold: the first SCLK cycles lost their VALID (circuit of commit 2f29b24)"
 
 
 def stream_of(path):
@@ -55,7 +51,7 @@ def listed(paths, misses):
             if path.stem in misses else pytest.param(path, id=path.stem) for path in paths]
 
 
-@pytest.mark.parametrize("path", listed(ALL, {"sweep_ss_cold": NO_A7_REF1}))
+@pytest.mark.parametrize("path", ALL)
 def test_one_full_sweep_of_every_arbiter(path):
     text = path.read_text()
     assert text.splitlines()[0] == gigso_sweep.COUNT_TITLE
@@ -87,7 +83,7 @@ def test_stream_holds_every_sample(path):
     assert all(re.fullmatch(r"[01]{9}", line) for line in bits)
 
 
-@pytest.mark.parametrize("path", listed(NORMAL.values(), {"sweep_ss_cold": NO_A7_REF1}))
+@pytest.mark.parametrize("path", list(NORMAL.values()))
 def test_normal_sweeps_are_accepted(tmp_path, path):
     offsets = trim("offsets", path)
     assert (offsets.returncode, offsets.stderr) == (0, "")
@@ -112,7 +108,7 @@ def test_swapped_sweeps_are_rejected(tmp_path, corner, mode):
     assert not table.exists()
 
 
-@pytest.mark.parametrize("path", listed(ALL, {"sweep_ss_cold": NO_A7_REF1}))
+@pytest.mark.parametrize("path", ALL)
 def test_thresholds_give_the_wider_span(path):
     count_span, spacing_span = gigso_trim.spans(gigso_trim.read_count_file(path))
     if path in SWAPPED.values():
