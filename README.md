@@ -5,59 +5,96 @@ GIGSO is a sampling-offset flash time-to-digital converter for the SKY130 microc
 ```
           PD                                                 SCLK  CAL   PD
           |                                                     |     |     |
- START --[tree S]==spine S==+                           [strobe: self-timed or SCLK]--> clk
+ START --[tree S]==spine S==+                           [strobe: self-timed or SCLK]--> clk, clkref
  STOP  --[tree P]==spine P==+--> strobe                                                 |
                             |                                                           v
             +---------------v----------------------------+         +--------------------------+
-            | gigso_core (drawn): dummy A0..A3 REF1 REF2 |--ya/yb->| 9 samplers, ref mux      |--> CODE[7:0], REF
-            | A4..A7 dummy, trim inside each arbiter     |         | (REFSEL, CAL)            |
-            +--------------------------------------------+         +-------------+------------+
-                                                                      ready x 9  v
-                                                                   [gigso_ready] --> VALID
+            | gigso_core (drawn): dummy A0..A3 REF1 REF2 |--ya/yb->| 8 code samplers          |--> CODE[7:0]
+            | A4..A7 dummy, an inverter on every node    |         | 2 reference samplers,    |--> REF
+            +--------------------------------------------+         | REF select (REFSEL, CAL) |
+                                                                   +-------------+------------+
+                                                                      ready x 10 v
+                                                                   [gigso_ready] --> VALID latch --> VALID
 ```
 
-The circuit is hand-written SPICE on the kit's 1.8 V devices, one block a file in `spice/`. The arbiter core is drawn by a Magic Tcl script and every figure of the sign-off run uses its extracted netlist, with the other blocks as schematics. The counting logic of the calibration (`rtl/gigso_count.sv`) is SystemVerilog. The design as it stands is described in `doc/architecture.md`.
+The circuit is hand-written SPICE on the kit's 1.8 V devices, one block a file in `spice/`. The arbiter core is drawn by a Magic Tcl script and every figure of the sign-off run uses its extracted netlist, with the other blocks as schematics. The counting logic of the calibration (`rtl/gigso_count.sv`) is SystemVerilog. The design as it stands is described in `doc/architecture.md`, its failures and their fixes in `doc/failures.md`, and the review findings in `doc/design_review.rst`.
 
 ## Results
 
-The figures below come from the CI run (`.ci/run` on a clean clone with an empty HOME) of commit 1d5588c, except where a row says otherwise. The CI runs of commits 765f61c (whose `.ci/run` also prints `signoff/pending`) and 2c1b972 (the closing code) gave the same figures, and later commits change only text. Every run of the whole macro uses the drawn core's extracted netlist with the other blocks as schematics; the core's own rows use the extracted core alone. That run ended SIGNOFF PASS for `signoff/gigso_core.toml` and SIGNOFF OPEN for `signoff/gigso.toml` (exit 0): every row that fails stands in `signoff/pending`, which holds cal_error at ss_cold, trim_error and the rows of the parts not built yet, so the macro is not signed off. The same list holds the reference pair's random zero (0.51 ps against 0.5 ps, `make ref-mismatch`), the rejected normal sweep (`make sweeps`), the plan's power-down rule for standard-Vt pfets, which the input and filter pfets break and the power-down bench does not break down by device, and the CI time (138 CPU minutes against 100).
+The figures below come from the sign-off run of commit 062725a on this machine (`make signoff`, extracted core with the other blocks as schematics), except where a row says otherwise. The CI run of commit fe41f0e (`.ci/run` on a clean clone with an empty HOME, the same design and benches) gave the same verdicts, and later commits change only text. The run ends SIGNOFF PASS for `signoff/gigso_core.toml` and SIGNOFF OPEN for `signoff/gigso.toml`: every row that fails stands in `signoff/pending`, so the macro is not signed off.
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Limit | Unit |
 |---|---|---|---|---|---|---|
-| Smallest offset step (step_min) | trim code 4, whole macro | 8.88 | 9.75 | 7.63 | at least 6 | ps |
-| Largest offset step (step_max) | trim code 4, whole macro | 11.38 | 12.88 | 11.63 | at most 18 | ps |
-| Count offset against bisection (cal_error) | four windows at M = 1 | 2.44 | 10.31, open | 0.94 | at most 5 | ps |
-| Same after trim (trim_error) | 8 mismatch samples | 1.31 to 6.19, open | | | at most 5 | ps |
+| Smallest offset step (step_min) | trim code 4, whole macro | 8.50 | 9.00 | 7.38 | at least 6 | ps |
+| Largest offset step (step_max) | trim code 4, whole macro | 11.13 | 13.75 | 11.63 | at most 18 | ps |
+| Count offset against bisection (cal_error) | four windows at M = 1 | 2.44 | 5.44, open | 1.31 | at most 5 | ps |
+| Same after trim (trim_error) | 8 mismatch samples | 1.31 to 4.31 | | | at most 5 | ps |
+| Undecided zone at the calibration read (read_zone) | widest arbiter or reference | 1.60 | 2.16, open | 1.46 | at most 2 | ps |
 | Code errors, 17 skews and a PD release (function) | | 0 | 0 | 0 | 0 | |
 | Code errors, 61 skews (function_tt) | | 0 | | | 0 | |
-| STOP to a settled code, 4 ps from an offset (valid_time) | | | 1.55 | | at most 2 | ns |
-| Supply power at 1 MS/s (power) | every output toggling | 7.85 | | | at most 8 | uW |
-| Power-down current (powerdown) | PD high, transient | | | 10.2 | at most 100 | nA |
-| Smallest step, stretch (step_fast) | | | | 7.63, missed | at least 8 | ps |
-| Core alone, smallest step (core_step_min) | driven through 150 Ohm | 8.75 | 8.75 | 8.0 | at least 6 | ps |
+| STOP to a settled code, 4 ps from an offset (valid_time) | | | 1.58 | | at most 2 | ns |
+| Supply power at 1 MS/s (power) | every output toggling | 7.89 | | | at most 8 | uW |
+| Power-down current (powerdown) | PD high, CAL low and high | | | 19.3, 26.7 | at most 100 | nA |
+| Smallest step, stretch (step_fast) | | | | 7.38, missed | at least 8 | ps |
+| Core alone, smallest step (core_step_min) | driven through 150 Ohm | 8.50 | 7.75 | 7.75 | at least 6 | ps |
 | Core alone, reference zero (core_ref_zero) | (REF1 + REF2) / 2 | 0 | 0 | 0 | -0.5 to 0.5 | ps |
-| Core area | drawn, 277.9 x 50.5 um | 14023 | | | reported | um2 |
+| Core area | drawn, 286.0 x 52.0 um | 14863 | | | reported | um2 |
 
-At tt the whole macro bisects to -36.7, -25.8, -16.4, -5.2, 5.3, 16.7, 25.6 and 36.6 ps, and its count offsets sit within 2.4 ps of these; at ff_hot they sit within 0.9 ps. The bisection resolves 0.375 ps, so a step is known to 0.375 ps. A4 to A7 are mirror images of A3 to A0, so the reference pair's zero on the core alone is 0 and the trees' START-to-STOP skew at the core's feed is under 0.01 ps. The strobe now waits 0.61 ns at tt, which put STOP to a settled code at ss_cold at 1.55 ns (1.23 ns before). The stretch row step_fast, which gates nothing, is missed at 7.63 ps in this run. It was met at 8.0 ps in the CI run of commit ad884e2 with a bisection to 0.25 ps and missed at 7.5 ps in that of commit 1895a2a, so the smallest step at ff_hot sits within one resolution step of 8 ps.
+Offsets at trim code 4 (ps), bisection and count offset of the same run:
 
-At ss_cold the calibration is not yet accurate enough. Every arbiter is counted in every window, but the graded arbiters are still settling when SCLK reads them, so the count offsets are squeezed toward the reference (A0 counted at -30 ps against -40.3 ps bisected) and cal_error at ss_cold stands in `signoff/pending` (`doc/failures.md`). After trim one of the eight mismatch samples (sample 5) ends at 6.19 ps, with every count offset 2.8 to 6.2 ps above its bisection, so that die's calibration zero sits about 4.7 ps below the zero of its pins. The reference pair alone has 0.51 ps of random zero. A probe of that die (`doc/failures.md`) puts 0.8 ps of the shift in the trees and about half of it in the REF sampler's own offset, which reads the reference while it is still resolving; trim_error stands in `signoff/pending` with it. The model, the calibration sequencer and its flow are not built and stand in `signoff/pending`.
+| Corner | | A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | bisection | -35.69 | -24.56 | -16.06 | -5.44 | 5.56 | 16.19 | 24.81 | 35.44 |
+| tt | count | -37 | -27 | -17 | -6 | 5 | 16 | 25 | 36 |
+| ss_cold | bisection | -39.44 | -25.69 | -16.69 | -5.69 | 6.06 | 16.69 | 26.44 | 38.44 |
+| ss_cold | count | -40 | -27 | -18 | -7 | 1 | 12 | 21 | 33 |
+| ff_hot | bisection | -34.69 | -24.69 | -17.06 | -5.44 | 5.81 | 17.06 | 24.44 | 34.69 |
+| ff_hot | count | -36 | -26 | -18 | -6 | 6 | 18 | 25 | 36 |
+
+The calibration read, from the offsets bench's own windows. The zone is the width of d over which a sampler's inputs stand less than 0.35 V apart at its clock; the decision margin runs from the sampler's latch split to the first time its inputs stand less than 0.35 V apart again; the release margin runs from the sampler clock to the earlier spine's fall.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Undecided zone, A0 to A7 | 1.11 to 1.60 ps | 1.72 to 2.16 ps | 0.87 to 1.46 ps |
+| Undecided zone, REF1 and REF2 | 0.83, 0.85 ps | 1.34, 1.54 ps | 0.76, 0.77 ps |
+| Decision margin, smallest, A0 to A7 | 401 ps | -325 ps (A7); negative for A2, A3, A5, A6, A7 | 372 ps |
+| Decision margin, REF1 and REF2 | 191, 185 ps | 70, 147 ps | 208, 208 ps |
+| Read to the earlier spine's fall, smallest | 15 ps | 1 ps | 37 ps |
+
+At ss_cold the read comes as the earlier spine falls, and on some reads the inputs of a graded arbiter's sampler turned before its latch split. A4 to A7 count 4.7 to 5.4 ps below their bisection there, which is the open cal_error, while A0 to A3 agree within 1.3 ps. With the oscillators high 400 ps instead of 450, the guard band the tester's duty needs, the read would come after the fall at ss_cold, and `make release-check` has not been run on this design.
+
+Energy per conversion at tt, from `make energy` on the power bench of the same run (each block on its own supply, sum within 1 % of the power bench's 7.67 pJ). The power bench adds the idle current, 124 nA at tt, most of it the low-Vt output stages of the graded arbiters, which hold the supply across them between conversions.
+
+| Block | Trees (2) | Core | Code samplers (8) | Reference samplers (2) | Ready | Strobe and VALID | Sum | Power at 1 MS/s |
+|---|---|---|---|---|---|---|---|---|
+| Energy (pJ) | 2.12 | 3.53 | 1.38 | 0.00 | 0.10 | 0.62 | 7.75 | 7.89 uW |
+
+Power-down current at ff_hot by block, from the power-down deck with one supply per block (design with the 2 um output stage, same blocks otherwise): trees 1.4 nA, core 11.4 nA with CAL low and 20.4 nA with CAL high, samplers 0.4 nA each, ready 0.5 nA, strobe 0.8 nA. The core's share with CAL high is not yet explained, and the 20 nA aimed for with CAL high is missed.
+
+Open items, each a row of `signoff/pending` with its attempts:
+
+- cal_error at ss_cold, 5.44 ps: A4 to A7 count low at the read near the release.
+- read_zone at ss_cold, 2.16 ps.
+- The reference pair's random zero, 0.514 ps against 0.5 ps, not rerun on the new output stage (`make ref-mismatch`).
+- The full production sweeps (`make sweeps`) lose 1 to 16 samples of a window where the oscillator pulses barely overlap; both normal dies are accepted and both swapped ones rejected (section Count file).
+- CI time: 87 reference runs against the 72 aimed for (section Running the checks).
+- Power at tt 7.89 uW against the 7.6 uW aimed for, power-down with CAL high 26.7 nA against the 20 nA aimed for, trim_error 4.31 ps in one sample (six of the eight above 3.5 ps) against the 3.5 ps aimed for.
+- The model, the calibration sequencer, its flow and the last two planted faults are not built.
 
 ## Arbiter and reference pair
 
-The arbiter's regeneration time constant comes from its block bench (`bench/blocks/arbiter_tb.spice`, a symmetric 3 um arbiter driven through 200 Ohm, schematic, run by hand at each corner and by `make crossings` at the crossings). The drawn cells add 14 to 17 fF of wiring to each mutex node, so the extracted arbiter regenerates more slowly than these schematic figures; no bench measures that yet.
+The arbiter's own time constant comes from its block bench (`bench/blocks/arbiter_tb.spice`: a symmetric 3 um arbiter with the drawn cell's 6 um input pfets and output stage, driven through 200 Ohm, schematic, run by hand). The time constant that matters is that of each drawn arbiter in its place, with its wiring, trim bank and neighbours. The core bench prints it for every arbiter at every corner: each cell races once 1 ps and once 8 ps above the top of its final bisection bracket, and the difference of the two decision times (outputs half the supply apart), divided by ln 8, estimates tau. The bracket is 0.125 ps wide, so these estimates carry about 10 % of scatter (mirror twins such as A0 and A7 should agree). Extracted core, core bench of the sign-off run of commit 062725a:
 
-| Corner | tt | ss_cold | ff_hot | ss 1.62 V 85 C | ff 1.98 V -40 C | ff 1.62 V 85 C | ss 1.98 V -40 C |
-|---|---|---|---|---|---|---|---|
-| Time constant (ps) | 36 | 52 | 35 | 51 | 27 | 42 | 33 |
-| Metastable level (V) | 0.91 | 0.80 | 0.98 | 0.83 | | | |
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Block bench: time constant, schematic, symmetric cell | 48 ps | 57 ps | 46 ps |
+| Block bench: metastable level | 0.91 V | 0.80 V | 0.99 V |
+| In place: time constant, graded arbiters A0 to A7 | 44 to 66 ps | 77 to 106 ps | 37 to 60 ps |
+| In place: time constant, REF1 and REF2 | 79, 74 ps | 84, 87 ps | 81, 86 ps |
+| In place: outputs half the supply apart 1 ps from the offset, after the later input, A0 to A7 | 395 to 459 ps | 554 to 625 ps | 316 to 398 ps |
+| Same, REF1 and REF2 | 366, 352 ps | 415, 419 ps | 371, 374 ps |
 
-`make ref-mismatch` runs the core bench on the extracted core at tt over 30 mismatch samples (`signoff/gigso_core_mismatch.toml`, seeds 1 to 30), and its row fails when the sigma of the reference pair's average is above 0.5 ps. Magic merges the fingers of a device into one instance with M = N, and the kit scales each instance's random threshold by 1/sqrt(W L mult) with W the width of one finger, so the extraction passes mult = N as well (`layout/gigso_ports.py`). Without it every device drawn in several fingers simulated with the mismatch of a single finger, which is why earlier runs saw no gain from a wider pair. The sigmas (ps) of the offsets bisected on the core alone, with the pair at 9 um input nfets, 18 um input pfets and 24 um cross-coupled pfets (sources of commit db39992, the reference pair as drawn now):
-
-| Offset | A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7 | REF1 | REF2 | (REF1 + REF2) / 2 |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| Sigma (ps) | 1.58 | 1.55 | 1.44 | 1.34 | 1.16 | 1.61 | 1.39 | 2.08 | 0.71 | 0.78 | 0.51 |
-
-The pair's average is at 0.51 ps sigma, 0.01 ps over the 0.5 ps aimed for, which a 30-sample sigma cannot tell apart (about 13 % uncertainty). Two wider pairs were tried. With every width 1.5 times larger the average came to 0.39 ps (sources of commit a6701b8), but the wider inputs loaded the spines so much that A7 no longer read 1 in any calibration window at ss_cold. With only the cross-coupled devices and footers 1.5 times wider it came to 0.67 ps (the same run on a copy of commit 072a66a with those widths, not committed), so the input devices carry most of the mismatch. With every width 1.25 times larger (the same run, extracted, on a copy of commit 09b9b4d with those widths, not committed) it came to 0.52 ps, A7 was missed in the first calibration window at ss_cold and power at tt rose from 7.85 to 8.09 uW. The pair keeps its widths.
+At ss_cold the block bench's check that an undecided arbiter shows both outputs above half the supply fails: 150 ps after the inputs rise the outputs stand at 0.46 V, still rising (0.97 and 1.53 V at tt and ff_hot). The low-Vt pull-up is 1.5 um, a compromise between power at tt and the speed of the output stage at ss_cold (`doc/failures.md`).
 
 ## Views
 
@@ -68,9 +105,10 @@ The pair's average is at 0.51 ps sigma, 0.01 ps over the 0.5 ps aimed for, which
 | Extracted core | `layout/gigso_extract.tcl`, `layout/gigso_ports.py` | `make extract` (`build/extract/gigso_core.spice`) |
 | Calibration logic | `rtl/gigso_count.sv`, testbench `tests/rtl/tb_gigso_count.sv` | `make rtl-test` |
 | Trim procedure | `python/gigso_trim.py`, tests `tests/test_trim.py` | `make pytest` |
-| Benches | `bench/` (decks), `bench/blocks/` (block benches), `python/gigso_bench.py` (offsets and trim) | |
-| Configurations | `signoff/gigso.toml` (whole macro, kind models), `signoff/gigso_core.toml` (drawn core, kind analog), `mk/crossings.toml` (crossings, outside CI) | `signoff run` |
+| Benches | `bench/` (decks), `bench/blocks/` (block benches), `python/gigso_bench.py` (offsets and trim), `python/gigso_read.py` (read zones and margins), `mk/energy.py` (energy per block) | |
+| Configurations | `signoff/gigso.toml` (whole macro, kind models), `signoff/gigso_core.toml` (drawn core, kind analog), `mk/crossings.toml` (crossings), `mk/gigso_sweeps.toml` (full calibration sweeps), `mk/gigso_core_mismatch.toml` (reference pair's random zero) and `mk/reference.toml` (CI time reference), the last four outside CI | `signoff run`, `signoff sim` |
 | Planted faults | `tests/faults/` | `[[fault]]` entries of the configurations |
+
 
 ## Pins
 
@@ -78,13 +116,15 @@ The pair's average is at 0.51 ps sigma, 0.01 ps over the 0.5 ps aimed for, which
 |---|---|---|
 | VDDA, VSSA | supply | 1.8 V (1.62 to 1.98 V) and ground |
 | START, STOP | in | edges to compare, high for at least 2 ns in normal mode |
-| PD | in | power-down, active high, gates START, STOP and SCLK at their first stage |
-| CAL | in | calibration mode, powers the reference pair, strobes the samplers from SCLK and connects the reference mux |
+| PD | in | power-down, active high, gates START, STOP and SCLK at their first stage and overrides CAL |
+| CAL | in | calibration mode, powers the reference pair and its samplers and strobes the samplers from SCLK |
 | REFSEL | in | 0 selects REF1, 1 selects REF2 |
 | SCLK | in | calibration sample clock, M periods of oscA, rising 360 ps after oscA |
 | TRIM[23:0] | in | TRIM[3k+2:3k] for arbiter k, code 4 is nominal, static |
 | CODE[7:0], REF | out | sampled outputs, held until the next strobe; REF reads 0 outside CAL |
-| VALID | out | rises once all nine samplers have decided, the data clock of the calibration logic; take CODE and REF on its rising edge only |
+| VALID | out | rises once all ten samplers have decided and stays high until the next sampler clock; the data clock of the calibration logic, take CODE and REF on its rising edge only |
+
+The tester drives oscA and oscB at 50 % duty within 5 % (high 450 to 550 ps at 1 GHz) and places SCLK 360 ps after oscA at the pins. The benches run with both oscillators high 450 ps.
 
 ## Count file
 
@@ -120,7 +160,7 @@ arbiter refsel count spacing reversed overflow
 | refsel | column | 0 for REF1, 1 for REF2 |
 | count | column | n_ref - n_k of the 1-to-0 events, at most Q in magnitude |
 | spacing | column | n_ref - n_k of the 0-to-1 events, at most Q in magnitude |
-| reversed | column | flag of `gigso_count`, 0 or 1 |
+| reversed | column | flag of `gigso_count`, 1 when the spacing is larger in magnitude than the count, read but not judged |
 | overflow | column | flag of `gigso_count`, 0 or 1 |
 
 Other header keys (a lot or wafer name, for example) are allowed and ignored. A file must hold all eight arbiters against both references, and a retest writes the whole file again. The `sweeps` key lets us catch a file that lost whole lines in transfer. The procedure rejects a file with a one-line message on stderr and exit code 1 when any of the following holds:
@@ -129,11 +169,22 @@ Other header keys (a lot or wafer name, for example) are allowed and ignored. A 
 - an arbiter or refsel is out of range, or the file holds no sweeps
 - T_B is not below T_A, Q is not T_B / T_D, or M shares a factor with Q
 - an arbiter has no sweep against REF1 or no sweep against REF2
-- a sweep is flagged overflow, or flagged reversed with a spacing of more than 2 counts
-- the mean spacing from A0 to A7 exceeds their mean count from A0 to A7, which is what swapped oscillators give
+- a sweep is flagged overflow
+- the mean spacing changes more from A0 to A7 than the mean count does, which is what swapped oscillators give
 - t_7 - t_0 is under 35 ps
 
-The reversed flag is ignored on a sweep whose spacing is 2 counts or less, because an arbiter within two steps of its reference can come out reversed on a good die. Swapped oscillators on a slow die need not flag any sweep, and the A0 to A7 rule catches them.
+`gigso_count` flags a sweep reversed when its spacing is larger than its count, and the procedure reads that flag but does not judge it. On the release race the reference pair reads 1 again several samples before the arbiters, so at tt the normal sweeps have spacings of 6 to 16 counts against counts of -9 to +10, and 14 of the 16 carry the flag (`make sweeps`). One sweep cannot tell the two orientations apart either: at tt a normal A1 sweep reads count -6 and spacing 8 and a swapped A6 sweep count -5 and spacing 7, and both are flagged.
+
+The whole die can. The thresholds move the 1-to-0 events by the full spread of the offsets from A0 to A7, while the release race moves the 0-to-1 events by half of that or less, and swapped oscillators exchange the two. So the procedure takes the change of the mean count and of the mean spacing from A0 to A7, each averaged over both references, and rejects the die when the spacing changes more. The full sweeps give these margins (counts):
+
+| Run | Count change A0 to A7 | Spacing change A0 to A7 | Spacing over count | Judged | Margin |
+|---|---|---|---|---|---|
+| tt, as specified | +19.5 | +6.0 | 0.31 | accepted | 13.5 |
+| tt, swapped | 0.0 | +18.0 | | rejected | 18.0 |
+| ss_cold, as specified | +28.0 | +1.0 | 0.04 | accepted | 27.0 |
+| ss_cold, swapped | 0.0 | +19.0 | | rejected | 19.0 |
+
+These are the full sweeps of `make sweeps` on commit 062725a. At ss_cold the reference pair releases within a sample or two of the arbiters, so the normal spacings hardly change from A0 to A7. Every run lost samples where the oscillator pulses barely overlap (|d| from 200 to 450 ps, 1 to 16 of a window), so every sweep bench fails, and the lost samples stretch the ss_cold offsets of that count file (-60 to +52 ps); the loss stands in `signoff/pending`. A slow die with swapped oscillators need not flag any sweep (`tests/cases/swapped.txt`), and the same rule rejects it.
 
 The trim target is the fitted grid. We fit one gain and one shift of the nominal grid (-31.5 + 9k ps) to the eight measured offsets by least squares, so a die whose offsets all scale with its corner still trims. A4 to A7 are drawn as mirror images of A3 to A0, with their trim bank loading the STOP side, so a higher code lowers the offset of A0 to A3 and raises the offset of A4 to A7. The default steps were measured with the core bench on the extracted core at tt, with every code at 0 and then at 7, and are -2.34, -2.29, -2.29 and -2.32 ps per code for A0 to A3 and +2.32, +2.27, +2.21 and +2.25 ps for A4 to A7. `--step` takes either eight steps, each with its own sign, or one step for A0 to A3 that A4 to A7 take with the opposite sign (`--step -2.4` gives +2.4 ps on A4 to A7). The code is code_k = 4 + round((target_k - t_k) / step_k), with a tie going to the even code. A code outside 0 to 7 rejects the die. The offsets need not rise before trim, because about 4 % of good dies have two neighbours crossed, which the trim mends. The `after` command reads the count file of the die measured with its trim applied and rejects it unless the offsets rise strictly.
 
@@ -170,7 +221,7 @@ The three commands print `name = value` lines on stdout:
 | `python3 python/gigso_trim.py trim FILE --out TABLE [--step S ...] [--target fitted\|nominal]` | the offsets, grid_gain, grid_shift_ps, code0 to code7 and TRIM, and writes TABLE |
 | `python3 python/gigso_trim.py after FILE` | the offsets, step_min_ps and step_max_ps of the trimmed die |
 
-The transistor benches call `offsets_from_counts`, `fitted_grid` and `trim_codes` of the same module on simulated counts. Their short windows have no spacing, so the file rules do not apply there. The files in `tests/cases/` are written by `tests/make_cases.py` from a behavioural model of the arbiters and `gigso_count`.
+The transistor benches call `offsets_from_counts`, `fitted_grid` and `trim_codes` of the same module on simulated counts. Their short windows have no spacing, so the file rules do not apply there. Most files in `tests/cases/` are written by `tests/make_cases.py` from a behavioural model of the arbiters and `gigso_count`. The `sweep_*` files come from the transistor runs of `make sweeps`: a count file and a sample stream for each corner and orientation. The stream holds one line a VALID, CODE7 down to CODE0 and then REF as nine bits, and `make rtl-test` plays it through `gigso_count` and checks every count, spacing and flag against the count file of the same run.
 
 ## Running the checks
 
@@ -180,21 +231,30 @@ The project needs the `signoff` command of this machine, which judges every figu
 |---|---|---|
 | `make test` | unit tests, the counting-logic testbench, the core layout and its extraction, then `signoff run` on `signoff/gigso_core.toml` and `signoff/gigso.toml` | see CI below |
 | `make layout`, `make extract` | draws the core (GDS in `build/layout/`) and extracts it for simulation (`build/extract/`) | 25 s |
-| `make calibrate` | offsets bench at tt: bisection offsets, count offsets and their differences, then the trim table written by `python/gigso_trim.py` from the counts | about 11 min |
+| `make calibrate` | offsets bench at tt: a table of the bisection offsets, count offsets and their differences (`python/gigso_table.py`), then the trim table written by `python/gigso_trim.py` from the counts | about 11 min |
 | `make crossings` | block benches, the core and the function bench at the corner crossings (`doc/crossings.md`) | about 8 min on 4 cores (21 CPU min) |
 | `make ref-mismatch` | core bench on the extracted core at tt over 30 mismatch samples, with the sigma of every offset and of the reference pair's average, whose row asks for 0.5 ps or less | about 10 min on 4 cores (34 CPU min) |
 | `make step-check` | offsets bench at tt and power-down bench at ff_hot at the benches' step and at half of it, with their differences (bound 0.2 ps and 1 nA) | about 18 min on 3 cores |
 | `make strobe-check` | offsets bench at tt with the normal-mode strobe as drawn, 50 ps later and 53 ps earlier, with the change of the bisection offsets (bound 0.5 ps) | about 19 min on 3 cores |
-| `make release-check` | offsets bench at ss_cold with the oscillators high for 450 and for 350 ps, with the change of the count offsets (bound 0.5 ps) | about 14 min on 2 cores (22 CPU min) |
-| `make sweeps` | one full sweep (Q = 249, M = 1) of every arbiter against REF1 and against REF2 on the whole macro at tt, with the oscillators as specified and swapped, written to `tests/cases/sweep_tt.txt` and `tests/cases/sweep_tt_swapped.txt` and read by `python/gigso_trim.py` | about 28 min on 2 cores (52 CPU min) |
+| `make release-check` | offsets bench at ss_cold with the oscillators high for 450 and for 400 ps, with the change of the count offsets (bound 0.5 ps) | about 14 min on 2 cores (22 CPU min) |
+| `make energy` | power bench at tt with one supply per block, energy per conversion of each block | about 2 min |
+| `make sweeps` | one full sweep (Q = 249, M = 2) of every arbiter against REF1 and against REF2 on the whole macro at tt and ss_cold, with the oscillators as specified and swapped, four runs in parallel (`mk/gigso_sweeps.toml`); count files and sample streams go to `tests/cases/sweep_*.txt` and `python/gigso_trim.py` judges them (`mk/sweeps.py`) | about 45 min on 8 cores (200 CPU min) |
+| `make reference-run` | the CI time reference: the first calibration window of commit 2f29b24 at ss_cold, prints the CPU seconds of its ngspice process as `reference_cpu_s` | about 2 min |
 | `python3 python/gigso_trim.py trim counts.txt --out trim.txt` | offsets and trim table of a tester count file | under 1 s |
 
 `.ci/run` installs what the checks use, runs `make test` and then prints `signoff/pending`, the list of every open item.
 
-`make crossings` was last run on the design of commit 09b9b4d (extracted core, schematic blocks), with the strobe as delayed now. Every core and function row was met, the smallest core step being 6.5 ps at ff_1v98_cold against 6 ps, only the strobe's delays moved against the run of commit c8bd7ff, and the sampler at ss_1v62_hot still misses its own check on a tie, as before (Corner crossings, section Failures seen).
+The checks outside CI were run on the design as it stands as far as this table says; a check not listed has not been rerun since the arbiter's output stage changed, and its last result, on the filter design, is in `doc/crossings.md` and the review table.
 
-The step and strobe checks bisect two halvings further than the sign-off run, down to 0.094 ps, so that a change below their bounds shows. `make step-check` was run on commit 1d5588c (the design as it stands, extracted core with schematic blocks). At 20 ps against 40 ps the bisection offsets moved by at most 0.19 ps, under the 0.2 ps bound, and the power-down current by 0.18 nA (10.18 and 10.36 nA), but one count offset (A3) moved by one cycle of one window (1 ps, a count's own step), so the check fails on that count. `make strobe-check` on commit 1d5588c (extracted core with schematic blocks) passes: moving the strobe 50 ps later moved no bisection offset by more than 0.28 ps, and 53 ps earlier by at most 0.47 ps (A4), against 0.5 ps. `make release-check` was last run on the benches of commit e7becec with the strobe of commit a6701b8 and the reference pair as drawn, and fails: with the oscillators high for 350 ps at ss_cold no window counts every arbiter, because the spines fall before the read (cal_error at ss_cold is open, see Results).
+| Check | Design it ran on | Result |
+|---|---|---|
+| `make sweeps` | commit 062725a | see Results and section Count file |
+| `make energy` | commit 062725a | see Results |
+| block benches `arbiter_tb`, `sampler_tb`, `sampler_tie_tb`, `sampler_offset_tb`, `refmux_tb`, `strobe_tb` | commit 062725a, by hand at tt, ss_cold and ff_hot for the arbiter and the tie bench, at tt for the rest | every check passes except the arbiter's at ss_cold (Arbiter and reference pair); the tie bench finds ready after the split at every corner |
+| `make ref-mismatch` | commit db39992, the filter design | 0.514 ps; not rerun on the new output stage |
+| `make crossings`, `make step-check`, `make strobe-check` | the filter design (commits 09b9b4d and 1d5588c) | not rerun on the new output stage |
+| `make release-check` (now 400 ps against 450 ps) | not run | the read-to-release margin at ss_cold is 1 ps at 450 ps |
 
-`make sweeps` was run on the design of commit a6701b8 (extracted core, tt, runs `build/signoff/sweeps_tt` and `build/signoff/sweeps_tt_swapped`), whose reference pair was 1.5 times as wide as the one drawn now; the committed count files come from that run. Two earlier runs with the pair at its present widths (the design of commit c8bd7ff, and the same with the strobe of commit a6701b8; files not kept) ended the same way, with spacings of 7 to 16 counts. The trim procedure rejects both count files, so a die with its oscillators connected as specified is rejected too. Its counts stand for offsets of -40, -28, -18, -6, 8, 20, 30 and 40 ps, but on the release race the reference pair reads 1 again 12 to 24 samples before the arbiters, so `gigso_count` flags all 16 sweeps reversed and the procedure stops at the first one (A0 against REF1). The swapped file is rejected on the same flag, and its spacings (-10 to +10 counts against a count of -7 on every arbiter) would meet the A0 to A7 rule as well. At M = 1 VALID can come after the next SCLK where the arbiters release, which lost up to 5 samples of a window.
+CI time is counted in reference runs on the same machine, so that a figure does not follow the speed of the machine it ran on. A reference run is the windows deck of the offsets bench of commit 2f29b24 at ss_cold with its first (REF1) window only. `make reference-run` unpacks an archive of that commit under `build/reference/`, builds its counting logic and extraction with its own Makefile and runs the deck through that commit's `python/gigso_bench.py` (`mk/reference.toml`, `mk/reference.py`), so the workload never follows the design. It prints the user and system time of the ngspice process as `reference_cpu_s` and fails when the deck fails or prints no counts. Its figure follows the load of the machine, so it is taken beside the run it is compared with.
 
-The CI run of commit 1d5588c on a clean clone took 24.6 minutes of wall time on this machine's 8 cores and 138 CPU minutes (8,305 s of user and system time, measured with `/usr/bin/time`), and ended SIGNOFF PASS for the core and SIGNOFF OPEN for the macro, exit 0, with every bench and both planted faults complete. The CI runs of commits 765f61c and 2c1b972 gave the same figures in 25.0 and 23.5 minutes and 137 and 131 CPU minutes (8,229 and 7,871 s). The trim bench's eight samples took 80 CPU minutes (8.8 to 9.9 each, and 13.5 for sample 5, whose count offsets sit up to 6.2 ps from the bisection so that two arbiters, A4 and A6, were searched a second time), the offsets bench about 11 at each corner, conversion and timing about 5 each and the function bench with its planted fault about 7. Three earlier runs of the benches of commit ad884e2, on the same machine, took 136, 186 and 216 CPU minutes, because the machine's own speed varied by 30 to 60 % between them. Judged by the benches that did not change, this run was about 8 % slower than the first of those, so the smaller search brackets saved about 10 CPU minutes. CI is over the 110 CPU minutes aimed for and the 100 allowed, and would take about 70 to 110 minutes on a 2-core machine (estimated from the CPU time, not run there). The floor is set by the trim bench: four calibration windows and about 40 normal-mode events per sample cannot be cut without dropping a window or a sample, and each costs what the transistor count makes it cost (GIGSO architecture, section Verification time).
+The CI run of commit fe41f0e on a clean clone took 28.6 minutes of wall time on this machine's 8 cores and 136 CPU minutes (8,153 s of user and system time, `/usr/bin/time`), and ended SIGNOFF PASS for the core and SIGNOFF OPEN for the macro, exit 0. Two reference runs on the same machine, one during that CI run and one after it on the idle machine, both took 93.8 s of CPU, so the CI took 87 reference runs, against the 72 aimed for and the 110 allowed with the model, the logic and the flow; on a 2-core machine that is about 68 minutes of wall time (estimated from the CPU time, not run there). The trim bench's eight samples take about half of it, and the offsets bench, with its windows now written to a raw file for the read figures, most of the rest. This session cut only the windows at ss_cold (26 cycles from +50 ps instead of 32 from +62 ps), and the CI time stays open in `signoff/pending`.

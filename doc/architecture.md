@@ -11,13 +11,13 @@ Skew is d = t(STOP) - t(START) at the macro pins, at 50 % of VDDA. CODE[k] is 1 
 ```
           PD                                               SCLK (CAL)   PD
           |                                                   |          |
- START --[tree S]==spine S==+==> core (START side)       [strobe: self-timed | SCLK]--> clk
+ START --[tree S]==spine S==+==> core (START side)       [strobe: self-timed | SCLK]--> clk, clkref (CAL)
  STOP  --[tree P]==spine P==+==> core (STOP side)                         ^
                             +--> strobe AND                               |
-   +------------------------------------------+                           |
-   | gigso_core, drawn: dummy A0..A3 REF1 REF2 |--ya/yb-->[9 samplers]--> CODE[7:0], REF
-   | A4..A7 dummy, shielded spine pair inside  |  [ref mux, REFSEL, CAL]     |
-   +------------------------------------------+                ready x9 -->[gigso_ready]--> VALID
+   +-------------------------------------------+                          |
+   | gigso_core, drawn: dummy A0..A3 REF1 REF2 |--ya/yb-->[8 code samplers]--> CODE[7:0]
+   | A4..A7 dummy, an inverter on every node   |--ref---->[2 ref samplers]-->[REF select]--> REF
+   +-------------------------------------------+               ready x10 -->[gigso_ready]-->[VALID latch]--> VALID
 ```
 
 ## Blocks
@@ -98,7 +98,7 @@ Every bench drives START, STOP and SCLK through 1 kOhm and 20 fF with 50 ps edge
 
 ## Verification time
 
-CI runs every transistor row on the whole macro: 755 transistors, 312 of them in the extracted core, each a BSIM4 instance of the kit with its body resistor network. One calibration cycle at 1 GHz takes about 100 time points and a normal-mode event about 200 (3 ns slots), at about 3 Newton iterations each, and device evaluation is 70 % of the time. A trim sample needs four windows of 26 cycles and about 40 events of the search, and an offsets run four windows and about 45 events, so the trim bench's eight samples take about 80 CPU minutes and CI as a whole about 138 (CI run of commit 1d5588c, against 110 aimed for). No window, sample or corner can go without dropping a row's coverage.
+CI runs every transistor row on the whole macro: about 800 transistors, 312 of them in the extracted core, each a BSIM4 instance of the kit with its body resistor network. One calibration cycle at 1 GHz takes about 100 time points and a normal-mode event about 200 (3 ns slots), at about 3 Newton iterations each, and device evaluation is 70 % of the time. A trim sample needs four windows of 26 cycles and about 40 events of the search, and an offsets run four windows and about 45 events, so the trim bench's eight samples take about 80 CPU minutes and CI as a whole about 138 (CI run of commit 1d5588c, against 110 aimed for). No window, sample or corner can go without dropping a row's coverage.
 
 | Tried to save time | Gain | Why not kept |
 |---|---|---|
@@ -108,8 +108,9 @@ CI runs every transistor row on the whole macro: 755 transistors, 312 of them in
 | Truncation tolerance 2 to 100 | none | the step is set by the charge tolerance here |
 | Smooth source edges instead of linear ramps | none | the rejected steps come from inside the circuit |
 | Seeded brackets of +/-6 ps (+/-12 at ss) with a second pass, halved to 0.375 ps | about 10 CPU minutes | kept |
+| Windows at ss_cold from +50 ps for 26 cycles, as at the other corners, once the arbiters decide at the read | about a fifth of the windows at ss_cold | kept |
 
-The model, gigso_cal's bench and the flow are planned at about 12 CPU minutes more. The budget stays open in `signoff/pending`.
+CI time is counted in runs of a fixed reference workload on the same machine (README, section Running the checks). The model, gigso_cal's bench and the flow are planned at about 12 CPU minutes more. The budget stays open in `signoff/pending`.
 
 ## Layout
 

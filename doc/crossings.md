@@ -2,6 +2,8 @@
 
 GIGSO is signed off at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C). Those corners pair slow devices with a low and cold supply and fast devices with a high and hot one. The ranges also allow the crossings, where temperature and supply work against the process, and we run them once by hand before the corners count as closed. These runs are outside CI. `make crossings` repeats all of them in about 8 minutes on 4 cores (21 CPU minutes on commit c8bd7ff, 8 minutes again on the design of commit 09b9b4d) and fails when a run cannot run or a figure is missing. A block that runs and misses its own checks is recorded in the tables below.
 
+The runs below are of the design before the third review, whose arbiters read their mutex nodes through a metastability filter and whose reference pair shared one sampler through an analog mux. `make crossings` has not been rerun on the output stage, samplers and reference select that replaced them.
+
 | crossing | devices | VDDA | temperature | wiring (core) |
 |---|---|---|---|---|
 | ss_1v62_hot | ss | 1.62 V | 85 C | res and cap low |
