@@ -417,9 +417,10 @@ seen in a run. D12 of the review of the first cut is reopened here as E8.
    * - E4
      - The reference pair's averaged zero is 0.514 ps sigma against 0.5 ps.
      - eats the model_rms margin
-     - Not resized. With E1 the pair's load on the spines no longer limits
-       A7 at ss_cold, but power at tt has no room for a wider pair.
-     - ``make ref-mismatch`` (30 samples). Open in ``signoff/pending``.
+     - Not resized. With the output stage of E1 the same pair gives
+       0.430 ps, and power at tt has no room for a wider one.
+     - ``make ref-mismatch`` (30 samples at tt, commit 7dd70f0): REF1
+       0.576, REF2 0.851 and their average 0.430 ps sigma.
    * - E5
      - Power stood at 7.85 of 8 uW at tt.
      - eats the power margin

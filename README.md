@@ -75,7 +75,6 @@ Open items, each a row of `signoff/pending` with its attempts:
 
 - cal_error at ss_cold, 5.44 ps: A4 to A7 count low at the read near the release.
 - read_zone at ss_cold, 2.16 ps.
-- The reference pair's random zero, 0.514 ps against 0.5 ps, not rerun on the new output stage (`make ref-mismatch`).
 - The full production sweeps (`make sweeps`) lose 1 to 16 samples of a window where the oscillator pulses barely overlap; both normal dies are accepted and both swapped ones rejected (section Count file).
 - CI time: 87 reference runs against the 72 aimed for (section Running the checks).
 - Power at tt 7.89 uW against the 7.6 uW aimed for, power-down with CAL high 26.7 nA against the 20 nA aimed for, trim_error 4.31 ps in one sample (six of the eight above 3.5 ps) against the 3.5 ps aimed for.
@@ -251,7 +250,7 @@ The checks outside CI were run on the design as it stands as far as this table s
 | `make sweeps` | commit 062725a | see Results and section Count file |
 | `make energy` | commit 062725a | see Results |
 | block benches `arbiter_tb`, `sampler_tb`, `sampler_tie_tb`, `sampler_offset_tb`, `refmux_tb`, `strobe_tb` | commit 062725a, by hand at tt, ss_cold and ff_hot for the arbiter and the tie bench, at tt for the rest | every check passes except the arbiter's at ss_cold (Arbiter and reference pair); the tie bench finds ready after the split at every corner |
-| `make ref-mismatch` | commit db39992, the filter design | 0.514 ps; not rerun on the new output stage |
+| `make ref-mismatch` | commit 7dd70f0 | the reference pair's averaged zero is 0.430 ps sigma over 30 samples (REF1 0.576, REF2 0.851 ps; A0 to A7 1.12 to 1.68 ps), against 0.5 ps; 0.514 ps on the filter design |
 | `make crossings`, `make step-check`, `make strobe-check` | the filter design (commits 09b9b4d and 1d5588c) | not rerun on the new output stage |
 | `make release-check` (now 400 ps against 450 ps) | not run | the read-to-release margin at ss_cold is 1 ps at 450 ps |
 

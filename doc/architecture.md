@@ -47,7 +47,7 @@ The input pfets are the only pull-up of a mutex node that has just won. In calib
 
 ## Reference pair
 
-REF1 takes START on input A, REF2 takes STOP on input A, and both carry the mid-code load on both sides, so each is symmetric by construction. Counting against REF1 and against REF2 and averaging cancels the pair's systematic asymmetry. The random part enters as (o1 - o2) / 2. Each reference has 9 um input nfets, 18 um input pfets and 24 um cross-coupled pfets, drawn in fingers of at most 4 um. A 30-sample mismatch run of the extracted core at tt (`make ref-mismatch`) gives 0.71 and 0.78 ps sigma for the two references and 0.51 ps for their average, against 0.5 ps. Earlier runs saw no gain from a wider pair, because the extracted netlist merged the fingers of each device (M = N) and the kit scaled the mismatch by the area of one finger; the extraction now passes mult = N as well. With every width of the pair 1.5 times larger the average came to 0.39 ps, but its inputs loaded the spines so much that A7 no longer decided for START by the calibration read at ss_cold. Widening only the cross-coupled devices and footers gave 0.67 ps, so the input devices carry most of the pair's mismatch. The pair stays as it was, and the 0.5 ps is missed by 0.01 ps. Both are switched off outside CAL by their footers, which are outside the edge path. In the layout REF2 is the mirror image of REF1, with identical taps on both inputs.
+REF1 takes START on input A, REF2 takes STOP on input A, and both carry the mid-code load on both sides, so each is symmetric by construction. Counting against REF1 and against REF2 and averaging cancels the pair's systematic asymmetry. The random part enters as (o1 - o2) / 2. Each reference has 9 um input nfets, 18 um input pfets and 24 um cross-coupled pfets, drawn in fingers of at most 4 um. A 30-sample mismatch run of the extracted core at tt (`make ref-mismatch`, commit 7dd70f0) gives 0.58 and 0.85 ps sigma for the two references and 0.43 ps for their average, against 0.5 ps. On the filter design the same pair gave 0.51 ps, and a pair 1.5 times wider 0.39 ps, but the wider inputs loaded the spines so much that A7 no longer decided for START by the calibration read at ss_cold. The extraction passes mult = N with every merged device, since the kit scales the mismatch by the area of one finger. Both are switched off outside CAL by their footers, which are outside the edge path. In the layout REF2 is the mirror image of REF1, with identical taps on both inputs.
 
 ## Sampler, REF and VALID
 
@@ -85,7 +85,7 @@ The same windows give the read figures. The windows deck saves the sampler clock
 | Regeneration time constant, drawn graded arbiters in place | 44 to 66 ps | 77 to 106 ps | 37 to 60 ps | 50 ps aimed at ss_cold |
 | Undecided zone at the calibration read | | | | 2 ps |
 | Trim step, range | 2.27 to 2.38 ps a code, about -7 to +9 ps from code 4 (A0 to A3 down with the code, A4 to A7 up) | | | covers 3 sigma of mismatch (1.1 to 2.0 ps sigma per arbiter, extracted) |
-| Reference pair average, mismatch sigma | 0.51 ps (extracted, 30 samples, `make ref-mismatch`) | | | 0.5 ps |
+| Reference pair average, mismatch sigma | 0.43 ps (extracted, 30 samples, `make ref-mismatch`) | | | 0.5 ps |
 | Tree skew at the core feed | under 0.01 ps systematic (offsets bench, extracted, mirrored core), 0.3 ps sigma | same | same | |
 | Calibration error in the benches (four windows) | quantisation 1.5 worst case (0.5 sigma), mode difference 0.2, tree skew 0.5, pair zero 0.2, margin 0.1 | same | same | 5 ps, 2.5 ps aimed extracted |
 | Calibration error of the model (256 sweeps, phase steps of T_D / 4) | quantisation 0.3, pair 0.5, tree skew 0.3, noise 0.1 ps RMS, total 0.7 ps | | | 2 ps RMS |
