@@ -61,7 +61,7 @@ The calibration read, from the offsets bench's own windows. The zone is the widt
 | Decision margin, REF1 and REF2 | 191, 185 ps | 70, 147 ps | 208, 208 ps |
 | Read to the earlier spine's fall, smallest | 15 ps | 1 ps | 37 ps |
 
-At ss_cold the read comes as the earlier spine falls, and on some reads the inputs of a graded arbiter's sampler turned before its latch split. A4 to A7 count 4.7 to 5.4 ps below their bisection there, which is the open cal_error, while A0 to A3 agree within 1.3 ps. With the oscillators high 400 ps instead of 450, the guard band the tester's duty needs, the read would come after the fall at ss_cold, and `make release-check` has not been run on this design.
+At ss_cold the read comes as the earlier spine falls, and on some reads the inputs of a graded arbiter's sampler turned before its latch split. A4 to A7 count 4.7 to 5.4 ps below their bisection there, which is the open cal_error, while A0 to A3 agree within 1.3 ps. With the oscillators high 400 ps instead of 450, the guard band the tester's duty needs, the read comes after the fall at ss_cold and the count offsets move by up to 8 ps (`make release-check`), so the tester's duty tolerance is not yet met there.
 
 Energy per conversion at tt, from `make energy` on the power bench of the same run (each block on its own supply, sum within 1 % of the power bench's 7.67 pJ). The power bench adds the idle current, 124 nA at tt, most of it the low-Vt output stages of the graded arbiters, which hold the supply across them between conversions.
 
@@ -252,7 +252,7 @@ The checks outside CI were run on the design as it stands as far as this table s
 | block benches `arbiter_tb`, `sampler_tb`, `sampler_tie_tb`, `sampler_offset_tb`, `refmux_tb`, `strobe_tb` | commit 062725a, by hand at tt, ss_cold and ff_hot for the arbiter and the tie bench, at tt for the rest | every check passes except the arbiter's at ss_cold (Arbiter and reference pair); the tie bench finds ready after the split at every corner |
 | `make ref-mismatch` | commit 7dd70f0 | the reference pair's averaged zero is 0.430 ps sigma over 30 samples (REF1 0.576, REF2 0.851 ps; A0 to A7 1.12 to 1.68 ps), against 0.5 ps; 0.514 ps on the filter design |
 | `make crossings`, `make step-check`, `make strobe-check` | the filter design (commits 09b9b4d and 1d5588c) | not rerun on the new output stage |
-| `make release-check` (now 400 ps against 450 ps) | not run | the read-to-release margin at ss_cold is 1 ps at 450 ps |
+| `make release-check` (now 400 ps against 450 ps) | commit c577683 | fails: with the oscillators high 400 ps the count offsets at ss_cold move by up to 8 ps (A0 -40 to -32 ps, A7 33 to 29 ps) against 0.5 ps, because the spines then fall before the read |
 
 CI time is counted in reference runs on the same machine, so that a figure does not follow the speed of the machine it ran on. A reference run is the windows deck of the offsets bench of commit 2f29b24 at ss_cold with its first (REF1) window only. `make reference-run` unpacks an archive of that commit under `build/reference/`, builds its counting logic and extraction with its own Makefile and runs the deck through that commit's `python/gigso_bench.py` (`mk/reference.toml`, `mk/reference.py`), so the workload never follows the design. It prints the user and system time of the ngspice process as `reference_cpu_s` and fails when the deck fails or prints no counts. Its figure follows the load of the machine, so it is taken beside the run it is compared with.
 
