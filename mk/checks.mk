@@ -36,23 +36,35 @@ release-check: rtl extract
 	wait
 	$(call COMPARE,build/signoff/release_450/$(call OFFSETS_LOG,ss_cold),build/signoff/release_400/$(call OFFSETS_LOG,ss_cold),--names 'count\d_ps' --bound 0.5,$(CHECKS)/release.txt)
 
-# bisection at tt with the normal-mode strobe moved about 50 ps each way
-# At tt a 4.1 fF load on the second delay node moves the strobe 50 ps later, and a
-# 0.42 um pfet beside that stage's pull-up 53 ps earlier, from 606 ps after the
-# later spine.
-STROBE_LATE := cshift both_d2 vssa 4.1f
-STROBE_EARLY := xfast2 both_d2 both_d1 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.25
+# bisection at tt and ss_cold with the normal-mode strobe moved about 50 ps each way
+# The edits are sized per corner on the strobe block bench, where the self-timed
+# strobe comes 632 ps after the later spine at tt and 1108 ps at ss_cold. At tt the
+# 4.1 fF load moves it 51 ps later and the 0.42 um pfet 49 ps earlier. At ss_cold
+# the same edits moved it 117 ps later and 124 ps earlier, so there a 1.8 fF load
+# gives 52 ps later and two 0.42 um pfets in series 53 ps earlier. A single pfet of
+# 0.4 to 0.6 um length is avoided at ss_cold, where the kit's model fails its
+# parameter check or shows a step in drive.
+STROBE_CORNERS := tt ss_cold
+STROBE_FAST := sky130_fd_pr__pfet_01v8_hvt w=0.42
+STROBE_EDIT_late-tt := cshift both_d2 vssa 4.1f
+STROBE_EDIT_early-tt := xfast2 both_d2 both_d1 vdda vdda $(STROBE_FAST) l=0.25
+STROBE_EDIT_late-ss_cold := cshift both_d2 vssa 1.8f
+STROBE_EDIT_early-ss_cold := xfast2 both_d2 both_d1 fast2 vdda $(STROBE_FAST) l=0.25;xfast2s fast2 both_d1 vdda vdda $(STROBE_FAST) l=0.25
+STROBE_RUNS := $(foreach corner,$(STROBE_CORNERS),$(foreach strobe,nominal late early,strobe-$(strobe)-$(corner)))
 
+.PHONY: $(STROBE_RUNS)
+$(STROBE_RUNS): strobe-%:
+	$(FINE) GIGSO_STROBE_EDIT='$(STROBE_EDIT_$*)' $(SIGNOFF) sim signoff/gigso.toml offsets --corner $(lastword $(subst -, ,$*)) \
+		--out build/signoff/strobe_$(subst -,_,$*) > $(CHECKS)/strobe_$(subst -,_,$*).txt || true
+
+# six runs, four at a time, then every comparison even when an earlier one fails
 strobe-check: rtl extract
 	@mkdir -p $(CHECKS)
-	$(FINE) $(SIGNOFF) sim signoff/gigso.toml offsets --corner tt --out build/signoff/strobe_nominal > $(CHECKS)/strobe_nominal.txt & \
-	$(FINE) GIGSO_STROBE_EDIT='$(STROBE_LATE)' $(SIGNOFF) sim signoff/gigso.toml offsets --corner tt --out build/signoff/strobe_late > $(CHECKS)/strobe_late.txt & \
-	$(FINE) GIGSO_STROBE_EDIT='$(STROBE_EARLY)' $(SIGNOFF) sim signoff/gigso.toml offsets --corner tt --out build/signoff/strobe_early > $(CHECKS)/strobe_early.txt & \
-	wait
-	($(call COMPARE,build/signoff/strobe_nominal/$(call OFFSETS_LOG,tt),build/signoff/strobe_late/$(call OFFSETS_LOG,tt),--names 'bisect\d_ps' --bound 0.5,$(CHECKS)/strobe_late_offsets.txt)); \
-		late=$$?; \
-	($(call COMPARE,build/signoff/strobe_nominal/$(call OFFSETS_LOG,tt),build/signoff/strobe_early/$(call OFFSETS_LOG,tt),--names 'bisect\d_ps' --bound 0.5,$(CHECKS)/strobe_early_offsets.txt)); \
-		test $$? = 0 -a $$late = 0
+	$(MAKE) --no-print-directory -j 4 $(STROBE_RUNS)
+	@status=0; for corner in $(STROBE_CORNERS); do for strobe in late early; do \
+		($(call COMPARE,build/signoff/strobe_nominal_$$corner/$(call OFFSETS_LOG,$$corner),build/signoff/strobe_$${strobe}_$$corner/$(call OFFSETS_LOG,$$corner),--names 'bisect\d_ps' --bound 0.5,$(CHECKS)/strobe_$${strobe}_$${corner}_offsets.txt)) \
+			|| status=1; \
+	done; done; exit $$status
 
 # energy per conversion of each block at tt, which adds up to the power bench
 .PHONY: energy

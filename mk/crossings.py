@@ -24,10 +24,10 @@ CROSSINGS = {
 FIGURES = {
     "arbiter_tb": ["offset_ps", "tau_ps", "resolve_1ps_ps", "metastable_qa", "output_min_v"],
     "tree_tb": ["delay_rise_ps", "delay_fall_ps", "edge_rise_ps", "idle_delay_ps", "skew_ps", "spine_pd_max_v", "pd_na_pins_high"],
-    "sampler_tb": ["decision_errors", "ref_errors", "clk_q90_rise_ps", "clk_rdy_ps", "ref_q_max_v", "part_end4_v", "pd_main_na"],
+    "sampler_tb": ["decision_errors", "ref_errors", "clk_q90_rise_ps", "clk_rdy_ps", "ref_rdy_min_v", "part_end4_v", "pd_main_na"],
     "refmux_tb": ["select_errors", "q_to_ref_ps", "calen_rise_ps", "calen_pd_v", "run_pd_v", "pd_na"],
     "sampler_tie_tb": ["split2", "ready2", "undecided", "early_ready"],
-    "strobe_tb": ["fired_pair1", "fired_cal", "valid_edges", "delay_pair1_ps", "delay_sclk_ps", "valid_rise_ps", "pd_na_pins_high"],
+    "strobe_tb": ["fired_pair1", "fired_cal", "fired_ref_cal", "valid_edges", "delay_pair1_ps", "delay_sclk_ps", "valid_rise_ps", "pd_na_pins_high"],
     "core": ["bisect0", "bisect7", "ref_zero_ps", "step_min_ps", "step_max_ps"],
     "function": ["code_errors"],
 }

@@ -35,9 +35,14 @@ vinn_mirror inn_mirror 0 pwl(0 {vsup} 1.7n {vsup} 1.8n 0 2.6n 0 2.65n {vsup} 4.7
 xmirror inp_mirror inn_mirror clk vmirror q_mirror rdy_mirror vmirror 0 gigso_sampler
 cq_mirror q_mirror 0 20f
 
-* REF sampler outside CAL, inputs parked by the reference mux (ra low, rb high)
+* reference sampler, one CAL read of START won on its own clock, then normal mode
+* Outside CAL its clock and enable are low and the unpowered reference lets both
+* inputs float up, so it must hold its bit and read ready at every code strobe.
 vref vref 0 {vsup}
-xref 0 vref clk vref q_ref rdy_ref vref 0 gigso_sampler
+vclk_ref clk_ref 0 pwl(0 0 0.2n 0 0.25n {vsup} 0.6n {vsup} 0.65n 0)
+ven_ref en_ref 0 pwl(0 {vsup} 0.7n {vsup} 0.75n 0)
+vinn_ref inn_ref 0 pwl(0 0 0.7n 0 0.75n {vsup})
+xref vref inn_ref clk_ref en_ref q_ref rdy_ref vref 0 gigso_sampler
 cq_ref q_ref 0 20f
 
 * Part-way rails between full set decisions, so q has to fall each time. Strobes 2, 4 and 6
@@ -92,8 +97,9 @@ meas tran q_inn integ i(vinn_main) from=2.65n to=2.95n
 let cclk_fF = 1e15 * q_clk / vsup
 let cinn_fF = abs(1e15 * q_inn / vsup)
 
-* REF sampler, largest q while it decides and its current in the long strobe
-meas tran ref_q_max max v(q_ref) from=1n to=15.4n
+* reference sampler, lowest q and ready over the code strobes and its current in the long strobe
+meas tran ref_q_min min v(q_ref) from=0.9n to=15.4n
+meas tran ref_rdy_min min v(rdy_ref) from=0.9n to=15.4n
 meas tran ref_current avg i(vref) from=14n to=15.4n
 
 * part-way rails, q when its own rdy rises and at the end of each strobe
@@ -135,8 +141,9 @@ while k < 9
   end
   meas tran q_now find v(q_main) at=$&t_read
   meas tran q_other find v(q_mirror) at=$&t_read
-  meas tran q_parked find v(q_ref) at=$&t_read
-  if q_parked > 0.1*vsup
+  meas tran q_held find v(q_ref) at=$&t_read
+  meas tran ref_ready find v(rdy_ref) at=$&t_read
+  if (q_held < 0.9*vsup) | (ref_ready < 0.9*vsup)
     let ref_errors = ref_errors + 1
   end
   if abs(q_now - expect[k]*vsup) > 0.1*vsup
@@ -157,7 +164,8 @@ echo "clk_q90_rise_ps = $&clk_q90_rise_ps"
 echo "clk_q_fall_ps = $&clk_q_fall_ps"
 echo "clk_rdy_ps = $&clk_rdy_ps"
 echo "ref_errors = $&ref_errors"
-echo "ref_q_max_v = $&ref_q_max"
+echo "ref_q_min_v = $&ref_q_min"
+echo "ref_rdy_min_v = $&ref_rdy_min"
 echo "part_end2_v = $&part_end2"
 echo "part_end4_v = $&part_end4"
 echo "part_end6_v = $&part_end6"
@@ -168,9 +176,9 @@ echo "pd_main_na = $&pd_main_nA"
 
 * checks
 * Every full decision must be right, q must reach 90 % within 0.4 ns, rdy must follow q,
-* part-way rails must end at 0 (strobe 8 at either rail), parked REF must read 0 at the
-* end of every strobe (ref_q_max_v is the glitch while it decides) and
-* both latches must hold through power-down.
+* part-way rails must end at 0 (strobe 8 at either rail), the reference sampler must
+* hold its 1 and read ready at the end of every code strobe and both latches must hold
+* through power-down.
 let failed = 0
 if decision_errors > 0
   let failed = failed + 1

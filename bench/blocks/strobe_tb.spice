@@ -57,27 +57,33 @@ rpb sp sp2 40
 cpa sp1 0 72f
 cpb sp2 0 72f
 
-* strobe, nine sampler clocks and the VALID pin
+* strobe, eight code sampler clocks, two reference sampler clocks and the VALID pin
 xstrobe ss sp idle_start idle_stop sclk pd cal rdy clk clkref valid vstrobe 0 gigso_strobe
-cclk clk 0 90f
+cclk clk 0 80f
+cclkref clkref 0 20f
 cvalid valid 0 10f
 
 * sampler ready stand-ins
-* Each ready follows clk both ways, the eight code samplers after 150 ps and the REF
-* sampler last, after 200 ps, so VALID is timed from ready8.
-aclk [clk] [clk_d] to_digital
+* The code samplers' ready follows clk both ways after 150 ps. The reference
+* samplers' ready follows clkref after 200 ps, so in CAL VALID is timed from
+* ready8, and reads high while CAL is low or PD high, as their enable makes it.
+aclk [clk clkref cal pd] [clk_d clkref_d cal_d pd_d] to_digital
 .model to_digital adc_bridge(in_low={vsup/2-0.01} in_high={vsup/2+0.01} rise_delay=1e-12 fall_delay=1e-12)
 acode clk_d ready_code_d code_ready
 .model code_ready d_buffer(rise_delay=150p fall_delay=150p)
-aref clk_d ready_ref_d ref_ready
+aref clkref_d ref_clocked_d ref_ready
 .model ref_ready d_buffer(rise_delay=200p fall_delay=200p)
+acalen [cal_d ~pd_d] calen_d calen_and
+.model calen_and d_and(rise_delay=1e-12 fall_delay=1e-12)
+aref_idle [ref_clocked_d ~calen_d] ready_ref_d ref_idle
+.model ref_idle d_or(rise_delay=1e-12 fall_delay=1e-12)
 aready [ready_code_d ready_ref_d] [ready_code ready8] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vsup} t_rise=50p t_fall=50p)
 xready ready_code ready_code ready_code ready_code ready_code ready_code ready_code ready_code ready8 ready8 rdy vstrobe 0 gigso_ready
 
 .control
 set num_threads=1
-save v(vstrobe) v(ss) v(sp) v(sclk) v(clk) v(ready8) v(rdy) v(valid) i(vstrobe)
+save v(vstrobe) v(ss) v(sp) v(sclk) v(clk) v(clkref) v(ready_code) v(ready8) v(rdy) v(valid) i(vstrobe)
 tran 2p 234n 0 10p
 meas tran vs find v(vstrobe) at=1n
 let half = vs / 2
@@ -110,6 +116,12 @@ let valid_before = valid_above[0,n-2]
 let valid_edges = mean(valid_now gt valid_before) * (n - 1)
 meas tran clk_pd_max max v(clk) from=0 to=206.9n
 
+* clkref rising edges, in CAL and outside it
+let ref_above = v(clkref) gt half
+let ref_up = ref_above[1,n-1] gt ref_above[0,n-2]
+let fired_ref_cal = mean(ref_up * (t gt 224n) * (t lt 232n)) * (n - 1)
+let fired_ref_normal = mean(ref_up * ((t lt 224n) + (t gt 232n))) * (n - 1)
+
 * normal mode, later spine to clk
 let delay_pair1 = -1
 let delay_pair2 = -1
@@ -127,8 +139,10 @@ meas tran delay_pair2 trig v(ss) val=$&half rise=3 targ v(clk) val=$&half rise=2
 meas tran delay_fall trig v(ss) val=$&half fall=2 targ v(clk) val=$&half fall=1
 meas tran edge_rise trig v(clk) val=$&low rise=1 targ v(clk) val=$&high rise=1
 meas tran edge_fall trig v(clk) val=$&high fall=1 targ v(clk) val=$&low fall=1
-meas tran valid_rise trig v(ready8) val=$&half rise=1 targ v(valid) val=$&half rise=1
-meas tran valid_fall trig v(ready8) val=$&half fall=1 targ v(valid) val=$&half fall=1
+* The reference samplers read ready in normal mode, so the code samplers' ready comes
+* last there. VALID is held until the next sampler clock.
+meas tran valid_rise trig v(ready_code) val=$&half rise=1 targ v(valid) val=$&half rise=1
+meas tran valid_fall trig v(clk) val=$&half rise=2 targ v(valid) val=$&half fall=1
 
 * CAL, SCLK pin to clk
 meas tran delay_sclk trig v(sclk) val=$&half rise=1 targ v(clk) val=$&half rise=4
@@ -159,6 +173,8 @@ echo "fired_pair2 = $&fired_pair2"
 echo "fired_pair3 = $&fired_pair3"
 echo "fired_cal = $&fired_cal"
 echo "fired_after = $&fired_after"
+echo "fired_ref_cal = $&fired_ref_cal"
+echo "fired_ref_normal = $&fired_ref_normal"
 echo "valid_edges = $&valid_edges"
 echo "clk_pd_max_v = $&clk_pd_max"
 echo "delay_pair1_ps = $&delay_pair1_ps"
@@ -177,14 +193,14 @@ echo "pd_na_pins_high = $&pd_na_pins_high"
 
 * checks
 * No strobe in power-down, at the release or after CAL, exactly one per conversion and
-* one per SCLK cycle, a VALID edge for each, every delay found and the taps matched
-* within 1 ps. The edge counts are means times a length, so they are compared to
-* whole numbers within 0.5.
+* one per SCLK cycle, the reference samplers' clock in CAL only, a VALID edge for each
+* conversion and cycle, every delay found and the taps matched within 1 ps. The edge
+* counts are means times a length, so they are compared to whole numbers within 0.5.
 let failed = 0
-if (fired_pd > 0.5) | (fired_release > 0.5) | (fired_after > 0.5) | (clk_pd_max > 0.1*vs)
+if (fired_pd > 0.5) | (fired_release > 0.5) | (fired_after > 0.5) | (clk_pd_max > 0.1*vs) | (fired_ref_normal > 0.5)
   let failed = failed + 1
 end
-if (abs(fired_pair1 - 1) > 0.5) | (abs(fired_pair2 - 1) > 0.5) | (abs(fired_pair3 - 1) > 0.5) | (abs(fired_cal - 5) > 0.5)
+if (abs(fired_pair1 - 1) > 0.5) | (abs(fired_pair2 - 1) > 0.5) | (abs(fired_pair3 - 1) > 0.5) | (abs(fired_cal - 5) > 0.5) | (abs(fired_ref_cal - 5) > 0.5)
   let failed = failed + 1
 end
 if abs(valid_edges - 8) > 0.5
