@@ -37,13 +37,14 @@ release-check: rtl extract
 	$(call COMPARE,build/signoff/release_450/$(call OFFSETS_LOG,ss_cold),build/signoff/release_400/$(call OFFSETS_LOG,ss_cold),--names 'count\d_ps' --bound 0.5,$(CHECKS)/release.txt)
 
 # bisection at tt and ss_cold with the normal-mode strobe moved about 50 ps each way
-# The edits are sized per corner on the strobe block bench, where the self-timed
-# strobe comes 632 ps after the later spine at tt and 1108 ps at ss_cold. At tt the
-# 4.1 fF load moves it 51 ps later and the 0.42 um pfet 49 ps earlier. At ss_cold
-# the same edits moved it 117 ps later and 124 ps earlier, so there a 1.8 fF load
-# gives 52 ps later and two 0.42 um pfets in series 53 ps earlier. A single pfet of
-# 0.4 to 0.6 um length is avoided at ss_cold, where the kit's model fails its
-# parameter check or shows a step in drive.
+# The edits are sized per corner. On the whole circuit (offsets decks, extracted
+# core) the strobe comes 621 ps after the later spine at tt and 1085 ps at ss_cold,
+# and the edits below move it 51 ps later and 49 ps earlier at tt, 53 ps later and
+# 49 ps earlier at ss_cold. The tt edits, sized on the earlier strobe, moved it
+# 117 ps later and 124 ps earlier at ss_cold (strobe block bench), so ss_cold
+# takes a 1.8 fF load and two 0.42 um pfets in series. A single pfet of 0.4 to
+# 0.6 um length is avoided, because at ss_cold the kit's model either fails its
+# parameter check there or steps in drive.
 STROBE_CORNERS := tt ss_cold
 STROBE_FAST := sky130_fd_pr__pfet_01v8_hvt w=0.42
 STROBE_EDIT_late-tt := cshift both_d2 vssa 4.1f

@@ -231,10 +231,10 @@ The project needs the `signoff` command of this machine, which judges every figu
 | `make test` | unit tests, the counting-logic testbench, the core layout and its extraction, then `signoff run` on `signoff/gigso_core.toml` and `signoff/gigso.toml` | see CI below |
 | `make layout`, `make extract` | draws the core (GDS in `build/layout/`) and extracts it for simulation (`build/extract/`) | 25 s |
 | `make calibrate` | offsets bench at tt: a table of the bisection offsets, count offsets and their differences (`python/gigso_table.py`), then the trim table written by `python/gigso_trim.py` from the counts | about 11 min |
-| `make crossings` | block benches, the core and the function bench at the corner crossings (`doc/crossings.md`) | about 8 min on 4 cores (21 CPU min) |
+| `make crossings` | block benches, the core and the function bench at the corner crossings (`doc/crossings.md`) | about 8 min on 4 cores (26 CPU min) |
 | `make ref-mismatch` | core bench on the extracted core at tt over 30 mismatch samples, with the sigma of every offset and of the reference pair's average, whose row asks for 0.5 ps or less | about 10 min on 4 cores (34 CPU min) |
-| `make step-check` | offsets bench at tt and power-down bench at ff_hot at the benches' step and at half of it, with their differences (bound 0.2 ps and 1 nA) | about 18 min on 3 cores |
-| `make strobe-check` | offsets bench at tt with the normal-mode strobe as drawn, 50 ps later and 53 ps earlier, with the change of the bisection offsets (bound 0.5 ps) | about 19 min on 3 cores |
+| `make step-check` | offsets bench at tt and power-down bench at ff_hot at the benches' step and at half of it, with their differences (bound 0.2 ps and 1 nA) | about 14 min on 3 cores (27 CPU min) |
+| `make strobe-check` | offsets bench at tt with the normal-mode strobe as drawn, 50 ps later and 53 ps earlier, with the change of the bisection offsets (bound 0.5 ps) | about 25 min on 4 cores (75 CPU min) |
 | `make release-check` | offsets bench at ss_cold with the oscillators high for 450 and for 400 ps, with the change of the count offsets (bound 0.5 ps) | about 14 min on 2 cores (22 CPU min) |
 | `make energy` | power bench at tt with one supply per block, energy per conversion of each block | about 2 min |
 | `make sweeps` | one full sweep (Q = 249, M = 2) of every arbiter against REF1 and against REF2 on the whole macro at tt and ss_cold, with the oscillators as specified and swapped, four runs in parallel (`mk/gigso_sweeps.toml`); count files and sample streams go to `tests/cases/sweep_*.txt` and `python/gigso_trim.py` judges them (`mk/sweeps.py`) | about 45 min on 8 cores (200 CPU min) |
@@ -251,7 +251,9 @@ The checks outside CI were run on the design as it stands as far as this table s
 | `make energy` | commit 062725a | see Results |
 | block benches `arbiter_tb`, `sampler_tb`, `sampler_tie_tb`, `sampler_offset_tb`, `refmux_tb`, `strobe_tb` | commit 062725a, by hand at tt, ss_cold and ff_hot for the arbiter and the tie bench, at tt for the rest | every check passes except the arbiter's at ss_cold (Arbiter and reference pair); the tie bench finds ready after the split at every corner |
 | `make ref-mismatch` | commit 7dd70f0 | the reference pair's averaged zero is 0.430 ps sigma over 30 samples (REF1 0.576, REF2 0.851 ps; A0 to A7 1.12 to 1.68 ps), against 0.5 ps; 0.514 ps on the filter design |
-| `make crossings`, `make step-check`, `make strobe-check` | the filter design (commits 09b9b4d and 1d5588c) | not rerun on the new output stage |
+| `make crossings` | commit 0d5fb27 | every core and function row is met (smallest core step 6.63 ps at ff_1v98_cold against 6 ps, no code errors), but four block benches miss their own checks: the arbiter's lower output at 0.54 V against 0.81 V at ss_1v62_hot, the sampler at ss_1v62_hot (q at 90 % after 414 ps against 400 ps, ties read 1 at up to 1.61 V) and at ff_1v62_hot (ties at 0.20 V against 0.16 V), and the strobe bench at ss_1v62_hot, whose 150 ps ready stand-in leaves 6 VALID edges of 8 where the whole circuit gives all 17 |
+| `make step-check` | commit 0d5fb27 | fails: at half the step the bisection offsets move by up to 0.22 ps (A1) against 0.2 ps, A1's count offset by one cycle (1 ps), and the power-down current at ff_hot by 1.34 nA (26.70 to 28.04 nA with CAL high) against 1 nA |
+| `make strobe-check` (tt and ss_cold) | commit 0d5fb27 | fails: with the strobe about 50 ps later the bisection offsets move by up to 0.56 ps (A7) at tt and 1.13 ps (A1) at ss_cold, and about 50 ps earlier by up to 0.38 ps at tt and 0.75 ps (A3) at ss_cold, against 0.5 ps |
 | `make release-check` (now 400 ps against 450 ps) | commit c577683 | fails: with the oscillators high 400 ps the count offsets at ss_cold move by up to 8 ps (A0 -40 to -32 ps, A7 33 to 29 ps) against 0.5 ps, because the spines then fall before the read |
 
 CI time is counted in reference runs on the same machine, so that a figure does not follow the speed of the machine it ran on. A reference run is the windows deck of the offsets bench of commit 2f29b24 at ss_cold with its first (REF1) window only. `make reference-run` unpacks an archive of that commit under `build/reference/`, builds its counting logic and extraction with its own Makefile and runs the deck through that commit's `python/gigso_bench.py` (`mk/reference.toml`, `mk/reference.py`), so the workload never follows the design. It prints the user and system time of the ngspice process as `reference_cpu_s` and fails when the deck fails or prints no counts. Its figure follows the load of the machine, so it is taken beside the run it is compared with.

@@ -1,8 +1,8 @@
 # Corner crossings
 
-GIGSO is signed off at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C). Those corners pair slow devices with a low and cold supply and fast devices with a high and hot one. The ranges also allow the crossings, where temperature and supply work against the process, and we run them once by hand before the corners count as closed. These runs are outside CI. `make crossings` repeats all of them in about 8 minutes on 4 cores (21 CPU minutes on commit c8bd7ff, 8 minutes again on the design of commit 09b9b4d) and fails when a run cannot run or a figure is missing. A block that runs and misses its own checks is recorded in the tables below.
+GIGSO is signed off at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C). Those corners pair slow devices with a low and cold supply and fast devices with a high and hot one. The ranges also allow the crossings, where temperature and supply work against the process, and we run them once by hand before the corners count as closed. These runs are outside CI. `make crossings` repeats all of them in about 8 minutes on 4 cores (8 min 20 s and 26 CPU minutes on commit 0d5fb27) and fails when a run cannot run or a figure is missing. A block that runs and misses its own checks is recorded in the tables below.
 
-The runs below are of the design before the third review, whose arbiters read their mutex nodes through a metastability filter and whose reference pair shared one sampler through an analog mux. `make crossings` has not been rerun on the output stage, samplers and reference select that replaced them.
+Every table below comes from one `make crossings` run on commit 0d5fb27, the design of commit 062725a (an inverter output stage on every mutex node, one sampler per reference with REF selected after the latches, ready from the split of the latch nodes, a separate clock for the reference samplers). The blocks are simulated from their schematics and the core from its extracted layout.
 
 | crossing | devices | VDDA | temperature | wiring (core) |
 |---|---|---|---|---|
@@ -19,23 +19,31 @@ Each block bench in `bench/blocks/` is copied to `build/crossings/BENCH.CROSSING
 
 | bench | checks |
 |---|---|
-| arbiter_tb | offset found inside the ±60 ps search, both resolution runs reach a 0.9 V split with tau below 100 ps, filter outputs below 20 % of VDDA while the mutex is still balanced |
+| arbiter_tb | offset found inside the ±60 ps search, both resolution runs reach a 0.9 V split with tau below 100 ps, both outputs above half of VDDA while the mutex is still balanced |
 | tree_tb | every edge and idle delay found, spine below 10 % of VDDA in power-down, START and STOP trees within 1 ps |
-| sampler_tb | all 18 full decisions right, clk to q 90 % within 400 ps, rdy after q at 50 %, part-way rails end at 0 by the end of each 0.5 ns strobe, parked REF reads 0 at every strobe, both latches hold in power-down |
-| refmux_tb | every edge through the selected mux within 100 ps, unselected rails and parking move no output by more than 10 %, parked ra low and rb high |
-| strobe_tb | no strobe in power-down, at the PD release or after CAL, one strobe per conversion and per SCLK cycle, eight VALID edges, every delay found, taps within 1 ps |
+| sampler_tb | all 18 full decisions right, clk to q 90 % within 400 ps, rdy after q at 50 %, part-way rails end at 0 by the end of each 0.5 ns strobe, an unclocked reference sampler holds its bit and reads ready at every strobe, both latches hold in power-down |
+| sampler_tie_tb | with both inputs at one level (ground, a quarter, half, three quarters and all of VDDA, and 30 mV apart at half) every sampler splits within a 450 ps strobe and none raises ready before its split |
+| refmux_tb | REF follows REF1's sampler with REFSEL low and REF2's with it high and reads 0 outside CAL and in power-down, PD overrides CAL and holds calen and run low |
+| strobe_tb | no strobe in power-down, at the PD release or after CAL, one strobe per conversion and per SCLK cycle, the reference samplers' clock in CAL only, eight VALID edges, every delay found, taps within 1 ps |
 
-Each row was made by `python3 mk/crossings.py block BENCH:CROSSING` (all of them by one `make crossings` run), with the schematics of commit 09b9b4d. Against the previous run (commit c8bd7ff) only the strobe moved, because a 2 x 1 um gate on its second delay node now sets the normal-mode strobe.
+### Bench changes since the last run
+
+The last crossing run (commit 09b9b4d) was on the design whose arbiters read their mutex nodes through a metastability filter and whose reference pair shared one sampler through an analog mux. Where a bench checked a node or behaviour of that design, the check now looks at its equivalent in the present circuit, and every other check is as it was:
+
+- arbiter_tb asked for both filter outputs below 20 % of VDDA while the mutex was balanced. It now asks for both output-stage outputs above half of VDDA, which is what an undecided arbiter must show the sampler (commit 062725a).
+- refmux_tb checked the analog mux on the reference rails. It was rewritten for the digital select after the reference samplers and the enables it makes (commit 062725a). sampler_tie_tb was added in the same commit.
+- sampler_tb had a REF sampler parked by the mux (inputs at 0 and VDDA) and clocked with the code samplers, and asked for q at 0 at every strobe. A reference sampler is now clocked only in CAL, so the bench gives it one read of "START won" on its own clock, then holds its clock and enable low with both inputs at VDDA, and asks that it keeps q at 1 and reads ready at every code strobe (commit 0d5fb27). REF reading 0 outside CAL is now checked in refmux_tb.
+- strobe_tb loaded clk with nine sampler clocks and let the REF sampler's ready follow clk. The load is now eight code samplers on clk (80 fF) and two reference samplers on clkref (20 fF). The reference samplers' ready follows clkref after 200 ps and reads high outside CAL, as their enable makes it, so the last ready to VALID is timed from the code samplers' ready in normal mode. VALID is held until the next sampler clock, so its fall is timed from that clock. The strobe counts now include clkref, which must fire once per SCLK cycle in CAL and never outside it (commit 0d5fb27).
 
 ### gigso_arbiter (arbiter_tb)
 
-| crossing | offset (ps) | tau (ps) | 1 ps resolves in (ps) | metastable qa (V) | filter max (V) | failed checks | works |
+| crossing | offset (ps) | tau (ps) | 1 ps resolves in (ps) | metastable qa (V) | lower output, balanced (V) | failed checks | works |
 |---|---|---|---|---|---|---|---|
-| tt | -5.83 | 36.0 | 248 | 0.91 | 0.00 | 0 | yes |
-| ss_1v62_hot | -7.38 | 50.8 | 385 | 0.84 | -0.02 | 0 | yes |
-| ff_1v98_cold | -4.96 | 26.5 | 153 | 0.90 | 0.00 | 0 | yes |
-| ff_1v62_hot | -7.19 | 41.9 | 297 | 0.87 | 0.00 | 0 | yes |
-| ss_1v98_cold | -5.00 | 33.3 | 220 | 0.96 | -0.01 | 0 | yes |
+| tt | -6.07 | 47.9 | 187 | 0.91 | 0.97 | 0 | yes |
+| ss_1v62_hot | -7.75 | 67.3 | 310 | 0.83 | 0.54 | 1 | no |
+| ff_1v98_cold | -5.15 | 35.9 | 107 | 0.92 | 1.65 | 0 | yes |
+| ff_1v62_hot | -7.52 | 56.3 | 240 | 0.87 | 0.86 | 0 | yes |
+| ss_1v98_cold | -5.15 | 41.1 | 159 | 0.96 | 1.05 | 0 | yes |
 
 ### gigso_tree (tree_tb)
 
@@ -49,50 +57,62 @@ Each row was made by `python3 mk/crossings.py block BENCH:CROSSING` (all of them
 
 ### gigso_sampler (sampler_tb)
 
-| crossing | decision errors | REF errors | clk to q 90 % (ps) | clk to rdy (ps) | REF glitch (V) | q after tie, strobe 4 (V) | PD current (nA) | failed checks | works |
+| crossing | decision errors | reference sampler errors | clk to q 90 % (ps) | clk to rdy (ps) | reference sampler rdy, lowest (V) | q after tie, strobe 4 (V) | PD current (nA) | failed checks | works |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0 | 257 | 261 | 0.07 | 0.009 | 0.05 | 0 | yes |
-| ss_1v62_hot | 0 | 0 | 370 | 425 | 0.05 | 0.68 | 0.05 | 1 | no |
-| ff_1v98_cold | 0 | 0 | 197 | 174 | 0.03 | 0.000 | 0.07 | 0 | yes |
-| ff_1v62_hot | 0 | 0 | 285 | 269 | 0.28 | 0.045 | 0.17 | 0 | yes |
-| ss_1v98_cold | 0 | 0 | 241 | 239 | 0.002 | 0.001 | 0.08 | 0 | yes |
+| tt | 0 | 0 | 282 | 224 | 1.74 | 0.036 | 0.05 | 0 | yes |
+| ss_1v62_hot | 0 | 0 | 414 | 350 | 1.53 | 1.58 | 0.06 | 2 | no |
+| ff_1v98_cold | 0 | 0 | 213 | 157 | 1.97 | 0.000 | 0.08 | 0 | yes |
+| ff_1v62_hot | 0 | 0 | 313 | 241 | 1.58 | 0.20 | 0.25 | 1 | no |
+| ss_1v98_cold | 0 | 0 | 262 | 210 | 1.89 | 0.004 | 0.08 | 0 | yes |
+
+### gigso_sampler with equal inputs (sampler_tie_tb)
+
+Times are from the clock edge, for the sampler with both inputs at half of VDDA.
+
+| crossing | latch split (ps) | ready (ps) | samplers undecided | ready before split | failed checks | works |
+|---|---|---|---|---|---|---|
+| tt | 223 | 335 | 0 | 0 | 0 | yes |
+| ss_1v62_hot | 320 | 524 | 0 | 0 | 0 | yes |
+| ff_1v98_cold | 159 | 227 | 0 | 0 | 0 | yes |
+| ff_1v62_hot | 270 | 374 | 0 | 0 | 0 | yes |
+| ss_1v98_cold | 182 | 306 | 0 | 0 | 0 | yes |
 
 ### gigso_refmux (refmux_tb)
 
-| crossing | slowest edge (ps) | REF1 to REF2 skew (ps) | lowest held output (V) | parked ra max (V) | parked rb min (V) | idle current (nA) | failed checks | works |
+| crossing | select errors | REF1 sampler to REF (ps) | CAL to calen (ps) | calen in PD (V) | run in PD (V) | PD current (nA) | failed checks | works |
 |---|---|---|---|---|---|---|---|---|
-| tt | 22.2 | 0.001 | 1.787 | 0.001 | 1.80 | 5.15 | 0 | yes |
-| ss_1v62_hot | 28.9 | 0.002 | 1.607 | 0.001 | 1.62 | 7.07 | 0 | yes |
-| ff_1v98_cold | 17.1 | 0.000 | 1.968 | 0.001 | 1.98 | 3.62 | 0 | yes |
-| ff_1v62_hot | 22.8 | 0.001 | 1.607 | 0.001 | 1.62 | 8.02 | 0 | yes |
-| ss_1v98_cold | 21.6 | 0.001 | 1.968 | 0.001 | 1.98 | 4.69 | 0 | yes |
+| tt | 0 | 194 | 760 | 0.000 | 0.000 | 0.02 | 0 | yes |
+| ss_1v62_hot | 0 | 290 | 1083 | 0.000 | 0.005 | 0.39 | 0 | yes |
+| ff_1v98_cold | 0 | 171 | 561 | 0.000 | 0.000 | 0.03 | 0 | yes |
+| ff_1v62_hot | 0 | 247 | 791 | 0.000 | 0.001 | 0.06 | 0 | yes |
+| ss_1v98_cold | 0 | 177 | 708 | 0.000 | 0.000 | 0.02 | 0 | yes |
 
 ### gigso_strobe with gigso_ready (strobe_tb)
 
-| crossing | strobes, pair 1 | strobes, CAL | VALID edges | spine to clk (ps) | SCLK to clk (ps) | last ready to VALID (ps) | PD current (nA) | failed checks | works |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | 5 | 8 | 626 | 243 | 226 | 0.06 | 0 | yes |
-| ss_1v62_hot | 1 | 5 | 8 | 947 | 347 | 363 | 0.09 | 0 | yes |
-| ff_1v98_cold | 1 | 5 | 8 | 439 | 188 | 160 | 0.09 | 0 | yes |
-| ff_1v62_hot | 1 | 5 | 8 | 652 | 271 | 246 | 0.38 | 0 | yes |
-| ss_1v98_cold | 1 | 5 | 8 | 623 | 231 | 218 | 0.09 | 0 | yes |
+| crossing | strobes, pair 1 | strobes, CAL | reference clocks, CAL | VALID edges | spine to clk (ps) | SCLK to clk (ps) | last ready to VALID (ps) | PD current (nA) | failed checks | works |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 5 | 5 | 8 | 632 | 251 | 251 | 0.07 | 0 | yes |
+| ss_1v62_hot | 1 | 5 | 5 | 6 | 956 | 359 | 369 | 0.10 | 1 | no |
+| ff_1v98_cold | 1 | 5 | 5 | 8 | 444 | 195 | 201 | 0.10 | 0 | yes |
+| ff_1v62_hot | 1 | 5 | 5 | 8 | 659 | 280 | 299 | 0.46 | 0 | yes |
+| ss_1v98_cold | 1 | 5 | 5 | 8 | 630 | 238 | 229 | 0.10 | 0 | yes |
 
 ## Drawn core (extracted)
 
-The core bench (`bench/core.spice`, the core alone driven through 150 Ohm) runs on the extracted netlist at each crossing from `mk/crossings.toml`. Its row `crossing_core_step_min` asks for a smallest step of at least 6 ps. Each row was made by `make crossings` on commit 09b9b4d, with the layout last changed in commit 4a8a77f (6 um input pfets, A4 to A7 drawn as mirror images of A3 to A0, 277.88 x 50.46 um) and extracted by `make extract`, which since commit e7becec sorts the capacitors and passes the finger count of merged devices.
+The core bench (`bench/core.spice`, the core alone driven through 150 Ohm) runs on the extracted netlist at each crossing from `mk/crossings.toml`. Its row `crossing_core_step_min` asks for a smallest step of at least 6 ps. The layout is that of commit 062725a (286.0 x 51.0 um as `make layout` draws it), extracted by `make extract` in the same run.
 
 | crossing | A0 (ps) | A7 (ps) | reference zero (ps) | smallest step (ps) | largest step (ps) | works |
 |---|---|---|---|---|---|---|
-| ss_1v62_hot | -44.8 | 45.2 | 0.00 | 10.9 | 14.0 | yes |
-| ff_1v98_cold | -28.9 | 29.2 | 0.00 | 6.5 | 10.0 | yes |
-| ff_1v62_hot | -38.1 | 37.4 | 0.06 | 8.13 | 12.6 | yes |
-| ss_1v98_cold | -32.1 | 32.3 | 0.00 | 8.38 | 9.75 | yes |
+| ss_1v62_hot | -43.3 | 44.2 | 0.00 | 10.3 | 13.9 | yes |
+| ff_1v98_cold | -28.1 | 28.1 | 0.06 | 6.63 | 9.13 | yes |
+| ff_1v62_hot | -37.1 | 36.9 | 0.00 | 7.88 | 12.6 | yes |
+| ss_1v98_cold | -30.9 | 30.9 | 0.00 | 8.13 | 9.75 | yes |
 
-Every crossing meets the row. The fast cold crossing is still the tightest: the offsets shrink to -28.9 to +29.2 ps there and the smallest step, between A1 and A2, is 6.5 ps, 0.5 ps above the row (A5 to A6 is 7.0 ps). The previous layout (commit 7a99341) gave 5.88 ps there. The sign-off corners give 8.75, 8.75 and 8.0 ps at tt, ss_cold and ff_hot (CI run of commit d131b63, same layout). Because the mirrored core is symmetric, the reference zero stays within one bisection step (0.06 ps) of 0 at every crossing.
+Every crossing meets the row. The fast cold crossing is still the tightest: the offsets shrink to -28.1 to +28.1 ps there and the smallest step, between A5 and A6, is 6.63 ps, 0.63 ps above the row (A1 to A2 is 7.0 ps). Because the mirrored core is symmetric, the reference zero stays within one bisection step (0.06 ps) of 0 at every crossing.
 
 ## Whole circuit (schematic blocks, extracted core)
 
-The function bench (`bench/function.spice`, 17 skews from -64 to +64 ps and a PD release with both pins high) runs at the two worst crossings, with the row `crossing_function` asking for no code errors. On the slow side ss_1v62_hot is clearly worse than ss_1v98_cold: every block is slower there and the arbiter regenerates with tau 51 ps against 33 ps. On the fast side ff_1v62_hot was chosen over ff_1v98_cold. At ff_1v98_cold every block is simply faster, while at ff_1v62_hot the arbiter needs 46 % of the strobe delay to resolve a 1 ps input (297 of 652 ps, against 35 % at ff_1v98_cold and 40 % at tt), leakage is highest (strobe 0.38 nA, reference mux 8.0 nA) and the parked REF output glitches to 0.28 V. Each row was made by `make crossings` on commit 09b9b4d, with the core extracted as above.
+The function bench (`bench/function.spice`, 17 skews from -64 to +64 ps and a PD release with both pins high) runs at the two worst crossings, with the row `crossing_function` asking for no code errors. On the slow side ss_1v62_hot is clearly worse than ss_1v98_cold: every block is slower there and the arbiter regenerates with tau 67 ps against 41 ps. On the fast side ff_1v62_hot is kept over ff_1v98_cold. At ff_1v98_cold every block is simply faster, while at ff_1v62_hot the arbiter needs 36 % of the strobe delay to resolve a 1 ps input (240 of 659 ps, against 24 % at ff_1v98_cold and 30 % at tt) and leakage is highest (strobe 0.46 nA).
 
 | crossing | code errors | works |
 |---|---|---|
@@ -101,15 +121,20 @@ The function bench (`bench/function.spice`, 17 skews from -64 to +64 ps and a PD
 
 ## Failures seen
 
-- **Sampler decides a tie late at 1.62 V.** With both rails low, as an undecided arbiter leaves them, the sampler at ss_1v62_hot still has q at 0.68 V at the end of the 0.5 ns strobe (`build/crossings/sampler_tb.ss_1v62_hot.log`, `part_end4_v`). In an earlier run q fell through half supply about 0.45 ns after the clock edge and reached 0.09 V only at 0.6 ns, after the strobe had ended, with rdy rising at the same time. The latch still ends at 0. A reset bleeder of 0.7 um mends this but moves the calibration thresholds (`doc/failures.md`), so the sampler keeps 0.5 um.
-- The run on the layout of commit 7a99341 found the core's smallest step at ff_1v98_cold at 5.88 ps, below the 6 ps row. The mirrored layout gives 6.5 ps.
-- An earlier run on the layout of commit 2b99cb9 (594 x 27 um, the first grading) found the conversion range wider than ±64 ps at ss_1v62_hot, with two code errors; the current grading and layout no longer do.
+Four blocks miss their own checks at a crossing. Each miss is kept in its bench and listed here.
 
-Not failures, but worth a look: at ff_1v62_hot the parked REF sampler's q rises to 0.28 V (17 % of VDDA) while it decides, against 0.07 V at tt, and at ff_1v98_cold, ff_1v62_hot and ss_1v98_cold rdy rises before q reaches 90 % (still after q passes 50 %).
+- **Arbiter output stage at ss_1v62_hot.** While the mutex is still balanced the lower output stands at 0.54 V, below half of VDDA (0.81 V), so an undecided arbiter does not show both outputs high there (`output_min_v`). This is the miss the same bench shows at ss_cold (0.46 V), and it has the same cause, the 1.5 um low-Vt pull-up chosen against power at tt (Design failures, section The low-Vt output stage against power at tt). The core and the function bench at that crossing still meet their rows.
+- **Sampler at ss_1v62_hot.** q reaches 90 % 414 ps after the clock, against 400 ps, and a tie breaks toward 1: with both inputs at half of VDDA, at 0 V and at 0.7 of VDDA, q ends the 0.5 ns strobe at 1.52, 1.58 and 1.61 V instead of near 0. The run of commit 09b9b4d gave 370 ps and 0.68 V for the tie at 0 V. A copy of the sampler with the ready detector at its earlier sizes (0.42 um devices on setb and resetb, run by hand at this crossing) gives 370 ps and ties at 0.64, 0.68 and 0.49 V, so most of the change is the load of the wider detector on the latch nodes (Design failures, section The ready detector slowed the sampler at ss, 1.62 V, 85 C).
+- **Sampler at ff_1v62_hot.** With both inputs at half of VDDA and at 0 V, q is still at 0.17 and 0.20 V when the strobe ends, above the 10 % the bench allows (0.16 V). It was 0.045 V at 0 V in the run of commit 09b9b4d.
+- **Strobe bench at ss_1v62_hot.** VALID rises on the first conversion and in every CAL cycle, but not on the second and third conversions, so the bench counts 6 VALID edges of 8. VALID is held until the next sampler clock, and the bench's stand-in for the code samplers raises ready 150 ps after that clock, so rdy is high again before VALID has fallen. The bench of commit 768934f, whose REF sampler ready followed clk after 200 ps, gave 8 edges here (run by hand). At ss_cold, run by hand while sizing the edits of the strobe check, the bench misses the same check with either stand-in (6 edges with the present one, 5 with the old). The real samplers are slower than the stand-in. In the function bench of this run at ss_1v62_hot, rerun with VALID saved, every one of the 17 conversions gives a VALID pulse: VALID falls 312 to 342 ps after each sampler clock and rdy rises 553 to 589 ps after it, 211 ps later at the least. The design therefore meets the behaviour the check stands for at this crossing, with about 0.2 ns to spare, but the bench misses it and stays listed.
+
+Earlier runs found two failures that the current design no longer shows. On the layout of commit 7a99341 the core's smallest step at ff_1v98_cold was 5.88 ps, below the 6 ps row. On the layout of commit 2b99cb9 (594 x 27 um, the first grading) the conversion range at ss_1v62_hot was wider than ±64 ps, with two code errors.
+
+Not failures, but worth a look: at every crossing and at tt the sampler's rdy now rises before q reaches 90 % (for example 224 against 282 ps at tt), though still after q passes half of VDDA.
 
 ## What was not run
 
-- The function bench at ss_1v98_cold.
+- The function bench at ss_1v98_cold and ff_1v98_cold.
 - Any run with the extracted wiring capacitance scaled to its high or low end, for the reason given at the top.
-- The block benches at the sign-off corners ss_cold and ff_hot, apart from the one sampler run at ss_cold quoted above.
+- The block benches at the sign-off corners ss_cold and ff_hot, apart from the strobe bench at ss_cold quoted above. The arbiter and tie benches were run there by hand on commit 062725a (README, sections Arbiter and reference pair and Running the checks).
 - The offsets, timing, power and power-down benches at the crossings.

@@ -109,3 +109,15 @@ With the output stage following the mutex, the release race shows within tens of
 ## The low-Vt output stage against power at tt
 
 Between races a graded arbiter's outputs sit low, so its low-Vt pull-ups hold the supply across them. At 2 um and L = 0.35 um they leak 8.4 nA each at tt, and the power bench came to 8.12 uW (idle current 178 nA) against 8 uW, with cal_error at ss_cold met at 4.4 ps (sign-off run of the design with that width). At 1 um the power came to 7.81 uW, but the slower output stage put A4 to A7 at ss_cold up to 7.1 ps from their bisection. A longer pull-up (1 um at L = 0.5 um against 0.42 um at L = 1 um) leaked ten times less but held the power-down island about 80 mV below VDDA and drew 116 nA in power-down at ff_hot. Footers gated by each side's own spine, which stop the idle leakage, lengthened the cell and loaded the spines, and raised the power to 8.43 uW. The pull-ups are 1.5 um (7.89 uW at tt), and cal_error at ss_cold stays open (`signoff/pending`).
+
+## The ready detector slowed the sampler at ss, 1.62 V, 85 C
+
+The corner crossing run of commit 0d5fb27 (sampler block bench, schematic) found the sampler at ss, 1.62 V, 85 C reaching 90 % of q 414 ps after its clock, against the bench's 400 ps, and breaking a tie toward 1: with both inputs at half of VDDA, at 0 V and at 0.7 of VDDA, q ended the 0.5 ns strobe at 1.52 to 1.61 V. The ready detector of the third review hangs 1.26 um hvt pfets and 2 um nfets on setb and resetb. A copy of the sampler with the detector at its earlier 0.42 um sizes, in the same bench at that crossing, gave 370 ps and ties at 0.49 to 0.68 V, as the run before the detector was widened did (0.68 V at 0 V). The wide detector is what keeps ready from rising before the split, so a fix must keep that. Not mended yet.
+
+## Bench: the previous strobe ends inside the next race at ss_cold
+
+The offsets bench bisects in normal mode with events 3 ns apart and both pins high for 2.05 ns. The sampler clock falls about 1.1 ns after the spines at ss_cold, so on the whole circuit the previous event's clock falls 222 ps after the later spine edge of the next event, while an arbiter near its offset is still resolving (it needs 550 to 625 ps there). On that edge the samplers precharge and kick back into every arbiter's outputs. The edits of `make strobe-check` move the strobe's rising edge about 50 ps either way, but both also delay its falling edge, to 247 ps (1.8 fF load) and 273 ps (two pfets) after the next spine edge, and the bisection offsets at ss_cold moved by up to 1.13 ps (A1, later strobe) and 0.75 ps (A3, earlier strobe) against the check's 0.5 ps (commit 0d5fb27, extracted core). A probe of A1 in the same three decks, at skews from -27.3 to -25.4 ps, found its outputs 1.60 V or more apart at every strobe, so the samplers read a settled arbiter and the moves come from the race itself. A1's threshold lay between -26.0 and -25.7 ps as drawn, between -26.9 and -26.6 ps with the load and between -26.3 and -26.0 ps with the pfets, while a 0.01 fF load on the same node left it where it was. The supplies are ideal in the bench, so the falling clock is the most likely path. At tt the previous clock falls 150 to 190 ps before the next spine edge, and the later strobe, which brings it 40 ps closer, moved A7 by 0.56 ps. In the macro's own use conversions are far apart, so this is an interaction of the bench's event spacing, and the sign-off bisection at ss_cold carries it too. Not mended.
+
+## Bench: the power-down current rings at the long step
+
+Once nothing switches, the power-down bench lets the step grow to 100 times the bench step. At ff_hot the supply current then alternates by several uA from one time point to the next around a mean of 20 to 30 nA, and at 1 us that mean still falls by about 2 nA every 200 ns. The bench reports the average over 0.81 to 1.01 us, which therefore depends on the step: at half the bench step it read 28.04 instead of 26.70 nA with CAL high and 20.46 instead of 19.32 nA with CAL low (`make step-check` on commit 0d5fb27), against the check's 1 nA. The 100 nA row is far from either figure. Not mended, since the deck is one of the sign-off benches.
