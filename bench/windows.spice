@@ -5,48 +5,49 @@ GIGSO calibration windows: cycle counts of all eight arbiters against REF1 and R
 .param code0=4 code1=4 code2=4 code3=4 code4=4 code5=4 code6=4 code7=4
 
 * calibration windows
-* Window w opens at tw + w*wlen with d = dstart + w*4p/nwin and runs ncyc
-* cycles of oscA (1 ns) against oscB (996 ps), so d falls by 4 ps a cycle from
-* above the top arbiter to below the bottom one. Even windows count against
-* REF1 and odd ones against REF2, so four windows take start phases 0, 1, 2
-* and 3 ps and two windows (before trim) take 0 and 2 ps. SCLK (M = 1) rises
-* tsclk after oscA, and both oscillators stay high for thigh.
-.param tw=6n tsclk=360p
-.param wlen=37n ncyc=32 dstart=62p
+* Window w's first counted race comes at tw + w*wlen with d = dstart + w*4p/nwin,
+* and ncyc races follow, one a cycle of oscA (1 ns) against oscB (996 ps), so d
+* falls by 4 ps a cycle from above the top arbiter to below the bottom one. One
+* more race a cycle ahead carries the counters' restart. Even windows count
+* against REF1 and odd ones against REF2, so four windows take start phases 0,
+* 1, 2 and 3 ps and two windows (before trim) take 0 and 2 ps. SCLK (M = 1)
+* rises tsclk after oscA, and both oscillators stay high for thigh.
+.param tw=5n tsclk=360p
+.param wlen=28n ncyc=26 dstart=50p
 .param thigh=450p
 .param nwin=4
 .csparam nwin=4
-.csparam tw=6n
-.csparam wlen=37n
+.csparam tw=5n
+.csparam wlen=28n
 
 .func edge(x) = max(0, min(1, x/50p))
 .func pulse(x, ton, tlen) = min(edge(x - ton), 1 - edge(x - ton - tlen))
 .func train(x, t0, period, n) = ((x >= t0) && (x < t0 + n*period))*pulse(x - t0 - floor((x - t0)/period)*period, 0, thigh)
 .func each(x, off, len) = pulse(x, tw + off, len) + (nwin > 1)*pulse(x, tw + wlen + off, len) + (nwin > 2)*pulse(x, tw + 2*wlen + off, len) + (nwin > 3)*pulse(x, tw + 3*wlen + off, len)
 .func start(w) = tw + w*wlen
-.func race(x, t0, d, period) = train(x, t0 - 2.2n - tsclk + d, 1n, 1) + train(x, t0 + d, period, ncyc)
+.func race(x, t0, d, period) = train(x, t0 - period + d, period, ncyc + 1)
 .func osca(x) = race(x, start(0), 0, 1n) + race(x, start(1), 0, 1n) + race(x, start(2), 0, 1n) + race(x, start(3), 0, 1n)
 .func oscb(x) = race(x, start(0), dstart, 996p) + race(x, start(1), dstart + 4p/nwin, 996p) + race(x, start(2), dstart + 8p/nwin, 996p) + race(x, start(3), dstart + 12p/nwin, 996p)
-.func sclkwin(x, t0) = train(x, t0 - 2.2n, 1n, 1) + train(x, t0 + tsclk, 1n, ncyc)
+.func sclkwin(x, t0) = train(x, t0 - 1n + tsclk, 1n, ncyc + 1)
 .func sclk(x) = sclkwin(x, start(0)) + sclkwin(x, start(1)) + sclkwin(x, start(2)) + sclkwin(x, start(3))
 
-bstart start_src 0 v = {vdd} * osca(time) * (time < start(nwin))
-bstop stop_src 0 v = {vdd} * oscb(time) * (time < start(nwin))
-bsclk sclk_src 0 v = {vdd} * sclk(time) * (time < start(nwin))
+bstart start_src 0 v = {vdd} * osca(time) * (time < start(nwin) - 1.5n)
+bstop stop_src 0 v = {vdd} * oscb(time) * (time < start(nwin) - 1.5n)
+bsclk sclk_src 0 v = {vdd} * sclk(time) * (time < start(nwin) - 1.5n)
 vpd pd_src 0 pwl 0 {vdd} 2n {vdd} 2.05n 0
 vcal cal_src 0 {vdd}
-brefsel refsel_src 0 v = {vdd} * (pulse(time, start(1) - 3n, wlen) + pulse(time, start(3) - 3n, wlen))
+brefsel refsel_src 0 v = {vdd} * (pulse(time, start(1) - 0.8n, wlen) + pulse(time, start(3) - 0.8n, wlen))
 
 * counting logic
 * Eight gigso_count copies, one per arbiter, capture CODE and REF on VALID.
-* Each window is preceded by a restart and followed by a report, which
-* prints the running counts. The restart is synchronous, so one SCLK pulse
-* falls inside it, on a race of both oscillators. On idle arbiters a sampler
-* with mismatch could take longer than the SCLK pulse to decide, and the
-* window then added to the last one.
+* The restart pulse before each window is served by the next VALID, that of
+* the restart race, and the report prints the running counts after the last
+* VALID of the window, which comes up to 1.3 ns after SCLK at ss_cold. On
+* idle arbiters a sampler with mismatch could take longer than the SCLK pulse
+* to decide, so the restart rides on a race of both oscillators.
 vrstn rstn 0 pwl 0 0 3n 0 3.05n {vdd}
-brestart restart 0 v = {vdd} * each(time, -2.6n, 2n)
-breport report 0 v = {vdd} * each(time, ncyc*1n + 1n, 1n)
+brestart restart 0 v = {vdd} * each(time, -0.6n, 0.2n)
+breport report 0 v = {vdd} * each(time, ncyc*1n + 0.9n, 0.2n)
 aadc [valid rstn restart code0 code1 code2 code3 code4 code5 code6 code7 ref report] [dvalid drstn drestart dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 dref dreport] adc
 .model adc adc_bridge(in_low={vdd/2 - 0.05} in_high={vdd/2 + 0.05} rise_delay=1p fall_delay=1p)
 acount [dvalid drstn drestart dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7 dref dreport] [seen0 seen1 seen2 seen3 seen4 seen5 seen6 seen7] count8

@@ -394,6 +394,9 @@ seen in a run. D12 of the review of the first cut is reopened here as E8.
        (row ``read_zone``), and the core bench prints the in-place time
        constants. ``bench/blocks/sampler_tie_tb.spice`` shows no ready before
        the split with equal inputs. Figures and open items in the README.
+       ``make strobe-check`` at tt and ss_cold and ``make step-check``
+       (commit 0d5fb27) fail, and ``make crossings`` finds four block misses
+       (README, section Running the checks).
    * - E2
      - A good die failed the production sweep: at tt the reference pair reads
        1 again 12 to 24 samples before the arbiters on the release race, so

@@ -38,9 +38,12 @@ def inline(path, netlist_text, seen=()):
     return lines
 
 
-# Calibration windows and seeded search brackets by process. The slow
-# corner counts the offsets furthest from the bisection, so it gets the
-# widest bracket.
+# Calibration windows and seeded search brackets by process
+# Each window opens a few ps above the top arbiter and closes below the bottom
+# one, mismatch and the count's spread included. Every window starts on d = 2
+# ps modulo 4 ps, so that two-window runs keep REF1 and REF2 on the same grids
+# of d at every corner. The slow corner counts the offsets furthest from the
+# bisection, so it gets the widest bracket.
 class Span:
     def __init__(self, dstart_ps, cycles, bracket_ps, halvings):
         self.dstart_ps = dstart_ps
@@ -49,9 +52,16 @@ class Span:
         self.halvings = halvings
 
 
-SPANS = {"ss": Span(50, 26, 12, 6)}
-WINDOW_START_NS = 6
-DEFAULT_SPAN = Span(50, 26, 6, 5)
+SPANS = {"ss": Span(50, 26, 12, 6), "ff": Span(46, 24, 6, 5)}
+DEFAULT_SPAN = Span(46, 25, 6, 5)
+
+# halvings of the bisection after trim
+TRIMMED_HALVINGS = 4
+
+# The deck's first counted race, and a window's length past its counted races
+# (the restart race ahead of them and the report after them).
+WINDOW_START_NS = 5
+WINDOW_EXTRA_NS = 2
 
 
 def span_for(process):
@@ -81,7 +91,7 @@ def specialise(lines, codes=None, windows=None, step_ps=None, seeds_ps=None, hig
     if tap_skew is not None:
         settings[".csparam tapskew="] = f".csparam tapskew={int(tap_skew)}"
     if span is not None and any(line.startswith(".param wlen=") for line in lines):
-        length = span.cycles + 5
+        length = span.cycles + WINDOW_EXTRA_NS
         settings[".param wlen="] = f".param wlen={length}n ncyc={span.cycles} dstart={span.dstart_ps}p"
         settings[".csparam wlen="] = f".csparam wlen={length}n"
 
@@ -102,6 +112,21 @@ def replace_lines(lines, settings):
     if missing := [start for start in settings if start not in found]:
         raise BenchError(f"the deck has no line starting {missing[0]}")
     return out
+
+
+def lost_samples(text, windows, cycles):
+    """VALIDs missing from the windows, one sample a cycle expected. A sampler still deciding at the next
+    SCLK loses its VALID, and every count across that sample moves by one."""
+    counted = dict(re.findall(r"(?m)^w(\d+)_samples = (\d+)$", text))
+    lost = 0
+    for window in range(windows):
+        if str(window) not in counted:
+            raise BenchError(f"window {window} reported no sample count")
+        samples = int(counted[str(window)])
+        if samples > cycles:
+            raise BenchError(f"window {window} counted {samples} samples in {cycles} cycles")
+        lost += cycles - samples
+    return lost
 
 
 def edit_cell(netlist_text, cell, lines):
@@ -131,13 +156,14 @@ class Runner:
         link.unlink(missing_ok=True)
         link.symlink_to(COUNTERS)
 
-    def span(self):
+    def span(self, halvings=None):
         span = span_for(os.environ.get("SIGNOFF_PROCESS", ""))
-        if halvings := os.environ.get("GIGSO_HALVINGS"):
+        halvings = os.environ.get("GIGSO_HALVINGS") or halvings
+        if halvings:
             span = Span(span.dstart_ps, span.cycles, span.bracket_ps, int(halvings))
         return span
 
-    def deck(self, bench, codes=None, windows=None, seeds=None, tap_skew=None):
+    def deck(self, bench, codes=None, windows=None, seeds=None, tap_skew=None, halvings=None):
         # GIGSO_STEP_PS overrides the largest transient step (make step-check),
         # GIGSO_HIGH_PS the oscillators' high time in the windows (make release-check),
         # and GIGSO_HALVINGS the number of halvings, so that a check can resolve
@@ -145,7 +171,7 @@ class Runner:
         step = os.environ.get("GIGSO_STEP_PS")
         high = os.environ.get("GIGSO_HIGH_PS") if bench == "windows.spice" else None
         sclk = os.environ.get("GIGSO_SCLK_PS") if bench == "windows.spice" else None
-        span = self.span()
+        span = self.span(halvings)
         lines = specialise(inline(ROOT / "bench" / bench, self.netlist_text), codes, windows, step and float(step), seeds,
                            high and float(high), tap_skew, span, sclk and float(sclk))
 
@@ -171,19 +197,20 @@ class Runner:
         """Undecided zones and read margins of the last windows run, from its raw file."""
         span = self.span()
         windows = gigso_meas.WINDOWS
-        length_ns = span.cycles + 5
+        length_ns = span.cycles + WINDOW_EXTRA_NS
         starts = [WINDOW_START_NS * 1e-9 + w * length_ns * 1e-9 for w in range(windows)]
         first = [span.dstart_ps + w * 4.0 / windows for w in range(windows)]
         vectors = gigso_read.read_raw(self.folder / f"windows{tag}.raw")
         vdd = float(os.environ["SIGNOFF_VDD"])
         return gigso_read.read_figures(vectors, starts, first, span.cycles, gigso_read.BOUND_V, vdd)
 
-    def offsets(self, codes=None, tag="", windows=None):
+    def offsets(self, codes=None, tag="", windows=None, halvings=None):
         """Windows, then the offset search seeded from their counts. Returns the figures, and the bisection offsets and tap skews as printed.
 
         In the offsets bench a calibration that gives no counts leaves the count figures out, so that
         their rows fail, and the search runs unseeded for the step figures."""
         counted = self.run(f"windows{tag}", self.deck("windows.spice", codes, windows))
+        print(f"lost_samples{tag} = {lost_samples(counted, windows or gigso_meas.WINDOWS, self.span().cycles)}")
         (self.folder / "windows.raw").replace(self.folder / f"windows{tag}.raw")
         try:
             seeds = gigso_meas.count_offsets(counted, windows or gigso_meas.WINDOWS)
@@ -193,7 +220,8 @@ class Runner:
             print(f"calibration failed: {error}")
             seeds = None
         tap_skew = None if windows is None else False
-        text = counted + "\n" + self.run(f"search{tag}", self.deck("search.spice", codes, seeds=seeds, tap_skew=tap_skew))
+        text = counted + "\n" + self.run(f"search{tag}", self.deck("search.spice", codes, seeds=seeds, tap_skew=tap_skew,
+                                                                             halvings=halvings))
         extra = re.findall(r"(?m)^(bisect\d|tap_skew_code\d) = (\S+)$", text)
         if seeds is None:
             return gigso_meas.bisection_steps(text), extra
@@ -233,6 +261,7 @@ def offsets_bench(runner):
 def trim_bench(runner):
     # two windows at mid code, start phases 0 and 2 ps
     text = runner.run("mid_code", runner.deck("windows.spice", windows=2))
+    print(f"lost_samples_mid_code = {lost_samples(text, 2, runner.span().cycles)}")
     before = gigso_meas.count_offsets(text, windows=2)
     # A code the trim cannot reach is clamped, and the die is measured all the same.
     try:
@@ -248,7 +277,9 @@ def trim_bench(runner):
         print(gigso_meas.format_figure(f"grid{k}_ps", grid[k]))
 
     # trimmed
-    figures, extra = runner.offsets(codes, "_trimmed", windows=2)
+    # Four halvings of the +/-6 ps bracket leave 0.75 ps, finer than the 2 ps
+    # grid of a two-window count offset, and save a fifth of the search.
+    figures, extra = runner.offsets(codes, "_trimmed", windows=2, halvings=TRIMMED_HALVINGS)
     bisect = [float(value) for name, value in extra if name.startswith("bisect")]
     if len(bisect) != 8:
         raise BenchError(f"the trimmed search found {len(bisect)} of 8 offsets")

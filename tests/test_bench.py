@@ -52,17 +52,31 @@ def test_specialise_seeds_the_search():
 def test_slow_corner_gets_the_wide_bracket():
     lines = ["title", ".param wlen=37n ncyc=32 dstart=62p", ".csparam wlen=37n", ".csparam seeded=0 seed0=0"]
     slow = gigso_bench.specialise(lines, seeds_ps=[0.0] * 8, span=gigso_bench.span_for("ss"))
-    assert slow[1:3] == [".param wlen=31n ncyc=26 dstart=50p", ".csparam wlen=31n"]
+    assert slow[1:3] == [".param wlen=28n ncyc=26 dstart=50p", ".csparam wlen=28n"]
     assert slow[3].startswith(".csparam seeded=1 bracket=12p seedsteps=6 ")
     typical = gigso_bench.specialise(lines, seeds_ps=[0.0] * 8, span=gigso_bench.span_for("tt"))
-    assert typical[1:3] == [".param wlen=31n ncyc=26 dstart=50p", ".csparam wlen=31n"]
+    assert typical[1:3] == [".param wlen=27n ncyc=25 dstart=46p", ".csparam wlen=27n"]
     assert typical[3].startswith(".csparam seeded=1 bracket=6p seedsteps=5 ")
 
 
 def test_every_span_halves_down_to_three_eighths_of_a_picosecond():
     for span in [*gigso_bench.SPANS.values(), gigso_bench.DEFAULT_SPAN]:
         assert 2 * span.bracket_ps / 2 ** span.halvings == 0.375
-        assert span.dstart_ps - 4 * (span.cycles - 1) == -span.dstart_ps
+
+
+def test_every_window_starts_on_the_same_grid_and_ends_below_zero():
+    for span in [*gigso_bench.SPANS.values(), gigso_bench.DEFAULT_SPAN]:
+        assert span.dstart_ps % 4 == 2
+        assert span.dstart_ps - 4 * (span.cycles - 1) <= -span.dstart_ps
+
+
+def test_lost_samples_are_counted_per_window():
+    assert gigso_bench.lost_samples("w0_samples = 25\nw1_samples = 25\n", 2, 25) == 0
+    assert gigso_bench.lost_samples("w0_samples = 23\nw1_samples = 24\nw2_samples = 25\n", 2, 25) == 3
+    with pytest.raises(gigso_bench.BenchError, match="window 1 reported no"):
+        gigso_bench.lost_samples("w0_samples = 25\n", 2, 25)
+    with pytest.raises(gigso_bench.BenchError, match="26 samples in 25"):
+        gigso_bench.lost_samples("w0_samples = 26\nw1_samples = 25\n", 2, 25)
 
 
 def test_specialise_sets_the_oscillator_high_time():

@@ -16,12 +16,22 @@ module gigso_count8 (
     // edges, so every bit is read as 1 only when it is a clean 1.
     wire valid   = pins[12] === 1'b1;
     wire rst_n   = pins[11] === 1'b1;
-    wire restart = pins[10] === 1'b1;
+    wire restart_pin = pins[10] === 1'b1;
     wire ref_bit = pins[1] === 1'b1;
     wire report  = pins[0] === 1'b1;
 
     wire [7:0] code;
     wire [7:0] seen_flag;
+
+    // restart request
+    // A pulse on the restart pin is served by the next VALID edge, so the bench
+    // can place it between windows without knowing how long VALID takes at the
+    // corner. The counters' restart is synchronous, so that VALID is not counted.
+    logic restart_asked = 1'b0;
+    logic restart_served = 1'b0;
+    always @(posedge restart_pin) restart_asked <= ~restart_asked;
+    always @(posedge valid) restart_served <= restart_asked;
+    wire restart = restart_asked != restart_served;
 
     for (genvar k = 0; k < 8; k++) begin : g_pins
         assign code[k] = pins[9 - k] === 1'b1;

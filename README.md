@@ -234,7 +234,7 @@ The project needs the `signoff` command of this machine, which judges every figu
 | `make crossings` | block benches, the core and the function bench at the corner crossings (`doc/crossings.md`) | about 8 min on 4 cores (26 CPU min) |
 | `make ref-mismatch` | core bench on the extracted core at tt over 30 mismatch samples, with the sigma of every offset and of the reference pair's average, whose row asks for 0.5 ps or less | about 10 min on 4 cores (34 CPU min) |
 | `make step-check` | offsets bench at tt and power-down bench at ff_hot at the benches' step and at half of it, with their differences (bound 0.2 ps and 1 nA) | about 14 min on 3 cores (27 CPU min) |
-| `make strobe-check` | offsets bench at tt with the normal-mode strobe as drawn, 50 ps later and 53 ps earlier, with the change of the bisection offsets (bound 0.5 ps) | about 25 min on 4 cores (75 CPU min) |
+| `make strobe-check` | offsets bench at tt and at ss_cold with the normal-mode strobe as drawn, about 50 ps later and about 50 ps earlier (edits sized per corner in `mk/checks.mk`), with the change of the bisection offsets (bound 0.5 ps) | about 25 min on 4 cores (75 CPU min) |
 | `make release-check` | offsets bench at ss_cold with the oscillators high for 450 and for 400 ps, with the change of the count offsets (bound 0.5 ps) | about 14 min on 2 cores (22 CPU min) |
 | `make energy` | power bench at tt with one supply per block, energy per conversion of each block | about 2 min |
 | `make sweeps` | one full sweep (Q = 249, M = 2) of every arbiter against REF1 and against REF2 on the whole macro at tt and ss_cold, with the oscillators as specified and swapped, four runs in parallel (`mk/gigso_sweeps.toml`); count files and sample streams go to `tests/cases/sweep_*.txt` and `python/gigso_trim.py` judges them (`mk/sweeps.py`) | about 45 min on 8 cores (200 CPU min) |

@@ -37,7 +37,7 @@ Skew is d = t(STOP) - t(START) at the macro pins, at 50 % of VDDA. CODE[k] is 1 
 
 After both inputs rise, each mutex node falls to the metastable level and the cross-coupled pair regenerates from there. Regeneration is fast only if both device types still conduct well at that level. Below 1.8 V and at -40 C a standard or high-Vt pfet barely conducts at mid-rail, so the first cut's hvt pfets against wide nfets put the metastable point near 0.5 V and regenerated with a time constant near 200 ps. The cross-coupled pfets are pfet_01v8_lvt at L = 0.35 um (8 um), against 5 um cross-coupled nfets and 20 um footers at L = 0.18 um. Every terminal of these pfets sits at VDDA in power-down, so they leak nothing.
 
-Each mutex node drives an inverter, and only the inverters reach the samplers. The pull-up is a 1 um pfet_01v8_lvt at L = 0.35 um against a 0.42 um nfet at L = 0.5 um, which puts the inverter's trip point at 0.89, 1.04 and 1.18 V at ss_cold, tt and ff_hot, above the mutex's metastable level (0.80, 0.91 and 0.98 V). An undecided arbiter therefore shows both outputs near VDDA, where the StrongARM's input pair conducts well and its tie-break is small, and a decided one pulls its loser's output down within tens of ps. A standard-Vt pull-up could not do this: its trip point stays near the nfet threshold, 0.70 V at ss_cold, so an undecided arbiter showed both outputs low, where the sampler's bleeders decide (`doc/failures.md`). The low-Vt pull-up leaks, about 3.4 nA at tt and 0.41 uA at ff_hot when its output is low, which is the idle state of a graded arbiter, and at 1 um that leakage costs about 0.1 uW at tt. Each pull-down has its own footer (1 um at L = 0.18 um, 3 um on the reference pair) on the arbiter's enable, so in power-down the output floats up to VDDA and the low-Vt device sees no voltage. Power-down leakage is a budget, not a device rule: any device may be low Vt where all its terminals sit at one rail in power-down or where a device that is off then cuts its path, and that device's own leakage is counted.
+Each mutex node drives an inverter, and only the inverters reach the samplers. The pull-up is a 1.5 um pfet_01v8_lvt at L = 0.35 um against a 0.42 um nfet at L = 0.5 um, which puts the inverter's trip point at 0.89, 1.04 and 1.18 V at ss_cold, tt and ff_hot, above the mutex's metastable level (0.80, 0.91 and 0.98 V). An undecided arbiter therefore shows both outputs near VDDA, where the StrongARM's input pair conducts well and its tie-break is small, and a decided one pulls its loser's output down within tens of ps. A standard-Vt pull-up could not do this: its trip point stays near the nfet threshold, 0.70 V at ss_cold, so an undecided arbiter showed both outputs low, where the sampler's bleeders decide (`doc/failures.md`). The low-Vt pull-up leaks when its output is low, which is the idle state of a graded arbiter: 3.4 nA at 1 um and 8.4 nA at 2 um at tt, so the 1.5 um drawn weighs the idle power at tt against the read at ss_cold (`doc/failures.md`). The whole macro idles at 124 nA at tt (power bench). Each pull-down has its own footer (1 um at L = 0.18 um, 3 um on the reference pair) on the arbiter's enable, so in power-down the output floats up to VDDA and the low-Vt device sees no voltage. Power-down leakage is a budget, not a device rule: any device may be low Vt where all its terminals sit at one rail in power-down or where a device that is off then cuts its path, and that device's own leakage is counted.
 
 The arbiter block bench (`bench/blocks/arbiter_tb.spice`, a symmetric 3 um arbiter with the drawn cell's 6 um input pfets, schematic) and the in-place time constants of the drawn arbiters are in the README (section Arbiter and reference pair).
 
@@ -59,7 +59,7 @@ A sampler reports ready from the split of its latch nodes. Both nodes fall toget
 
 ## Normal operation
 
-START and STOP rise within about 50 ps of each other and stay high for at least 2 ns. The trees deliver both edges to every arbiter. The self-timed strobe fires the samplers after the later spine edge through four slow inverters, the second of them loaded by a 2 um x 1 um gate (0.61 ns at tt, 1.05 ns at ss_cold, 0.45 ns at ff_hot, one event on the whole circuit with the extracted core), each StrongARM reads its arbiter and the SR latch holds the bit. At 0.45 ns at tt an arbiter within about 2 ps of its offset was still resolving, and a strobe 56 ps earlier moved every bisection offset by 1 to 2 ps (`make strobe-check`), so the strobe now waits until the threshold no longer depends on it. The reference pair is unpowered and REF reads 0.
+START and STOP rise within about 50 ps of each other and stay high for at least 2 ns. The trees deliver both edges to every arbiter. The self-timed strobe fires the samplers after the later spine edge through four slow inverters, the second of them loaded by a 2 um x 1 um gate (0.61 ns at tt, 1.05 ns at ss_cold, 0.45 ns at ff_hot, one event on the whole circuit with the extracted core), each StrongARM reads its arbiter and the SR latch holds the bit. At 0.45 ns at tt an arbiter within about 2 ps of its offset was still resolving, and a strobe 56 ps earlier moved every bisection offset by 1 to 2 ps (`make strobe-check`), so the strobe now waits until the threshold no longer depends on it. On the present design a strobe about 50 ps later or earlier still moves the bisection offsets by up to 0.56 ps at tt and 1.13 ps at ss_cold against the 0.5 ps allowed (`make strobe-check`, commit 0d5fb27). In the benches' 3 ns events the previous event's sampler clock falls inside the next race at ss_cold, and that falling edge moves with the edits too (`doc/failures.md`). The reference pair is unpowered and REF reads 0.
 
 ## Calibration
 
@@ -73,7 +73,7 @@ gigso_count (rtl/gigso_count.sv) holds one signed 12-bit counter, clocked by VAL
 
 The procedure does not judge the reversed flag. On the release race the reference pair reads 1 again several samples before the arbiters, so on the transistor sweeps every normal sweep at tt carries the flag, and no rule on one sweep tells a normal sweep from a swapped one. A swap shows on the whole die instead. The thresholds move the 1-to-0 events by the full offset from A0 to A7, while the release race moves the 0-to-1 events by half of that or less, and swapped oscillators exchange the two. So a die is taken as swapped when its mean spacing changes more from A0 to A7 than its mean count does.
 
-The transistor benches use M = 1 and four windows: REF1 at start phases 0 and 2 ps, REF2 at 1 and 3 ps. Each window opens at d = +50 ps and runs 26 cycles, so it ends as far below zero as it started above. Every arbiter must read 1 at the start of a window and 0 at its end, or the bench fails. Eight copies of gigso_count, one per arbiter, count in one d_cosim instance. The bisection that follows starts from the same run's counts, +/-12 ps at the slow corner and +/-6 ps elsewhere, and halves down to 0.375 ps, with one normal-mode event (both pins high 2.05 ns) every 3 ns. An arbiter whose bracket never turns is searched once more, +/- the same bracket around the edge it ran into, so a count up to twice the bracket from its bisection still gives an offset. Events 2 ns apart would save 13 % of the search but move offsets by up to 0.5 ps, because the arbiters have not recovered from the last race.
+The transistor benches use M = 1 and four windows: REF1 at start phases 0 and 2 ps, REF2 at 1 and 3 ps. Each window opens a few ps above the top arbiter, mismatch included, and ends as far below zero: +46 ps and 25 cycles at tt, +50 ps and 26 cycles at ss_cold, +46 ps and 24 cycles at ff_hot, each on d = 2 ps modulo 4 ps so that the two windows of the trim bench keep their grids of d. Every arbiter must read 1 at the start of a window and 0 at its end, or the bench fails. One race a cycle ahead of the window carries the counters' restart, which the co-simulation wrapper serves on the next VALID, and the report comes 1.9 ns after the last race, so a window takes its cycles plus 2 ns. The bench prints the samples that each run lost (`lost_samples`). At ss_cold a sampler that is still deciding when its clock falls loses the VALID of that cycle, and two or three windows lose one sample each near the reference's crossing. Eight copies of gigso_count, one per arbiter, count in one d_cosim instance. The bisection that follows starts from the same run's counts, +/-12 ps at the slow corner and +/-6 ps elsewhere, and halves down to 0.375 ps (0.75 ps after trim, where the count offsets lie on a 2 ps grid), with one normal-mode event (both pins high 2.05 ns) every 3 ns. An arbiter whose bracket never turns is searched once more, +/- the same bracket around the edge it ran into, so a count up to twice the bracket from its bisection still gives an offset. Events 2 ns apart would save 13 % of the search but move offsets by up to 0.5 ps, because the arbiters have not recovered from the last race.
 
 The same windows give the read figures. The windows deck saves the sampler clocks, the spines, every sampler's inputs and latch nodes to a raw file, and `python/gigso_read.py` takes the difference of each sampler's inputs at each of its clock edges against d. The undecided zone is the width of d over which that difference is below 0.35 V, interpolated linearly between samples 4 ps apart. A step from one rail to the other between two samples still counts the part of those 4 ps in which the interpolated difference is below 0.35 V, about 0.8 ps at tt, which is the floor of the figure.
 
@@ -109,6 +109,11 @@ CI runs every transistor row on the whole macro: about 800 transistors, 312 of t
 | Smooth source edges instead of linear ramps | none | the rejected steps come from inside the circuit |
 | Seeded brackets of +/-6 ps (+/-12 at ss) with a second pass, halved to 0.375 ps | about 10 CPU minutes | kept |
 | Windows at ss_cold from +50 ps for 26 cycles, as at the other corners, once the arbiters decide at the read | about a fifth of the windows at ss_cold | kept |
+| Events 2.5 ns apart (both pins low 0.45 ns) | a sixth of the search | offsets moved by up to 2 ps at tt |
+| Relative tolerance 2e-3 | 18 % of every run | five of eight offsets moved by 0.375 ps |
+| Restart race one cycle ahead of the window and the report right after it, so a window is its cycles plus 2 ns instead of 5 | about a tenth of the windows | kept |
+| Windows per corner just outside the outermost offsets, mismatch included (+46 to -50 ps at tt, +/-46 ps at ff_hot) | about a tenth of the windows at tt and ff_hot | kept |
+| Four halvings after trim (0.75 ps) instead of five | a fifth of the trim bench's search | kept, since a two-window count offset lies on a 2 ps grid |
 
 CI time is counted in runs of a fixed reference workload on the same machine (README, section Running the checks). The model, gigso_cal's bench and the flow are planned at about 12 CPU minutes more. The budget stays open in `signoff/pending`.
 

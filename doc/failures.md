@@ -121,3 +121,11 @@ The offsets bench bisects in normal mode with events 3 ns apart and both pins hi
 ## Bench: the power-down current rings at the long step
 
 Once nothing switches, the power-down bench lets the step grow to 100 times the bench step. At ff_hot the supply current then alternates by several uA from one time point to the next around a mean of 20 to 30 nA, and at 1 us that mean still falls by about 2 nA every 200 ns. The bench reports the average over 0.81 to 1.01 us, which therefore depends on the step: at half the bench step it read 28.04 instead of 26.70 nA with CAL high and 20.46 instead of 19.32 nA with CAL low (`make step-check` on commit 0d5fb27), against the check's 1 nA. The 100 nA row is far from either figure. Not mended, since the deck is one of the sign-off benches.
+
+## Shorter search events and a looser Newton tolerance moved the offsets
+
+To bring CI time down, two cheaper ways of running the same benches were tried on the trimmed search of trim sample 1 at tt and kept out. Events 2.5 ns apart instead of 3 ns, with both pins still high 2.05 ns and so low for only 0.45 ns, moved the bisection offsets by up to 2 ps (A1 -26.45 to -24.39 ps, seven halvings each), because a mutex node that has just won is not back at the rail by the next event. A relative tolerance of 2e-3 instead of 1e-3 made the search 18 % faster and the windows 18 % faster, but moved five of the eight bisection offsets by one step of 0.375 ps, which is more than the 0.2 ps the step check allows. A Gear integrator took 58 % longer, and a node tolerance of 10 uV saved nothing.
+
+## The trim bench's two windows count on a 2 ps grid
+
+With two windows after trim, REF1 is counted on one grid of d (every 4 ps) and REF2 on the grid 2 ps away, so a count offset lies on a 2 ps grid and its error against the bisection can move by up to 2 ps with the grids. A trial with the windows starting 2 ps higher put REF1 on the other grid, and trim sample 3 moved from 3.94 to 5.63 ps (all eight count offsets 2 ps lower), against the 5 ps row. The windows start on d = 2 ps modulo 4 ps at every corner, as in the sign-off runs before, and the four-window offsets bench, which counts each reference on both grids, does not depend on it. The trim row's margin is therefore smaller than its figure suggests, by up to 1 ps.
