@@ -416,7 +416,8 @@ seen in a run. D12 of the review of the first cut is reopened here as E8.
      - The reference is no longer read through an analog mux and its sampler
        no longer reads an undecided filter output, which carried about half
        of that die's shift.
-     - The trim bench at 8 samples (row ``trim_error``).
+     - The trim bench at 8 samples (row ``trim_error``): 1.13 to 4.13 ps in
+       the CI run of commit dace901, against 5 ps.
    * - E4
      - The reference pair's averaged zero is 0.514 ps sigma against 0.5 ps.
      - eats the model_rms margin

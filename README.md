@@ -21,15 +21,15 @@ The circuit is hand-written SPICE on the kit's 1.8 V devices, one block a file i
 
 ## Results
 
-The figures below come from the sign-off run of commit 062725a on this machine (`make signoff`, extracted core with the other blocks as schematics), except where a row says otherwise. The CI run of commit fe41f0e (`.ci/run` on a clean clone with an empty HOME, the same design and benches) gave the same verdicts, and later commits change only text. The run ends SIGNOFF PASS for `signoff/gigso_core.toml` and SIGNOFF OPEN for `signoff/gigso.toml`: every row that fails stands in `signoff/pending`, so the macro is not signed off.
+The figures below come from the CI run of commit dace901 on this machine (`.ci/run` on a clean clone with an empty HOME, extracted core with the other blocks as schematics), except where a row says otherwise. The design is that of the sign-off run of commit 062725a, and commit dace901 changed only the calibration windows' framing and span and the trim bench's search, so the rows of the other benches repeat that run's figures exactly. The run ends SIGNOFF PASS for `signoff/gigso_core.toml` and SIGNOFF OPEN for `signoff/gigso.toml`: every row that fails stands in `signoff/pending`, so the macro is not signed off.
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Limit | Unit |
 |---|---|---|---|---|---|---|
 | Smallest offset step (step_min) | trim code 4, whole macro | 8.50 | 9.00 | 7.38 | at least 6 | ps |
 | Largest offset step (step_max) | trim code 4, whole macro | 11.13 | 13.75 | 11.63 | at most 18 | ps |
 | Count offset against bisection (cal_error) | four windows at M = 1 | 2.44 | 5.44, open | 1.31 | at most 5 | ps |
-| Same after trim (trim_error) | 8 mismatch samples | 1.31 to 4.31 | | | at most 5 | ps |
-| Undecided zone at the calibration read (read_zone) | widest arbiter or reference | 1.60 | 2.16, open | 1.46 | at most 2 | ps |
+| Same after trim (trim_error) | 8 mismatch samples | 1.13 to 4.13 | | | at most 5 | ps |
+| Undecided zone at the calibration read (read_zone) | widest arbiter or reference | 1.39 | 2.16, open | 1.51 | at most 2 | ps |
 | Code errors, 17 skews and a PD release (function) | | 0 | 0 | 0 | 0 | |
 | Code errors, 61 skews (function_tt) | | 0 | | | 0 | |
 | STOP to a settled code, 4 ps from an offset (valid_time) | | | 1.58 | | at most 2 | ns |
@@ -55,13 +55,14 @@ The calibration read, from the offsets bench's own windows. The zone is the widt
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Undecided zone, A0 to A7 | 1.11 to 1.60 ps | 1.72 to 2.16 ps | 0.87 to 1.46 ps |
-| Undecided zone, REF1 and REF2 | 0.83, 0.85 ps | 1.34, 1.54 ps | 0.76, 0.77 ps |
-| Decision margin, smallest, A0 to A7 | 401 ps | -325 ps (A7); negative for A2, A3, A5, A6, A7 | 372 ps |
-| Decision margin, REF1 and REF2 | 191, 185 ps | 70, 147 ps | 208, 208 ps |
-| Read to the earlier spine's fall, smallest | 15 ps | 1 ps | 37 ps |
+| Undecided zone, A0 to A7 | 1.01 to 1.39 ps | 1.79 to 2.16 ps | 0.87 to 1.51 ps |
+| Undecided zone, REF1 and REF2 | 0.83, 0.85 ps | 1.41, 1.38 ps | 0.76, 0.77 ps |
+| Decision margin, smallest, A0 to A7 | 392 ps | -328 ps (A7); negative for A2, A3, A6, A7 | 374 ps |
+| Decision margin, REF1 and REF2 | 197, 185 ps | 60, 144 ps | 208, 208 ps |
+| Read to the earlier spine's fall, smallest | 15 ps | 0.1 ps | 40 ps |
+| Samples lost (VALID missing) | 0 of 100 | 2 of 104 | 0 of 96 |
 
-At ss_cold the read comes as the earlier spine falls, and on some reads the inputs of a graded arbiter's sampler turned before its latch split. A4 to A7 count 4.7 to 5.4 ps below their bisection there, which is the open cal_error, while A0 to A3 agree within 1.3 ps. With the oscillators high 400 ps instead of 450, the guard band the tester's duty needs, the read comes after the fall at ss_cold and the count offsets move by up to 8 ps (`make release-check`), so the tester's duty tolerance is not yet met there.
+At ss_cold the read comes as the earlier spine falls, and on some reads the inputs of a graded arbiter's sampler turned before its latch split. A4 to A7 count 4.7 to 5.4 ps below their bisection there, which is the open cal_error, while A0 to A3 agree within 1.3 ps. Where a sampler is still deciding when its clock falls, the VALID of that cycle is lost and every count across it moves by one, which at ss_cold happens near the reference's crossing and lowers A4 to A7. Counting every read of the windows of the sign-off run of commit 062725a, with each sampler's decision taken from its latch nodes, would have given 4.44 ps instead of 5.44, so the lost samples carry about 1 ps of the error and the read near the release the rest. With the oscillators high 400 ps instead of 450, the guard band the tester's duty needs, the read comes after the fall at ss_cold and the count offsets move by up to 8 ps (`make release-check`), so the tester's duty tolerance is not yet met there.
 
 Energy per conversion at tt, from `make energy` on the power bench of the same run (each block on its own supply, sum within 1 % of the power bench's 7.67 pJ). The power bench adds the idle current, 124 nA at tt, most of it the low-Vt output stages of the graded arbiters, which hold the supply across them between conversions.
 
@@ -73,11 +74,12 @@ Power-down current at ff_hot by block, from the power-down deck with one supply 
 
 Open items, each a row of `signoff/pending` with its attempts:
 
-- cal_error at ss_cold, 5.44 ps: A4 to A7 count low at the read near the release.
+- cal_error at ss_cold, 5.44 ps: A4 to A7 count low at the read near the release, and two samples are lost there.
 - read_zone at ss_cold, 2.16 ps.
 - The full production sweeps (`make sweeps`) lose 1 to 16 samples of a window where the oscillator pulses barely overlap; both normal dies are accepted and both swapped ones rejected (section Count file).
-- CI time: 87 reference runs against the 72 aimed for (section Running the checks).
-- Power at tt 7.89 uW against the 7.6 uW aimed for, power-down with CAL high 26.7 nA against the 20 nA aimed for, trim_error 4.31 ps in one sample (six of the eight above 3.5 ps) against the 3.5 ps aimed for.
+- CI time: 80 to 84 reference runs against the 72 aimed for (section Running the checks).
+- Power at tt 7.89 uW against the 7.6 uW aimed for, power-down with CAL high 26.7 nA against the 20 nA aimed for, trim_error 4.13 ps in three samples (two more at 3.38 ps) against the 3.5 ps aimed for.
+- `make step-check`, `make strobe-check` and four block benches of `make crossings` miss their bounds (section Running the checks).
 - The model, the calibration sequencer, its flow and the last two planted faults are not built.
 
 ## Arbiter and reference pair
@@ -258,4 +260,4 @@ The checks outside CI were run on the design as it stands as far as this table s
 
 CI time is counted in reference runs on the same machine, so that a figure does not follow the speed of the machine it ran on. A reference run is the windows deck of the offsets bench of commit 2f29b24 at ss_cold with its first (REF1) window only. `make reference-run` unpacks an archive of that commit under `build/reference/`, builds its counting logic and extraction with its own Makefile and runs the deck through that commit's `python/gigso_bench.py` (`mk/reference.toml`, `mk/reference.py`), so the workload never follows the design. It prints the user and system time of the ngspice process as `reference_cpu_s` and fails when the deck fails or prints no counts. Its figure follows the load of the machine, so it is taken beside the run it is compared with.
 
-The CI run of commit fe41f0e on a clean clone took 28.6 minutes of wall time on this machine's 8 cores and 136 CPU minutes (8,153 s of user and system time, `/usr/bin/time`), and ended SIGNOFF PASS for the core and SIGNOFF OPEN for the macro, exit 0. Two reference runs on the same machine, one during that CI run and one after it on the idle machine, both took 93.8 s of CPU, so the CI took 87 reference runs, against the 72 aimed for and the 110 allowed with the model, the logic and the flow; on a 2-core machine that is about 68 minutes of wall time (estimated from the CPU time, not run there). The trim bench's eight samples take about half of it, and the offsets bench, with its windows now written to a raw file for the read figures, most of the rest. This session cut only the windows at ss_cold (26 cycles from +50 ps instead of 32 from +62 ps), and the CI time stays open in `signoff/pending`.
+The CI run of commit dace901 on a clean clone took 25.9 minutes of wall time on this machine's 8 cores and 145 CPU minutes (8,713 s of user and system time, `/usr/bin/time`), and ended SIGNOFF PASS for the core and SIGNOFF OPEN for the macro, exit 0. A reference run during that CI run took 108.3 s of CPU and one after it on the idle machine 103.2 s, so the CI took 80 to 84 reference runs, against the 72 aimed for and the 110 allowed with the model, the logic and the flow; on a 2-core machine that is about 73 minutes of wall time (estimated from the CPU time, not run there). The machine ran about a tenth slower than for the CI run of commit fe41f0e (87 reference runs, 93.8 s a reference run), as the benches that did not change show. The windows now start their restart race one cycle ahead and report right after the last VALID, so a window takes its cycles plus 2 ns instead of 5, each corner's windows open just outside its outermost offsets, and the trim bench's search after trim halves four times (0.75 ps) instead of five. Events 2.5 ns apart and a looser relative tolerance were tried and moved the offsets (GIGSO architecture, section Verification time), so the CI time stays open in `signoff/pending`.

@@ -98,7 +98,7 @@ Every bench drives START, STOP and SCLK through 1 kOhm and 20 fF with 50 ps edge
 
 ## Verification time
 
-CI runs every transistor row on the whole macro: about 800 transistors, 312 of them in the extracted core, each a BSIM4 instance of the kit with its body resistor network. One calibration cycle at 1 GHz takes about 100 time points and a normal-mode event about 200 (3 ns slots), at about 3 Newton iterations each, and device evaluation is 70 % of the time. A trim sample needs four windows of 26 cycles and about 40 events of the search, and an offsets run four windows and about 45 events, so the trim bench's eight samples take about 80 CPU minutes and CI as a whole about 138 (CI run of commit 1d5588c, against 110 aimed for). No window, sample or corner can go without dropping a row's coverage.
+CI runs every transistor row on the whole macro: about 850 transistors, 336 of them in the extracted core, each a BSIM4 instance of the kit with its body resistor network. One calibration cycle at 1 GHz takes about 100 time points and a normal-mode event about 200 (3 ns slots), at about 3 Newton iterations each, and device evaluation is 70 % of the time. A trim sample needs four windows of 25 cycles and 32 events of the search, and an offsets run four windows and about 45 events. In the CI run of commit dace901 the trim bench's eight samples took about 80 CPU minutes, the offsets bench at the three corners about 35 and CI as a whole 145, or 80 to 84 reference runs against 72 aimed for (README, section Running the checks). No window, sample or corner can go without dropping a row's coverage.
 
 | Tried to save time | Gain | Why not kept |
 |---|---|---|
@@ -115,7 +115,7 @@ CI runs every transistor row on the whole macro: about 800 transistors, 312 of t
 | Windows per corner just outside the outermost offsets, mismatch included (+46 to -50 ps at tt, +/-46 ps at ff_hot) | about a tenth of the windows at tt and ff_hot | kept |
 | Four halvings after trim (0.75 ps) instead of five | a fifth of the trim bench's search | kept, since a two-window count offset lies on a 2 ps grid |
 
-CI time is counted in runs of a fixed reference workload on the same machine (README, section Running the checks). The model, gigso_cal's bench and the flow are planned at about 12 CPU minutes more. The budget stays open in `signoff/pending`.
+CI time is counted in runs of a fixed reference workload on the same machine (README, section Running the checks). The model, gigso_cal's bench and the flow are planned at about 12 CPU minutes more. The budget stays open in `signoff/pending`, and with the model's bench and its own bisection at three corners the CI is estimated at about 95 to 100 of the 110 reference runs allowed.
 
 ## Layout
 
