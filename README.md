@@ -70,7 +70,7 @@ Energy per conversion at tt, from `make energy` on the power bench of the same r
 |---|---|---|---|---|---|---|---|---|
 | Energy (pJ) | 2.12 | 3.53 | 1.38 | 0.00 | 0.10 | 0.62 | 7.75 | 7.89 uW |
 
-Power-down current at ff_hot by block, from the power-down deck with one supply per block (design with the 2 um output stage, same blocks otherwise): trees 1.4 nA, core 11.4 nA with CAL low and 20.4 nA with CAL high, samplers 0.4 nA each, ready 0.5 nA, strobe 0.8 nA. The core's share with CAL high is not yet explained, and the 20 nA aimed for with CAL high is missed.
+Power-down current at ff_hot by block, from the power-down deck with one supply per block (design with the 2 um output stage, same blocks otherwise): trees 1.4 nA, core 11.4 nA with CAL low and 20.4 nA with CAL high, samplers 0.4 nA each, ready 0.5 nA, strobe 0.8 nA. The core's share with CAL high is not yet explained, and the 20 nA aimed for with CAL high is missed. The bench holds PD high for 1 us, as planned, while the current is still falling: held for 5 us, copies of the deck at ff_hot read 15.3 nA with CAL high and 11.6 nA with CAL low over the last 200 ns, still falling (`doc/failures.md`), so the bench's figure is an upper bound.
 
 Open items, each a row of `signoff/pending` with its attempts:
 

@@ -120,7 +120,7 @@ The offsets bench bisects in normal mode with events 3 ns apart and both pins hi
 
 ## Bench: the power-down current rings at the long step
 
-Once nothing switches, the power-down bench lets the step grow to 100 times the bench step. At ff_hot the supply current then alternates by several uA from one time point to the next around a mean of 20 to 30 nA, and at 1 us that mean still falls by about 2 nA every 200 ns. The bench reports the average over 0.81 to 1.01 us, which therefore depends on the step: at half the bench step it read 28.04 instead of 26.70 nA with CAL high and 20.46 instead of 19.32 nA with CAL low (`make step-check` on commit 0d5fb27), against the check's 1 nA. The 100 nA row is far from either figure. Not mended, since the deck is one of the sign-off benches.
+Once nothing switches, the power-down bench lets the step grow to 100 times the bench step. At ff_hot the supply current then alternates by several uA from one time point to the next around a mean of 20 to 30 nA, and at 1 us that mean still falls by about 2 nA every 200 ns. The bench reports the average over 0.81 to 1.01 us, which therefore depends on the step: at half the bench step it read 28.04 instead of 26.70 nA with CAL high and 20.46 instead of 19.32 nA with CAL low (`make step-check` on commit 0d5fb27), against the check's 1 nA. The 100 nA row is far from either figure. Not mended, since the deck is one of the sign-off benches. The tail is slow, not a numerical artefact. Copies of the deck at ff_hot held PD high for 5 us, and the average over the last 200 ns of each microsecond fell from 26.7 to 21.3, 18.6, 16.8 and 15.3 nA with CAL high and from 19.3 to 15.5, 13.6, 12.5 and 11.6 nA with CAL low (trapezoidal rule at the bench step). The Gear rule gave the same tail within 1 nA. The bench's 1 us figure is therefore an upper bound on the settled power-down current, which lies below 15 nA with CAL high, and the step check compares two points of a transient that has not ended. The plan fixes the bench at 1 us, so the deck stays as it is.
 
 ## Shorter search events and a looser Newton tolerance moved the offsets
 
