@@ -62,15 +62,15 @@ The calibration read, from the offsets bench's own windows. The zone is the widt
 | Read to the earlier spine's fall, smallest | 15 ps | 0.1 ps | 40 ps |
 | Samples lost (VALID missing) | 0 of 100 | 2 of 104 | 0 of 96 |
 
-At ss_cold the read comes as the earlier spine falls, and on some reads the inputs of a graded arbiter's sampler turned before its latch split. A4 to A7 count 4.7 to 5.4 ps below their bisection there, which is the open cal_error, while A0 to A3 agree within 1.3 ps. Where a sampler is still deciding when its clock falls, the VALID of that cycle is lost and every count across it moves by one, which at ss_cold happens near the reference's crossing and lowers A4 to A7. Counting every read of the windows of the sign-off run of commit 062725a, with each sampler's decision taken from its latch nodes, would have given 4.44 ps instead of 5.44, so the lost samples carry about 1 ps of the error and the read near the release the rest. With the oscillators high 400 ps instead of 450, the guard band the tester's duty needs, the read comes after the fall at ss_cold and the count offsets move by up to 8 ps (`make release-check`), so the tester's duty tolerance is not yet met there.
+At ss_cold the read comes as the earlier spine falls, and on some reads the inputs of a graded arbiter's sampler turned before its latch split. A4 to A7 count 4.7 to 5.4 ps below their bisection there, which is the open cal_error, while A0 to A3 agree within 1.3 ps. Where a sampler is still deciding when its clock falls, the VALID of that cycle is lost and every count across it moves by one, which at ss_cold happens near the reference's crossing and lowers A4 to A7. Counting every read of the windows of the sign-off run of commit 062725a (extracted core), with each sampler's decision taken from its latch nodes, would have given 4.44 ps instead of 5.44, so the lost samples carry about 1 ps of the error and the read near the release the rest. With the oscillators high 400 ps instead of 450, the guard band the tester's duty needs, the read comes after the fall at ss_cold and the count offsets move by up to 8 ps (`make release-check`), so the tester's duty tolerance is not yet met there.
 
-Energy per conversion at tt, from `make energy` on the power bench of the same run (each block on its own supply, sum within 1 % of the power bench's 7.67 pJ). The power bench adds the idle current, 124 nA at tt, most of it the low-Vt output stages of the graded arbiters, which hold the supply across them between conversions.
+Energy per conversion at tt, from `make energy` on the power bench of the design of commit 062725a (extracted core, other blocks as schematics, each block on its own supply, sum within 1 % of the power bench's 7.67 pJ). The power bench adds the idle current, 124 nA at tt, most of it the low-Vt output stages of the graded arbiters, which hold the supply across them between conversions.
 
 | Block | Trees (2) | Core | Code samplers (8) | Reference samplers (2) | Ready | Strobe and VALID | Sum | Power at 1 MS/s |
 |---|---|---|---|---|---|---|---|---|
 | Energy (pJ) | 2.12 | 3.53 | 1.38 | 0.00 | 0.10 | 0.62 | 7.75 | 7.89 uW |
 
-Power-down current at ff_hot by block, from the power-down deck with one supply per block (design with the 2 um output stage, same blocks otherwise): trees 1.4 nA, core 11.4 nA with CAL low and 20.4 nA with CAL high, samplers 0.4 nA each, ready 0.5 nA, strobe 0.8 nA. The core's share with CAL high is not yet explained, and the 20 nA aimed for with CAL high is missed. The bench holds PD high for 1 us, as planned, while the current is still falling: held for 5 us, copies of the deck at ff_hot read 15.3 nA with CAL high and 11.6 nA with CAL low over the last 200 ns, still falling (`doc/failures.md`), so the bench's figure is an upper bound.
+Power-down current at ff_hot by block, from the power-down deck with one supply per block (design with the 2 um output stage, same blocks otherwise): trees 1.4 nA, core 11.4 nA with CAL low and 20.4 nA with CAL high, samplers 0.4 nA each, ready 0.5 nA, strobe 0.8 nA. The core's share with CAL high is not yet explained, and the 20 nA aimed for with CAL high is missed. The bench holds PD high for 1 us, as planned, while the current is still falling: held for 5 us, copies of the deck at ff_hot (extracted core, other blocks as schematics, run by hand on the design of commit dace901) read 15.3 nA with CAL high and 11.6 nA with CAL low over the last 200 ns, still falling (`doc/failures.md`), so the bench's figure is an upper bound.
 
 Open items, each a row of `signoff/pending` with its attempts:
 
@@ -252,6 +252,7 @@ The checks outside CI were run on the design as it stands as far as this table s
 | `make sweeps` | commit 062725a | see Results and section Count file |
 | `make energy` | commit 062725a | see Results |
 | block benches `arbiter_tb`, `sampler_tb`, `sampler_tie_tb`, `sampler_offset_tb`, `refmux_tb`, `strobe_tb` | commit 062725a, by hand at tt, ss_cold and ff_hot for the arbiter and the tie bench, at tt for the rest | every check passes except the arbiter's at ss_cold (Arbiter and reference pair); the tie bench finds ready after the split at every corner |
+| `bench/blocks/arbiter_leak_tb.spice` (schematic, ff, 1.98 V, 85 C, operating point in power-down) | commit 062725a design, run by hand | one graded arbiter draws 0.12 nA from VDDA with every node at VDDA; its low-Vt cross-coupled pfets pass 0.0001 nA each and its low-Vt output pull-ups 0.009 nA each, and the input devices carry most of it (0.03 to 0.05 nA each); the settled state is far below the power-down bench's 1 us figure |
 | `make ref-mismatch` | commit 7dd70f0 | the reference pair's averaged zero is 0.430 ps sigma over 30 samples (REF1 0.576, REF2 0.851 ps; A0 to A7 1.12 to 1.68 ps), against 0.5 ps; 0.514 ps on the filter design |
 | `make crossings` | commit 0d5fb27 | every core and function row is met (smallest core step 6.63 ps at ff_1v98_cold against 6 ps, no code errors), but four block benches miss their own checks: the arbiter's lower output at 0.54 V against 0.81 V at ss_1v62_hot, the sampler at ss_1v62_hot (q at 90 % after 414 ps against 400 ps, ties read 1 at up to 1.61 V) and at ff_1v62_hot (ties at 0.20 V against 0.16 V), and the strobe bench at ss_1v62_hot, whose 150 ps ready stand-in leaves 6 VALID edges of 8 where the whole circuit gives all 17 |
 | `make step-check` | commit 0d5fb27 | fails: at half the step the bisection offsets move by up to 0.22 ps (A1) against 0.2 ps, A1's count offset by one cycle (1 ps), and the power-down current at ff_hot by 1.34 nA (26.70 to 28.04 nA with CAL high) against 1 nA |

@@ -37,7 +37,7 @@ Skew is d = t(STOP) - t(START) at the macro pins, at 50 % of VDDA. CODE[k] is 1 
 
 After both inputs rise, each mutex node falls to the metastable level and the cross-coupled pair regenerates from there. Regeneration is fast only if both device types still conduct well at that level. Below 1.8 V and at -40 C a standard or high-Vt pfet barely conducts at mid-rail, so the first cut's hvt pfets against wide nfets put the metastable point near 0.5 V and regenerated with a time constant near 200 ps. The cross-coupled pfets are pfet_01v8_lvt at L = 0.35 um (8 um), against 5 um cross-coupled nfets and 20 um footers at L = 0.18 um. Every terminal of these pfets sits at VDDA in power-down, so they leak nothing.
 
-Each mutex node drives an inverter, and only the inverters reach the samplers. The pull-up is a 1.5 um pfet_01v8_lvt at L = 0.35 um against a 0.42 um nfet at L = 0.5 um, which puts the inverter's trip point at 0.89, 1.04 and 1.18 V at ss_cold, tt and ff_hot, above the mutex's metastable level (0.80, 0.91 and 0.98 V). An undecided arbiter therefore shows both outputs near VDDA, where the StrongARM's input pair conducts well and its tie-break is small, and a decided one pulls its loser's output down within tens of ps. A standard-Vt pull-up could not do this: its trip point stays near the nfet threshold, 0.70 V at ss_cold, so an undecided arbiter showed both outputs low, where the sampler's bleeders decide (`doc/failures.md`). The low-Vt pull-up leaks when its output is low, which is the idle state of a graded arbiter: 3.4 nA at 1 um and 8.4 nA at 2 um at tt, so the 1.5 um drawn weighs the idle power at tt against the read at ss_cold (`doc/failures.md`). The whole macro idles at 124 nA at tt (power bench). Each pull-down has its own footer (1 um at L = 0.18 um, 3 um on the reference pair) on the arbiter's enable, so in power-down the output floats up to VDDA and the low-Vt device sees no voltage. Power-down leakage is a budget, not a device rule: any device may be low Vt where all its terminals sit at one rail in power-down or where a device that is off then cuts its path, and that device's own leakage is counted.
+Each mutex node drives an inverter, and only the inverters reach the samplers. The pull-up is a 1.5 um pfet_01v8_lvt at L = 0.35 um against a 0.42 um nfet at L = 0.5 um, which puts the inverter's trip point at 0.89, 1.04 and 1.18 V at ss_cold, tt and ff_hot, above the mutex's metastable level (0.80, 0.91 and 0.98 V). An undecided arbiter therefore shows both outputs near VDDA, where the StrongARM's input pair conducts well and its tie-break is small, and a decided one pulls its loser's output down within tens of ps. A standard-Vt pull-up could not do this: its trip point stays near the nfet threshold, 0.70 V at ss_cold, so an undecided arbiter showed both outputs low, where the sampler's bleeders decide (`doc/failures.md`). The low-Vt pull-up leaks when its output is low, which is the idle state of a graded arbiter: 3.4 nA at 1 um and 8.4 nA at 2 um at tt, so the 1.5 um drawn weighs the idle power at tt against the read at ss_cold (`doc/failures.md`). The whole macro idles at 124 nA at tt (power bench). Each pull-down has its own footer (1 um at L = 0.18 um, 3 um on the reference pair) on the arbiter's enable, so in power-down the output floats up to VDDA and the low-Vt device sees no voltage. `bench/blocks/arbiter_leak_tb.spice` prints the settled power-down current of a graded arbiter device by device at ff_hot (schematic operating point): 0.12 nA in all, 0.009 nA in each low-Vt pull-up and 0.0001 nA in each low-Vt cross-coupled pfet. Power-down leakage is a budget, not a device rule: any device may be low Vt where all its terminals sit at one rail in power-down or where a device that is off then cuts its path, and that device's own leakage is counted.
 
 The arbiter block bench (`bench/blocks/arbiter_tb.spice`, a symmetric 3 um arbiter with the drawn cell's 6 um input pfets, schematic) and the in-place time constants of the drawn arbiters are in the README (section Arbiter and reference pair).
 
