@@ -117,12 +117,12 @@ def replace_lines(lines, settings):
 def lost_samples(text, windows, cycles):
     """VALIDs missing from the windows, one sample a cycle expected. A sampler still deciding at the next
     SCLK loses its VALID, and every count across that sample moves by one."""
-    counted = dict(re.findall(r"(?m)^w(\d+)_samples = (\d+)$", text))
+    found = gigso_meas.read_lines(text, re.compile(r"^w\d+_samples$"))
     lost = 0
     for window in range(windows):
-        if str(window) not in counted:
+        if f"w{window}_samples" not in found:
             raise BenchError(f"window {window} reported no sample count")
-        samples = int(counted[str(window)])
+        samples = gigso_meas.as_integer(found, f"w{window}_samples")
         if samples > cycles:
             raise BenchError(f"window {window} counted {samples} samples in {cycles} cycles")
         lost += cycles - samples
