@@ -6,10 +6,11 @@ NGSPICE ?= ngspice
 PYTHON ?= python3
 
 RTL_COUNT := rtl/gigso_count.sv
+RTL_CAL := rtl/gigso_count.sv rtl/gigso_cal.sv
 
-.PHONY: rtl rtl-test cosim-demo meas-test
+.PHONY: rtl rtl-test logic-reset cosim-demo meas-test
 
-rtl: build/cosim/gigso_count8.vvp build/cosim/gigso_sweep8.vvp build/rtl/tb_gigso_count.vvp
+rtl: build/cosim/gigso_count8.vvp build/cosim/gigso_sweep8.vvp build/rtl/tb_gigso_count.vvp build/rtl/tb_gigso_cal_reset.vvp
 
 # co-simulation wrappers, the second with the sample stream of the sweep bench
 build/cosim/gigso_count8.vvp: $(RTL_COUNT) bench/cosim/gigso_count8.sv
@@ -25,9 +26,22 @@ build/rtl/tb_gigso_count.vvp: $(RTL_COUNT) tests/rtl/tb_gigso_count.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s tb_gigso_count -o $@ $^
 
-rtl-test: build/rtl/tb_gigso_count.vvp
+rtl-test: build/rtl/tb_gigso_count.vvp logic-reset
 	$(VVP) -n $< | tee build/rtl/tb_gigso_count.log
 	@grep -q '^[0-9]* passed, 0 failed$$' build/rtl/tb_gigso_count.log
+	@grep -q '^logic.reset_unknowns = 0$$' build/rtl/tb_gigso_cal_reset.log
+
+# reset test of the sequencer in Icarus
+# The logic bench of the sign-off run calls this target, and its figure is
+# reset_unknowns. A run that prints no figure fails there as here.
+build/rtl/tb_gigso_cal_reset.vvp: $(RTL_CAL) tests/rtl/tb_gigso_cal_reset.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s tb_gigso_cal_reset -o $@ $^
+
+logic-reset: build/rtl/tb_gigso_cal_reset.vvp
+	@$(VVP) -n $< > build/rtl/tb_gigso_cal_reset.log
+	@grep '^unknown output' build/rtl/tb_gigso_cal_reset.log || true
+	@sed -n 's/^logic\.reset_unknowns = \([0-9][0-9]*\)$$/reset_unknowns = \1/p' build/rtl/tb_gigso_cal_reset.log | grep . || { echo "logic-reset: no figure in build/rtl/tb_gigso_cal_reset.log" >&2; exit 1; }
 
 # demo deck
 # ngspice lowercases the whole .model line, quoted paths too, so the project
