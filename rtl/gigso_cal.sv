@@ -60,11 +60,14 @@ module gigso_cal #(
 
     // sequence
     // A step changes REFSEL or the arbiter and restarts the counter on the next
-    // VALID, whose sample was read with the old selection and is dropped.
+    // VALID, which drops that VALID's sample. The new sweep then opens at the
+    // first sample after it in which both read 1.
     logic [7:0] swept;
     logic       last_step;
+    logic       sweep_end;
 
     assign last_step = (arbiter == 3'd7) && refsel;
+    assign sweep_end = busy && done && !restart;
 
     always_ff @(posedge clock or negedge rst_n) begin
         if (!rst_n) begin
@@ -83,7 +86,7 @@ module gigso_cal #(
                     swept   <= '0;
                     restart <= 1'b1;
                 end
-            end else if (done && !restart) begin
+            end else if (sweep_end) begin
                 if (swept + 8'd1 == sweeps) begin
                     swept   <= '0;
                     restart <= 1'b1;
@@ -113,8 +116,8 @@ module gigso_cal #(
             record_reversed <= 1'b0;
             record_overflow <= 1'b0;
         end else begin
-            record_valid <= busy && done && !restart;
-            if (busy && done && !restart) begin
+            record_valid <= sweep_end;
+            if (sweep_end) begin
                 record_arbiter  <= arbiter;
                 record_refsel   <= refsel;
                 record_count    <= count;
