@@ -77,7 +77,7 @@ Open items, each a row of `signoff/pending` with its attempts:
 - cal_error at ss_cold, 5.44 ps: A4 to A7 count low at the read near the release, and two samples are lost there.
 - read_zone at ss_cold, 2.16 ps.
 - The full production sweeps (`make sweeps`) lose 1 to 16 samples of a window where the oscillator pulses barely overlap; both normal dies are accepted and both swapped ones rejected (section Count file).
-- CI time: 80 to 84 reference runs against the 72 aimed for (section Running the checks).
+- CI time: 83 reference runs (CI run of commit fc46667) against the 72 aimed for (section Running the checks).
 - Power at tt 7.89 uW against the 7.6 uW aimed for, power-down with CAL high 26.7 nA against the 20 nA aimed for, trim_error 4.13 ps in three samples (two more at 3.38 ps) against the 3.5 ps aimed for.
 - `make step-check`, `make strobe-check` and four block benches of `make crossings` miss their bounds (section Running the checks).
 - The model, the calibration sequencer, its flow and the last two planted faults are not built.
@@ -260,5 +260,7 @@ The checks outside CI were run on the design as it stands as far as this table s
 | `make release-check` (now 400 ps against 450 ps) | commit c577683 | fails: with the oscillators high 400 ps the count offsets at ss_cold move by up to 8 ps (A0 -40 to -32 ps, A7 33 to 29 ps) against 0.5 ps, because the spines then fall before the read |
 
 CI time is counted in reference runs on the same machine, so that a figure does not follow the speed of the machine it ran on. A reference run is the windows deck of the offsets bench of commit 2f29b24 at ss_cold with its first (REF1) window only. `make reference-run` unpacks an archive of that commit under `build/reference/`, builds its counting logic and extraction with its own Makefile and runs the deck through that commit's `python/gigso_bench.py` (`mk/reference.toml`, `mk/reference.py`), so the workload never follows the design. It prints the user and system time of the ngspice process as `reference_cpu_s` and fails when the deck fails or prints no counts. Its figure follows the load of the machine, so it is taken beside the run it is compared with.
+
+The latest CI run, of commit fc46667 on a clean clone with an empty HOME, took 23.3 minutes of wall time on this machine's 8 cores and 132 CPU minutes (7,906 s of user and system time, `/usr/bin/time`), and ended SIGNOFF PASS for the core and SIGNOFF OPEN for the macro, exit 0. A reference run right after it on the idle machine took 95.5 s of CPU, so that CI took 83 reference runs against the 72 aimed for and the 110 allowed; on a 2-core machine that is about 66 minutes of wall time (estimated from the CPU time, not run there). Its table of rows, read row by row, gives the same figures as the CI run of commit dace901 below, and adds the sequencer's reset test (reset_unknowns 0, met).
 
 The CI run of commit dace901 on a clean clone took 25.9 minutes of wall time on this machine's 8 cores and 145 CPU minutes (8,713 s of user and system time, `/usr/bin/time`), and ended SIGNOFF PASS for the core and SIGNOFF OPEN for the macro, exit 0. A reference run during that CI run took 108.3 s of CPU and one after it on the idle machine 103.2 s, so the CI took 80 to 84 reference runs, against the 72 aimed for and the 110 allowed with the model, the logic and the flow; on a 2-core machine that is about 73 minutes of wall time (estimated from the CPU time, not run there). The machine ran about a tenth slower than for the CI run of commit fe41f0e (87 reference runs, 93.8 s a reference run), as the benches that did not change show. The windows now start their restart race one cycle ahead and report right after the last VALID, so a window takes its cycles plus 2 ns instead of 5, each corner's windows open just outside its outermost offsets, and the trim bench's search after trim halves four times (0.75 ps) instead of five. Events 2.5 ns apart and a looser relative tolerance were tried and moved the offsets (GIGSO architecture, section Verification time), so the CI time stays open in `signoff/pending`.
