@@ -456,3 +456,22 @@ seen in a run. D12 of the review of the first cut is reopened here as E8.
        release into a 0. Whether a sampler decides before its inputs turn is
        now measured for every read.
      - The decision margin of the offsets bench at every corner.
+
+Review of the pin conditions
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Conditions missing: VALID after 2 ns at ss_cold, power with long pin
+       pulses, SCLK high time.
+     - misleads integrators
+     - Stated in the README and architecture.
+     - No bench, documents only.

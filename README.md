@@ -32,8 +32,8 @@ The figures below come from the CI run of commit dace901 on this machine (`.ci/r
 | Undecided zone at the calibration read (read_zone) | widest arbiter or reference | 1.39 | 2.16, open | 1.51 | at most 2 | ps |
 | Code errors, 17 skews and a PD release (function) | | 0 | 0 | 0 | 0 | |
 | Code errors, 61 skews (function_tt) | | 0 | | | 0 | |
-| STOP to a settled code, 4 ps from an offset (valid_time) | | | 1.58 | | at most 2 | ns |
-| Supply power at 1 MS/s (power) | every output toggling | 7.89 | | | at most 8 | uW |
+| STOP to a settled code, 4 ps from an offset (valid_time) | at the CODE pins, VALID comes later (section Pins) | | 1.58 | | at most 2 | ns |
+| Supply power at 1 MS/s (power) | every output toggling, START and STOP high 2.2 ns | 7.89 | | | at most 8 | uW |
 | Power-down current (powerdown) | PD high, CAL low and high | | | 19.3, 26.7 | at most 100 | nA |
 | Smallest step, stretch (step_fast) | | | | 7.38, missed | at least 8 | ps |
 | Core alone, smallest step (core_step_min) | driven through 150 Ohm | 8.50 | 7.75 | 7.75 | at least 6 | ps |
@@ -64,7 +64,7 @@ The calibration read, from the offsets bench's own windows. The zone is the widt
 
 At ss_cold the read comes as the earlier spine falls, and on some reads the inputs of a graded arbiter's sampler turned before its latch split. A4 to A7 count 4.7 to 5.4 ps below their bisection there, which is the open cal_error, while A0 to A3 agree within 1.3 ps. Where a sampler is still deciding when its clock falls, the VALID of that cycle is lost and every count across it moves by one, which at ss_cold happens near the reference's crossing and lowers A4 to A7. Counting every read of the windows of the sign-off run of commit 062725a (extracted core), with each sampler's decision taken from its latch nodes, would have given 4.44 ps instead of 5.44, so the lost samples carry about 1 ps of the error and the read near the release the rest. With the oscillators high 400 ps instead of 450, the guard band the tester's duty needs, the read comes after the fall at ss_cold and the count offsets move by up to 8 ps (`make release-check`), so the tester's duty tolerance is not yet met there.
 
-Energy per conversion at tt, from `make energy` on the power bench of the design of commit 062725a (extracted core, other blocks as schematics, each block on its own supply, sum within 1 % of the power bench's 7.67 pJ). The power bench adds the idle current, 124 nA at tt, most of it the low-Vt output stages of the graded arbiters, which hold the supply across them between conversions.
+Energy per conversion at tt, from `make energy` on the power bench of the design of commit 062725a (extracted core, other blocks as schematics, each block on its own supply, sum within 1 % of the power bench's 7.67 pJ). The power bench adds the idle current, 124 nA at tt with both pins low, most of it the low-Vt output stages of the graded arbiters, which hold the supply across them between conversions. Its conversions hold START and STOP high 2.2 ns, and the power figure holds for pulses that short. Power rises with the time both pins stay high, and with both high for half of each period it exceeds 8 uW at 1 MS/s.
 
 | Block | Trees (2) | Core | Code samplers (8) | Reference samplers (2) | Ready | Strobe and VALID | Sum | Power at 1 MS/s |
 |---|---|---|---|---|---|---|---|---|
@@ -120,12 +120,12 @@ At ss_cold the block bench's check that an undecided arbiter shows both outputs 
 | PD | in | power-down, active high, gates START, STOP and SCLK at their first stage and overrides CAL |
 | CAL | in | calibration mode, powers the reference pair and its samplers and strobes the samplers from SCLK |
 | REFSEL | in | 0 selects REF1, 1 selects REF2 |
-| SCLK | in | calibration sample clock, M periods of oscA, rising 360 ps after oscA |
+| SCLK | in | calibration sample clock, M periods of oscA, rising 360 ps after oscA and high 450 ps at M = 1 |
 | TRIM[23:0] | in | TRIM[3k+2:3k] for arbiter k, code 4 is nominal, static |
 | CODE[7:0], REF | out | sampled outputs, held until the next strobe; REF reads 0 outside CAL |
-| VALID | out | rises once all ten samplers have decided and stays high until the next sampler clock; the data clock of the calibration logic, take CODE and REF on its rising edge only |
+| VALID | out | rises once all ten samplers have decided and stays high until the next sampler clock. The 2 ns valid time holds at the CODE pins. VALID rises after the code has settled and at ss_cold can rise later than 2 ns after STOP, so a system that needs the code within 2 ns in normal mode takes CODE a fixed time after STOP rather than on VALID. In calibration VALID is the data clock of the counting logic, which takes CODE and REF on its rising edge only. |
 
-The tester drives oscA and oscB at 50 % duty within 5 % (high 450 to 550 ps at 1 GHz) and places SCLK 360 ps after oscA at the pins. The benches run with both oscillators high 450 ps.
+The tester drives oscA and oscB at 50 % duty within 5 % (high 450 to 550 ps at 1 GHz) and places SCLK 360 ps after oscA at the pins. The benches run with both oscillators and SCLK high 450 ps. At ss_cold a longer SCLK high time at M = 1 loses samples and fails the calibration, so a tester that makes SCLK from oscA at M = 1 holds it high 450 ps rather than for oscA's own high time.
 
 ## Count file
 

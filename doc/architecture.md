@@ -65,7 +65,7 @@ START and STOP rise within about 50 ps of each other and stay high for at least 
 
 The tester drives START from oscA (T_A = 1 ns) and STOP from oscB (T_B = 996 ps), both high for about 450 ps, so d falls by T_D = 4 ps every cycle and its phase repeats after Q = T_B / T_D = 249 samples. Arbiter k switches from 1 to 0 when d falls below t_k, and the selected reference does so at t_ref. The signed count c_k = n_ref - n_k gives t_k - t_ref = c_k T_D, and the offset estimate is t_k = T_D (c_k(REF1) + c_k(REF2)) / 2. The START-to-STOP skew of the trees at the core's feed is not cancelled and shifts every calibrated offset, so the trees are identical and equally loaded.
 
-In calibration the samplers fire on SCLK = oscA / M (M = 7 in silicon, M = 1 in the transistor benches). The tester places SCLK 360 ps after oscA at the pins. The read must come after the arbiters have decided and before their outputs turn with the release. At ss_cold that leaves little room: a drawn graded arbiter needs 550 to 625 ps after the later spine edge to put its outputs half the supply apart 1 ps from its offset, the read comes 450 to 510 ps after that edge, and the earlier spine falls 500 to 560 ps after it, less |d|. The output stage shows the release within tens of ps, so the sampler must have decided by then. The offsets bench measures both margins for every read: from each sampler's decision (its latch nodes split) to the first time its inputs stand less than the undecided bound apart, and from the read to the earlier spine's fall. A mutex node that has just won must be back at the rail by the next race, 0.45 ns after the release at ss_cold, which sets the 6 um input pfets.
+In calibration the samplers fire on SCLK = oscA / M (M = 7 in silicon, M = 1 in the transistor benches). The tester places SCLK 360 ps after oscA at the pins and holds it high 450 ps, as the benches do, because at ss_cold a longer SCLK high time at M = 1 loses samples and fails the calibration. The read must come after the arbiters have decided and before their outputs turn with the release. At ss_cold that leaves little room: a drawn graded arbiter needs 550 to 625 ps after the later spine edge to put its outputs half the supply apart 1 ps from its offset, the read comes 450 to 510 ps after that edge, and the earlier spine falls 500 to 560 ps after it, less |d|. The output stage shows the release within tens of ps, so the sampler must have decided by then. The offsets bench measures both margins for every read: from each sampler's decision (its latch nodes split) to the first time its inputs stand less than the undecided bound apart, and from the read to the earlier spine's fall. A mutex node that has just won must be back at the rail by the next race, 0.45 ns after the release at ss_cold, which sets the 6 um input pfets.
 
 The count offsets agree with the bisection at tt and ff_hot. At ss_cold A0 to A3 agree within about 1.5 ps, while A4 to A7, the mirrored arbiters whose START input is on their narrow side, count 4 to 5.5 ps low, so cal_error there stays open (`signoff/pending`, figures in the README). The earlier read that would widen the margin to the release leaves the graded arbiters undecided (`doc/failures.md`).
 
@@ -91,7 +91,7 @@ The same windows give the read figures. The windows deck saves the sampler clock
 | Calibration error of the model (256 sweeps, phase steps of T_D / 4) | quantisation 0.3, pair 0.5, tree skew 0.3, noise 0.1 ps RMS, total 0.7 ps | | | 2 ps RMS |
 | STOP to CODE valid at 4 ps from an offset | | README, timing bench | | 2 ns slow |
 | Power-down current, CAL low and high | | | 20 nA or less aimed, counted block by block in the README | 100 nA |
-| Energy per conversion, power at 1 MS/s | trees 2.1, core 3.5, samplers 1.4, strobe and VALID 0.7 pJ; 7.6 uW aimed | | | 8 uW |
+| Energy per conversion, power at 1 MS/s, START and STOP high 2.2 ns | trees 2.1, core 3.5, samplers 1.4, strobe and VALID 0.7 pJ; 7.6 uW aimed | | | 8 uW |
 | Logic clock | 7 ns | 7 ns, ss_n40C_1v60 | 7 ns, ff_n40C_1v95 | no negative slack, 5 % derate |
 
 Every bench drives START, STOP and SCLK through 1 kOhm and 20 fF with 50 ps edges and loads each output with 10 fF.
